@@ -40,6 +40,14 @@ def test_lookup_at_swept_point_returns_swept_value(built):
         assert built.value(name, *point) == pytest.approx(tb.data[name][il, ivgs, ivds, ivsb], rel=1e-9), name
 
 
+def test_vgs_curve_equals_point_lookups_off_grid(built):
+    # the whole-curve path interpolates VDS and VSB only; at every VGS node it must give value()'s figure
+    for name in ("id_w_a_um", "vdsat_v", "vth_v"):
+        vgs, curve = built.vgs_curve(name, 0.55, 0.9, 0.2)
+        points = [built.value(name, 0.55, v, 0.9, 0.2) for v in vgs[::9]]
+        assert curve[::9] == pytest.approx(points, rel=1e-9, abs=1e-15), name
+
+
 def test_off_grid_lookup_agrees_with_direct_op_within_3_percent(built, tmp_path):
     # every coordinate off the grid: L between 0.5 and 0.6, VGS between steps, VDS between 0.75 and 1.05,
     # VSB between 0 and 0.3; W = 12 um on 2 fingers of the table's 6 um
