@@ -48,6 +48,23 @@ def test_vgs_curve_equals_point_lookups_off_grid(built):
         assert curve[::9] == pytest.approx(points, rel=1e-9, abs=1e-15), name
 
 
+def test_lookup_equals_scipy_pchip_over_vgs_vds_vsb_then_log_l(built):
+    # the lookup's own pchip against scipy's: RegularGridInterpolator (pchip) at each stored length, then
+    # PchipInterpolator over log L within the bin (0.5, 0.6 and 0.7 um of the fixture's lengths)
+    from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+    tb = built.table
+    axes = (np.array(tb.grid.vgs_v), np.array(tb.grid.vds_v), np.array(tb.grid.vsb_v))
+    lengths = np.array(tb.grid.l_um[1:])
+    for l_um, vgs_v, vds_v, vsb_v in ((0.55, 0.8125, 0.9, 0.2), (0.52, 0.61, 0.4, 0.75), (0.6, 1.33, 1.7, 0.0)):
+        for name in ("id_w_a_um", "vdsat_v", "vth_v", "gm_gds"):
+            stored = [RegularGridInterpolator(axes, tb.data[name][il] if name == "vth_v" else np.log(tb.data[name][il]),
+                                              method="pchip")([[vgs_v, vds_v, vsb_v]])[0] for il in range(1, 4)]
+            exact = np.flatnonzero(np.isclose(lengths, l_um))
+            expected = stored[exact[0]] if len(exact) else PchipInterpolator(np.log(lengths), stored)(np.log(l_um))
+            expected = expected if name == "vth_v" else np.exp(expected)
+            assert built.value(name, l_um, vgs_v, vds_v, vsb_v) == pytest.approx(expected, rel=1e-9), name
+
+
 def test_off_grid_lookup_agrees_with_direct_op_within_3_percent(built, tmp_path):
     # every coordinate off the grid: L between 0.5 and 0.6, VGS between steps, VDS between 0.75 and 1.05,
     # VSB between 0 and 0.3; W = 12 um on 2 fingers of the table's 6 um

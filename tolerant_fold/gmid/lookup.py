@@ -13,7 +13,6 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 from scipy.optimize import brentq
 
 from .. import DesignError
@@ -21,6 +20,39 @@ from . import bins, table as table_mod, table_name
 
 LINEAR = ("vth_v",)        # may be near 0 or change sign in principle: interpolated as is
 TOLERANCE = 1e-9
+
+
+def pchip_at(x, y, at):
+    """scipy's PchipInterpolator(x, y, axis=0)(at) for one scalar `at`, over every trailing axis of y at once.
+
+    The same derivatives (weighted harmonic mean inside, the three-point formula at the ends) and the same cubic
+    Hermite piece; scipy builds an interpolator object a call, which made the lookups slow."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    h = np.diff(x).reshape((-1,) + (1,) * (y.ndim - 1))
+    m = np.diff(y, axis=0) / h
+    if len(x) == 2:
+        d = np.stack([m[0], m[0]])
+    else:
+        d = np.zeros_like(y)
+        w1, w2 = 2 * h[1:] + h[:-1], h[1:] + 2 * h[:-1]
+        flat = (np.sign(m[1:]) != np.sign(m[:-1])) | (m[1:] == 0) | (m[:-1] == 0)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            mean = (w1 / m[:-1] + w2 / m[1:]) / (w1 + w2)
+            d[1:-1] = np.where(flat, 0.0, 1.0 / mean)
+        d[0] = _pchip_end(h[0], h[1], m[0], m[1])
+        d[-1] = _pchip_end(h[-1], h[-2], m[-1], m[-2])
+    k = int(np.clip(np.searchsorted(x, at, side="right") - 1, 0, len(x) - 2))
+    width, t = x[k + 1] - x[k], at - x[k]
+    slope = (y[k + 1] - y[k]) / width
+    c3 = (d[k] + d[k + 1] - 2 * slope) / width ** 2
+    c2 = (3 * slope - 2 * d[k] - d[k + 1]) / width
+    return ((c3 * t + c2) * t + d[k]) * t + y[k]
+
+
+def _pchip_end(h0, h1, m0, m1):
+    d = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+    d = np.where(np.sign(d) != np.sign(m0), 0.0, d)
+    return np.where((np.sign(m0) != np.sign(m1)) & (np.abs(d) > 3 * np.abs(m0)), 3 * m0, d)
 
 
 class Lookup:
@@ -44,11 +76,28 @@ class Lookup:
         return f"Lookup({self.table.path})"
 
     @functools.cache
-    def _bias_interpolator(self, name, il):
-        """pchip over (VGS, VDS, VSB) at the il-th stored length."""
-        values = self.table.data[name][il]
-        return RegularGridInterpolator(self._bias_axes, values if name in LINEAR else np.log(values), method="pchip",
-                                       bounds_error=True)
+    def _stack(self, name):
+        """A quantity's stored values (logarithms where positive), axes (VSB, VDS, VGS, L), for pchip_at."""
+        values = self.table.data[name]
+        values = values if name in LINEAR else np.log(values)
+        return np.ascontiguousarray(np.transpose(values, (3, 2, 1, 0)))
+
+    def _curves(self, name, l_um, vds_v, vsb_v):
+        """The quantity over the VGS grid at each stored length of l_um's bin: (VGS, L) and those lengths.
+
+        VSB is interpolated first, then VDS, as scipy's RegularGridInterpolator does from the last axis down."""
+        piece = self._piece(l_um)
+        stack = self._stack(name)[:, :, :, piece]
+        grid_vgs, grid_vds, grid_vsb = self._bias_axes
+        at_vsb = pchip_at(grid_vsb, stack, float(np.clip(vsb_v, grid_vsb[0], grid_vsb[-1])))
+        return pchip_at(grid_vds, at_vsb, float(np.clip(vds_v, grid_vds[0], grid_vds[-1]))), piece
+
+    def _along_l(self, stored, piece, l_um):
+        """pchip over log L among the bin's stored lengths (last axis of stored); a stored length as is."""
+        exact = np.flatnonzero(np.abs(self.l_um[piece] - l_um) < TOLERANCE)
+        if len(exact):
+            return stored[..., exact[0]]
+        return pchip_at(np.log(self.l_um[piece]), np.moveaxis(stored, -1, 0), math.log(l_um))
 
     def _piece(self, l_um):
         """Indices of the stored lengths in the kit bin that holds l_um (edges included)."""
@@ -81,20 +130,12 @@ class Lookup:
 
     def _at(self, name, points):
         """Interpolated values at points [(l_um, vgs_v, vds_v, vsb_v)] already checked to lie inside the sweep."""
-        points = np.array(points, dtype=float)
-        bias = points[:, 1:].copy()
-        for i, axis in enumerate(self._bias_axes):  # clip round-off at the edges; check() stopped anything further
-            bias[:, i] = np.clip(bias[:, i], axis[0], axis[-1])
+        grid_vgs = self._bias_axes[0]
         out = np.empty(len(points))
-        for l_um in np.unique(points[:, 0]):
-            rows = np.flatnonzero(points[:, 0] == l_um)
-            piece = self._piece(l_um)
-            stored = np.array([self._bias_interpolator(name, int(il))(bias[rows]) for il in piece])
-            exact = np.flatnonzero(np.abs(self.l_um[piece] - l_um) < TOLERANCE)
-            if len(exact):
-                out[rows] = stored[exact[0]]
-            else:
-                out[rows] = PchipInterpolator(np.log(self.l_um[piece]), stored, axis=0)(np.log(l_um))
+        for i, (l_um, vgs_v, vds_v, vsb_v) in enumerate(points):
+            curves, piece = self._curves(name, l_um, vds_v, vsb_v)
+            stored = pchip_at(grid_vgs, curves, float(np.clip(vgs_v, grid_vgs[0], grid_vgs[-1])))
+            out[i] = self._along_l(stored, piece, l_um)
         return out if name in LINEAR else np.exp(out)
 
     def value(self, name, l_um, vgs_v, vds_v, vsb_v=0.0):
@@ -121,31 +162,13 @@ class Lookup:
         return {"id_a": id_a, "gm_s": gm_s, "gds_s": gm_s / v["gm_gds"], "cgg_f": v["cgg_w_f_um"] * w_um,
                 "ft_hz": v["ft_hz"], "gm_id_per_v": v["gm_id_per_v"], "vth_v": v["vth_v"], "vdsat_v": v["vdsat_v"]}
 
-    @functools.cache
-    def _curve_interpolator(self, name, il):
-        """pchip over (VDS, VSB) at the il-th stored length, giving the whole VGS grid at once."""
-        values = self.table.data[name][il]
-        values = values if name in LINEAR else np.log(values)
-        return RegularGridInterpolator(self._bias_axes[1:], np.moveaxis(values, 0, -1), method="pchip",
-                                       bounds_error=True)
-
     def vgs_curve(self, name, l_um, vds_v, vsb_v=0.0):
-        """(VGS grid, a stored quantity over it) at one (L, VDS, VSB).
-
-        Equal to value() at each grid VGS: pchip passes through the nodes of the VGS axis, so only VDS and VSB
-        are interpolated, in one call for the whole curve (some 40 times faster than point by point)."""
+        """(VGS grid, a stored quantity over it) at one (L, VDS, VSB); equal to value() at each grid VGS."""
         if name not in table_mod.QUANTITIES:
             raise DesignError(f"no quantity {name!r} in a gm/ID table; there are {', '.join(table_mod.QUANTITIES)}")
         self.check(l_um, None, vds_v, vsb_v)
-        vds_v = float(np.clip(vds_v, *self._bias_axes[1][[0, -1]]))
-        vsb_v = float(np.clip(vsb_v, *self._bias_axes[2][[0, -1]]))
-        piece = self._piece(l_um)
-        stored = np.array([self._curve_interpolator(name, int(il))([[vds_v, vsb_v]])[0] for il in piece])
-        exact = np.flatnonzero(np.abs(self.l_um[piece] - l_um) < TOLERANCE)
-        if len(exact):
-            curve = stored[exact[0]]
-        else:
-            curve = PchipInterpolator(np.log(self.l_um[piece]), stored, axis=0)(np.log(l_um))
+        curves, piece = self._curves(name, l_um, vds_v, vsb_v)
+        curve = self._along_l(curves, piece, l_um)
         return np.array(self.table.grid.vgs_v), (curve if name in LINEAR else np.exp(curve))
 
     def gm_id_curve(self, l_um, vds_v, vsb_v=0.0):
