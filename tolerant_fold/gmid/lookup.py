@@ -26,27 +26,31 @@ def pchip_at(x, y, at):
     """scipy's PchipInterpolator(x, y, axis=0)(at) for one scalar `at`, over every trailing axis of y at once.
 
     The same derivatives (weighted harmonic mean inside, the three-point formula at the ends) and the same cubic
-    Hermite piece; scipy builds an interpolator object a call, which made the lookups slow."""
-    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
-    h = np.diff(x).reshape((-1,) + (1,) * (y.ndim - 1))
-    m = np.diff(y, axis=0) / h
-    if len(x) == 2:
-        d = np.stack([m[0], m[0]])
-    else:
-        d = np.zeros_like(y)
-        w1, w2 = 2 * h[1:] + h[:-1], h[1:] + 2 * h[:-1]
-        flat = (np.sign(m[1:]) != np.sign(m[:-1])) | (m[1:] == 0) | (m[:-1] == 0)
+    Hermite piece, worked out for the one interval that holds `at`; scipy builds an interpolator object a call,
+    which made the lookups slow."""
+    n = len(x)
+    k = min(max(int(np.searchsorted(x, at, side="right")) - 1, 0), n - 2)
+    h = [None if j < 0 or j > n - 2 else float(x[j + 1] - x[j]) for j in range(k - 1, k + 3)]
+    m = [None if h[i] is None else (y[k + i] - y[k + i - 1]) / h[i] for i in range(4)]  # segments k-1 .. k+2
+
+    def slope_at(j, i):  # derivative at node j; m[i] is the segment from node j to j + 1
+        if n == 2:
+            return m[1]
+        if j == 0:
+            return _pchip_end(h[i], h[i + 1], m[i], m[i + 1])
+        if j == n - 1:
+            return _pchip_end(h[i - 1], h[i - 2], m[i - 1], m[i - 2])
+        before, after, h_before, h_after = m[i - 1], m[i], h[i - 1], h[i]
+        w1, w2 = 2 * h_after + h_before, h_after + 2 * h_before
+        flat = (np.sign(before) != np.sign(after)) | (before == 0) | (after == 0)
         with np.errstate(divide="ignore", invalid="ignore"):
-            mean = (w1 / m[:-1] + w2 / m[1:]) / (w1 + w2)
-            d[1:-1] = np.where(flat, 0.0, 1.0 / mean)
-        d[0] = _pchip_end(h[0], h[1], m[0], m[1])
-        d[-1] = _pchip_end(h[-1], h[-2], m[-1], m[-2])
-    k = int(np.clip(np.searchsorted(x, at, side="right") - 1, 0, len(x) - 2))
-    width, t = x[k + 1] - x[k], at - x[k]
-    slope = (y[k + 1] - y[k]) / width
-    c3 = (d[k] + d[k + 1] - 2 * slope) / width ** 2
-    c2 = (3 * slope - 2 * d[k] - d[k + 1]) / width
-    return ((c3 * t + c2) * t + d[k]) * t + y[k]
+            return np.where(flat, 0.0, (w1 + w2) / (w1 / before + w2 / after))
+
+    d0, d1 = slope_at(k, 1), slope_at(k + 1, 2)
+    width, t = h[1], at - x[k]
+    c3 = (d0 + d1 - 2 * m[1]) / width ** 2
+    c2 = (3 * m[1] - 2 * d0 - d1) / width
+    return ((c3 * t + c2) * t + d0) * t + y[k]
 
 
 def _pchip_end(h0, h1, m0, m1):
