@@ -6,7 +6,7 @@ mismatch sections), plot (a small SVG writer) and figures (the plots of docs/gmi
 """
 
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
-PROCESSES = ("tt", "ss", "ff")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPS_C = (-40, 27, 85)
 
 

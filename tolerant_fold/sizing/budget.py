@@ -13,10 +13,9 @@ KEYS = [
     "signal.vout_cm_v", "signal.vout_min_v", "signal.vout_max_v", "signal.vin_cm_min_v", "signal.vin_cm_max_v",
     "signal.cload_f", "signal.margin_v",
     "loop.cs_f", "loop.cp_ratio", "loop.c_out_extra_f", "loop.gain_aim_db", "loop.ugf_tt_hz", "loop.ugf_ss_hz",
-    "current.gmid_pair_per_v", "current.casc_ratio", "current.ibias_a",
+    "current.gmid_pair_per_v", "current.i3_over_itail", "current.ibias_a",
     "tail.vdsat_tail_v", "tail.vds_trim_v",
     "offset.output_3sigma_aim_v", "offset.switch_share_v",
-    "process.body_shift_v", "process.sat_edge_v",
     "length.l_pair_um", "length.l_tail_um",
     "layout.finger_max_um", "layout.pair_units",
 ]
@@ -39,7 +38,7 @@ def headroom(t):
     """The budget at the lowest supply: each side's Vdsat sum, and the paper's 2:1 split redone for comparison."""
     top = t["vdd_min_v"] - t["vout_max_v"] - 2 * t["margin_v"]
     bottom = t["vout_min_v"] - 2 * t["margin_v"]
-    if top <= 0 or bottom <= t["body_shift_v"]:
+    if top <= 0 or bottom <= 0:
         raise DesignError(f"no headroom at {t['vdd_min_v']} V: top {top:.3f} V, bottom {bottom:.3f} V")
     # The reference paper's section IV.D: one budget over four devices, Vdsat(P) = 2 Vdsat(N).
     whole = t["vdd_min_v"] - (t["vout_max_v"] - t["vout_min_v"]) - 4 * t["margin_v"]
@@ -48,9 +47,15 @@ def headroom(t):
         "top_v": top, "bottom_v": bottom,
         "paper_whole_v": whole, "paper_n_v": paper_n, "paper_p_v": 2 * paper_n,
         "paper_top_needs_v": 4 * paper_n, "paper_fits": 4 * paper_n <= top and 2 * paper_n <= bottom,
-        "vdsat3_v": top / 2, "vdsat5_v": top / 2,
-        "vdsat7_v": (bottom - t["body_shift_v"]) / 2, "vdsat9_v": (bottom - t["body_shift_v"]) / 2,
     }
+
+
+def split(room, allowance_top_v, allowance_bottom_v):
+    """Each side's budget less the allowance for its cascode bias's spread, halved between its two devices."""
+    top, bottom = room["top_v"] - allowance_top_v, room["bottom_v"] - allowance_bottom_v
+    if top <= 0 or bottom <= 0:
+        raise DesignError(f"bias allowances {allowance_top_v:.3f} and {allowance_bottom_v:.3f} V leave no headroom")
+    return {"vdsat3_v": top / 2, "vdsat5_v": top / 2, "vdsat7_v": bottom / 2, "vdsat9_v": bottom / 2}
 
 
 def vcmi_window(t, beta, need_vx_v):

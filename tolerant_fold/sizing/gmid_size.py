@@ -17,19 +17,19 @@ import math
 
 import numpy as np
 
-from .. import DesignError
+from .. import DesignError, ROOT
 from ..files import read_toml
 from ..gmid import PROCESSES, TEMPS_C
 from ..gmid.lookup import open_table
-from . import budget
+from . import budget, margins
 
 FINGER_MIN_UM, FINGER_MAX_UM = 5.0, 7.0   # the tables' W bin (5 to 7 um, tables at 6 um)
-PLAN_PASSES = 8                           # fixed count of passes for each implicit node (body effect)
 GROWTH_STEPS = 40                         # offset: at most this many length steps
 GROWTH = 1.1                              # each step multiplies the chosen device's L by this
 L_MAX_UM = 4.0
 BETA_PASSES = 20                          # fixed count of passes for beta, which depends on the pair's own Cgg
 PREDICT_CORNERS = ("tt", "ss", "ff")      # at 27 C, the nominal supply: `tolerant-fold prove` checks them
+LIMITS = ROOT / "signoff/fc_ota.limits.toml"   # the corners the margins are planned at
 
 
 @dataclasses.dataclass
@@ -75,40 +75,7 @@ def corner_names():
     return [f"{p}_{'m' + str(-t) if t < 0 else t}" for p in PROCESSES for t in TEMPS_C]
 
 
-def clip(value, low, high):
-    return min(max(value, low), high)
-
-
-def on_grid(lookup, vds_v, vsb_v):
-    """VDS and VSB clipped into the table's sweep (a planned node may fall a few mV outside it)."""
-    grid = lookup.table.grid
-    return clip(vds_v, grid.vds_v[0], grid.vds_v[-1]), clip(vsb_v, grid.vsb_v[0], grid.vsb_v[-1])
-
-
-def vgs_at(lookup, name, target, l_um, vds_v, vsb_v):
-    """|VGS| at which a quantity that rises with VGS (ID/W, Vdsat) reaches target, on the table's VGS grid."""
-    vds_v, vsb_v = on_grid(lookup, vds_v, vsb_v)
-    vgs, curve = lookup.vgs_curve(name, l_um, vds_v, vsb_v)
-    top = int(np.argmax(curve))
-    start = int(np.argmin(curve[:top + 1])) if top else 0
-    vgs, curve = vgs[start:top + 1], curve[start:top + 1]
-    if not curve[0] <= target <= curve[-1]:
-        raise DesignError(f"{name} = {target:.4g} lies outside {curve[0]:.4g} to {curve[-1]:.4g} in "
-                          f"{lookup.table.path} at L = {l_um:g} um, |VDS| = {vds_v:g} V, |VSB| = {vsb_v:g} V")
-    if name == "id_w_a_um":
-        return float(np.interp(math.log(target), np.log(curve), vgs))
-    return float(np.interp(target, curve, vgs))
-
-
-def point(lookup, l_um, vgs_v, vds_v, vsb_v, w_um):
-    """ID, gm, gds of a device of total width w_um at a bias, from the table's per-width figures."""
-    vds_v, vsb_v = on_grid(lookup, vds_v, vsb_v)
-    v = lookup.values(l_um, vgs_v, vds_v, vsb_v)
-    id_a = v["id_w_a_um"] * w_um
-    gm = v["gm_id_per_v"] * id_a
-    return {"id_a": id_a, "gm_s": gm, "gds_s": gm / v["gm_gds"], "gm_id_per_v": v["gm_id_per_v"],
-            "vdsat_v": v["vdsat_v"], "vth_v": v["vth_v"], "cgg_f": v["cgg_w_f_um"] * w_um,
-            "vgs_v": vgs_v, "vds_v": vds_v, "vsb_v": vsb_v}
+vgs_at = margins.vgs_at
 
 
 def density_for_vdsat(tables, kind, vdsat_v, l_um, vds_v, vsb_v):
@@ -116,8 +83,8 @@ def density_for_vdsat(tables, kind, vdsat_v, l_um, vds_v, vsb_v):
     found = []
     for corner in corner_names():
         lookup = tables(kind, corner)
-        vgs = vgs_at(lookup, "vdsat_v", vdsat_v, l_um, *on_grid(lookup, vds_v, vsb_v))
-        found.append((lookup.value("id_w_a_um", l_um, vgs, *on_grid(lookup, vds_v, vsb_v)), corner))
+        vgs = vgs_at(lookup, "vdsat_v", vdsat_v, l_um, vds_v, vsb_v)
+        found.append((lookup.value("id_w_a_um", l_um, vgs, *margins.on_grid(lookup, vds_v, vsb_v)), corner))
     return min(found)
 
 
@@ -139,22 +106,6 @@ def size_for_vdsat(tables, name, kind, role, l_um, id_a, vdsat_v, vds_v, vsb_v, 
     return shaped(name, kind, role, l_um, id_a, density, units, 1, vdsat_v, worst)
 
 
-def diode_l_for_vgs(tables, kind, vgs_v, id_a, wf_um, corner="tt_27"):
-    """The L at which a one-finger diode of wf_um carries id_a at |VGS| = vgs_v, or None beyond 4 um."""
-    lookup = tables(kind, corner)
-    density = id_a / wf_um
-
-    def vgs_of(l_um):
-        return vgs_at(lookup, "id_w_a_um", density, l_um, vgs_v, 0.0)
-    low, high = 0.15, L_MAX_UM
-    if vgs_of(high) < vgs_v:
-        return None
-    for _ in range(40):  # bisection, a fixed count of steps: VGS rises with L at a fixed ID/W
-        middle = (low + high) / 2
-        low, high = (middle, high) if vgs_of(middle) < vgs_v else (low, middle)
-    return round(high, 2)
-
-
 def gain_db(pred):
     """A = gm1 Rout from predicted devices at one corner (tolerant_fold.hand_gain's formula)."""
     from ..hand_gain import gain_db as hand
@@ -171,15 +122,42 @@ def read_mismatch(folder):
         raise DesignError(f"{path}: no avt_mv_um for nfet and pfet") from None
 
 
-def size(t, tables_dir, kit_name=None):
-    """Every device's W, L, fingers and current, the budgets, and each device's predicted ID, gm, gds."""
+def size(t, tables_dir, kit_name=None, limits=LIMITS):
+    """Every device's W, L, fingers and current, the budgets, and each device's predicted figures and margins.
+
+    The headroom set aside for the cascode biases' spread starts at the first step and grows on the side (top or
+    bottom) that leaves a device under the margin bar, a fixed count of times; the last sizing is kept."""
     tables = Tables(tables_dir, kit_name)
     avt = read_mismatch(tables_dir)
+    corners = margins.conditions(limits)
+    steps_top, steps_bottom = t["bias_allowance_top_v"], t["bias_allowance_bottom_v"]
+    top = bottom = 0
+    trade = []
+    for _ in range(len(steps_top) + len(steps_bottom)):
+        result = size_with_allowance(t, tables, avt, corners, steps_top[top], steps_bottom[bottom])
+        trade.append(result["trade_row"])
+        short = {row.device for row in result["short"]}
+        grow_top = bool(short & TOP_DEVICES) and top + 1 < len(steps_top)
+        grow_bottom = bool(short & BOTTOM_DEVICES) and bottom + 1 < len(steps_bottom)
+        if not (grow_top or grow_bottom):
+            break
+        top, bottom = top + grow_top, bottom + grow_bottom
+    result["trade"] = trade
+    return result
+
+
+TOP_DEVICES = {"M3", "M5", "MB1", "MB2", "MB3", "MB4", "MB7"}    # set by the split above the output
+BOTTOM_DEVICES = {"M7", "M9", "MB5", "MB6", "MB8"}               # and below it
+BALANCE_STEPS = 12                                           # bisection steps of a level shift's length
+
+
+def size_with_allowance(t, tables, avt, corners, allowance_top_v, allowance_bottom_v):
     room = budget.headroom(t)
-    margin, edge, vdd = t["margin_v"], t["sat_edge_v"], t["vdd_nom_v"]
+    split = budget.split(room, allowance_top_v, allowance_bottom_v)
+    margin, vdd = t["margin_v"], t["vdd_nom_v"]
     ib = t["ibias_a"]
-    vsd3_v = room["vdsat3_v"] + margin + edge          # M3/M4's planned Vsd, set through vbpc
-    vds9_v = room["vdsat9_v"] + margin + edge          # M9/M10's planned Vds, set through vbnc
+    vsd3_v = split["vdsat3_v"] + margin + allowance_top_v / 2     # M3/M4's Vsd and M9/M10's Vds in the window's
+    vds9_v = split["vdsat9_v"] + margin + allowance_bottom_v / 2  # middle: the points their densities are read at
 
     # Pair: gm/ID at tt, gm from the unity-gain frequency at ss (every ss table), beta with its Cgg.
     l1 = t["l_pair_um"]
@@ -201,7 +179,7 @@ def size(t, tables_dir, kit_name=None):
         gm1 = max(gm1_ss, gm1_tt)
         cgg1 = n_tt.value("cgg_w_f_um", l1, vgs1, vds1, vsb1) * i1 / density1
         beta = cs / (cs + cp + cgg1)
-    n3 = max(1, math.ceil(i1 * (1 + t["casc_ratio"]) / ib - 1e-9))
+    n3 = max(1, math.ceil(t["i3_over_itail"] * n_tail - 1e-9))  # I3 >= 1.2 Itail: no cascode off when fully steered
     i3, icasc = n3 * ib, n3 * ib - i1
     pair_step = 2 * int(t["pair_units"])
 
@@ -223,21 +201,21 @@ def size(t, tables_dir, kit_name=None):
 
     @memo
     def source(l_um):
-        return size_for_vdsat(tables, "M3", "pfet", "PMOS source", l_um, i3, room["vdsat3_v"], vsd3_v, 0.0, n3)
+        return size_for_vdsat(tables, "M3", "pfet", "PMOS source", l_um, i3, split["vdsat3_v"], vsd3_v, 0.0, n3)
 
     @memo
     def cascode_p(l_um):
-        return size_for_vdsat(tables, "M5", "pfet", "PMOS cascode", l_um, icasc, room["vdsat5_v"],
-                              room["vdsat5_v"] + margin, vsd3_v)
+        return size_for_vdsat(tables, "M5", "pfet", "PMOS cascode", l_um, icasc, split["vdsat5_v"],
+                              split["vdsat5_v"] + margin, vsd3_v)
 
     @memo
     def cascode_n(l_um):
-        return size_for_vdsat(tables, "M7", "nfet", "NMOS cascode", l_um, icasc, room["vdsat7_v"],
-                              room["vdsat7_v"] + margin, vds9_v)
+        return size_for_vdsat(tables, "M7", "nfet", "NMOS cascode", l_um, icasc, split["vdsat7_v"],
+                              split["vdsat7_v"] + margin, vds9_v)
 
     @memo
     def sink(l_um):
-        return size_for_vdsat(tables, "M9", "nfet", "NMOS sink (cmfb)", l_um, icasc, room["vdsat9_v"], vds9_v, 0.0)
+        return size_for_vdsat(tables, "M9", "nfet", "NMOS sink (cmfb)", l_um, icasc, split["vdsat9_v"], vds9_v, 0.0)
 
     # Lengths from the gain aim: the shortest M5, then M3, then NMOS lengths whose predicted gain at tt meets it.
     m1 = pair(l1)
@@ -297,52 +275,122 @@ def size(t, tables_dir, kit_name=None):
     tail = budget.vcmi_window(t, beta, need_vx) | {"vgs1_ss_m40_v": vgs1_cold}
     vcmi = tail["vcmi_v"]
 
-    # Bias (DR1): one unit of each mirror carries the master current ib; the cascode diodes by their L.
+    # Bias (DR1): one unit of each mirror carries the master current ib.
     mb0 = dataclasses.replace(m0, name="MB0", role="master diode (vbn)", nf=m0.nf // n_tail, id_a=ib,
                               worst="a unit of M0")
     mb1 = dataclasses.replace(mb0, name="MB1", role="vbp branch sink")
-    mb3 = dataclasses.replace(mb0, name="MB3", role="vbpc branch sink")
     mb2 = dataclasses.replace(m3, name="MB2", role="PMOS diode (vbp)", nf=m3.nf // n3, id_a=ib,
                               worst="a unit of M3")
-    mb5 = dataclasses.replace(mb2, name="MB5", role="vbnc branch source")
-    p_tt = tables("pfet", "tt_27")
-    vsg5 = vgs_at(p_tt, "id_w_a_um", icasc / m5.w_um, m5.l_um, vdd - vsd3_v - t["vout_cm_v"], vsd3_v)
-    vgs7 = vgs_at(n_tt, "id_w_a_um", icasc / m7.w_um, m7.l_um, t["vout_cm_v"] - vds9_v, vds9_v)
-    mb4 = diode(tables, "MB4", "pfet", "PMOS cascode diode (vbpc)", vsd3_v + vsg5, ib)
-    mb3 = dataclasses.replace(mb3, nf=mb3.nf * round(mb4.id_a / ib), id_a=mb4.id_a)
-    mb6 = diode(tables, "MB6", "nfet", "NMOS cascode diode (vbnc)", vgs7 + vds9_v, ib)
-    mb5 = dataclasses.replace(mb5, nf=mb5.nf * round(mb6.id_a / ib), id_a=mb6.id_a)
     m2, m4, m6, m8, m10 = (dataclasses.replace(d, name=n) for d, n in
                            ((m1, "M2"), (m3, "M4"), (m5, "M6"), (m7, "M8"), (m9, "M10")))
-    devices = [m0, m1, m2, m3, m4, m5, m6, m7, m8, m9, m10, mb0, mb1, mb2, mb3, mb4, mb5, mb6]
-    plans = {process: plan(tables, {d.name: d for d in devices}, f"{process}_27", vdd, vcmi, t["vout_cm_v"], ib)
-             for process in PREDICT_CORNERS}
-    for device in devices:  # a fresh dict each: dataclasses.replace above shares the field's object
-        device.predict = {} if device.note else {p: plans[p]["devices"][device.name] for p in PREDICT_CORNERS}
+    devices = {d.name: d for d in (m0, m1, m2, m3, m4, m5, m6, m7, m8, m9, m10, mb0, mb1, mb2)}
+    devices |= {"MB3": mb0, "MB5": mb2}   # units, until the stacks' currents are known
+    design = {"ibias_a": ib, "n_tail": n_tail, "n3": n3}
+    vx = (tail["vx_min_v"], tail["vx_max_v"])
+
+    # Cascode biases (Sooch): a diode replica of the cascode, at its length and current density, so its Vgs follows
+    # the cascode's over temperature and body effect, over a triode level shift whose length leaves the stack's
+    # two devices equal least margins over the corners.
+    top = balanced_stack(tables, corners, devices, design, "top", m5, ("M3", "M5"), t["vout_max_v"], vx[0], ib)
+    devices |= top["devices"]
+    design["n4"] = top["multiple"]
+    bottom = balanced_stack(tables, corners, devices, design, "bottom", m7, ("M9", "M7"), t["vout_min_v"], vx[0], ib)
+    devices |= bottom["devices"]
+    design["n6"] = bottom["multiple"]
+    mb4, mb6 = devices["MB4"], devices["MB6"]
+    devices["MB3"] = dataclasses.replace(mb0, name="MB3", role="vbpc branch sink", nf=mb0.nf * design["n4"],
+                                         id_a=mb4.id_a)
+    devices["MB5"] = dataclasses.replace(mb2, name="MB5", role="vbnc branch source", nf=mb2.nf * design["n6"],
+                                         id_a=mb6.id_a)
+    order = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10",
+             "MB0", "MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8")
+    listed = [devices[name] for name in order]
+
+    plans = {}
+    for process in PREDICT_CORNERS:
+        n, p = tables("nfet", f"{process}_27"), tables("pfet", f"{process}_27")
+        plans[process] = margins.operating_point(n, p, devices, design, vdd, t["vout_cm_v"], vcmi)
+    for device in listed:  # a fresh dict each: dataclasses.replace above shares the field's object
+        twin = margins.HALF_OF.get(device.name, device.name)
+        device.predict = {} if device.note else {c: plans[c]["devices"][twin] for c in PREDICT_CORNERS}
+    rows = margins.margins(tables, devices, design, corners, (t["vout_min_v"], t["vout_max_v"]), vx)
+    least = margins.worst(rows)
+    short = margins.short(least, t["margin_v"])
     total, parts = offset_3sigma_v(t, avt, beta, {"M1": m1, "M3": m3, "M9": m9}, tables)
+    tt = plans["tt"]["devices"]
+    gain_tt = gain_db({k: tt[k] for k in ("M1", "M3", "M5", "M7", "M9")})
     return {
-        "devices": devices, "headroom": room, "tail": tail, "beta": beta, "cs_f": cs, "cp_f": cp,
+        "devices": listed, "headroom": room, "split": split, "tail": tail, "beta": beta, "cs_f": cs, "cp_f": cp,
         "ibias_a": ib, "itail_a": 2 * i1, "i1_a": i1, "icasc_a": icasc, "i3_a": i3, "gm1_s": gm1,
         "gmid_pair_ss_per_v": gmid_ss, "vsd3_v": vsd3_v, "vds9_v": vds9_v, "lengths_tried": tried,
         "lengths": {"l_pcasc_um": l5, "l_psrc_um": l3, "l_n_um": ln}, "gain_aim_met": aim_met,
-        "offset_3sigma_v": total,
-        "offset_parts_v": parts, "offset_steps": steps, "avt_v_um": avt, "plans": plans,
-        "gain_tt_db": gain_db({k: plans["tt"]["devices"][k] for k in ("M1", "M3", "M5", "M7", "M9")}),
+        "offset_3sigma_v": total, "offset_parts_v": parts, "offset_steps": steps, "avt_v_um": avt, "plans": plans,
+        "gain_tt_db": gain_tt, "margins": least, "short": short, "corners": corners, "margin_bar_v": t["margin_v"],
         "supply_current_a": 2 * i3 + ib + mb4.id_a + mb6.id_a + ib,
+        "trade_row": {"allowance_top_v": allowance_top_v, "allowance_bottom_v": allowance_bottom_v,
+                      "vdsat3_v": split["vdsat3_v"], "vdsat7_v": split["vdsat7_v"], "w3_um": m3.w_um,
+                      "w5_um": m5.w_um, "w7_um": m7.w_um, "w9_um": m9.w_um, "gain_tt_db": gain_tt,
+                      "least_top": min((least[n] for n in least if n in TOP_DEVICES), key=lambda r: r.margin_v),
+                      "least_bottom": min((least[n] for n in least if n in BOTTOM_DEVICES), key=lambda r: r.margin_v)},
     }
 
 
-DIODE_MULTIPLES = (1, 2, 3, 4)   # a cascode diode may take this many master currents to reach its VGS
+STACK_MULTIPLES = (1, 2, 3, 4)     # a cascode bias stack may take this many master currents
+SHIFT_L_UM = (0.5, 4.0)            # the level shift's length is sought in this range, on one 5 um finger
+STACKS = {"top": ("MB4", "MB7", "pfet", "PMOS cascode replica (vbpc)", "vbpc level shift (triode)", "n4"),
+          "bottom": ("MB6", "MB8", "nfet", "NMOS cascode replica (vbnc)", "vbnc level shift (triode)", "n6")}
 
 
-def diode(tables, name, kind, role, vgs_v, ib):
-    """A one-finger diode of 6 um whose L gives |VGS| = vgs_v (tt, 27 C) at the fewest whole master currents."""
-    for multiple in DIODE_MULTIPLES:
-        l_um = diode_l_for_vgs(tables, kind, vgs_v, multiple * ib, 6.0)
-        if l_um is not None:
-            return Device(name, kind, role, l_um, 6.0, 1, multiple * ib)
-    raise DesignError(f"{name}: no L up to {L_MAX_UM:g} um gives |VGS| = {vgs_v:.3f} V on a 6 um finger at up to "
-                      f"{DIODE_MULTIPLES[-1]} master currents")
+def replica(name, kind, role, cascode, multiple, ib):
+    """A diode at the cascode's length and current density carrying `multiple` master currents, or None where
+    no count of 5 to 7 um fingers gives that width."""
+    width = multiple * ib * cascode.w_um / cascode.id_a
+    nf = max(1, math.ceil(width / FINGER_MAX_UM - 1e-9))
+    if width / nf < FINGER_MIN_UM - 1e-9:
+        return None
+    return Device(name, kind, role, cascode.l_um, round(width / nf, 2), nf, multiple * ib)
+
+
+def balanced_stack(tables, corners, devices, design, side, cascode, stack, vout_v, vx_v, ib):
+    """The replica and level shift of one cascode bias: the fewest master currents whose shift, between the
+    lengths of SHIFT_L_UM, can give stack[0] (which a longer shift helps) and stack[1] (which it squeezes) equal
+    least margins; bisection on the length, a fixed count. Where no count of currents can, the last one's best end."""
+    name, shift_name, kind, role, shift_role, key = STACKS[side]
+
+    def least(diode, l_um):
+        shift = Device(shift_name, kind, shift_role, round(l_um, 3), FINGER_MIN_UM, 1, diode.id_a)
+        trial = devices | {name: diode, shift_name: shift}
+        try:
+            rows = margins.margins(tables, trial, design | {key: round(diode.id_a / ib)}, corners, (vout_v,),
+                                   (vx_v,), stack, sides=(side,))
+        except DesignError:  # the shift device cannot carry the current within its range: far too long
+            return math.inf, -math.inf
+        found = margins.worst(rows)
+        return found[stack[0]].margin_v, found[stack[1]].margin_v
+
+    chosen = None
+    for multiple in STACK_MULTIPLES:
+        diode = replica(name, kind, role, cascode, multiple, ib)
+        if diode is None:
+            continue
+        low, high = (math.log(v) for v in SHIFT_L_UM)
+        short_end, long_end = least(diode, SHIFT_L_UM[0]), least(diode, SHIFT_L_UM[1])
+        chosen = (diode, SHIFT_L_UM[1] if long_end[0] < long_end[1] else SHIFT_L_UM[0])
+        if not short_end[0] <= short_end[1] or not long_end[0] >= long_end[1]:
+            continue
+        for _ in range(BALANCE_STEPS):
+            middle = (low + high) / 2
+            helped, squeezed = least(diode, math.exp(middle))
+            low, high = (middle, high) if helped < squeezed else (low, middle)
+        chosen = (diode, math.exp((low + high) / 2))
+        break
+    if chosen is None:
+        raise DesignError(f"{name}: no replica of {cascode.name} on 5 to 7 um fingers at up to "
+                          f"{STACK_MULTIPLES[-1]} master currents")
+    diode, l_um = chosen
+    return {"multiple": round(diode.id_a / ib),
+            "devices": {name: diode, shift_name: Device(shift_name, kind, shift_role, round(l_um, 2), FINGER_MIN_UM,
+                                                        1, diode.id_a)}}
 
 
 def offset_3sigma_v(t, avt, beta, devices, tables):
@@ -369,66 +417,8 @@ def branch_prediction(tables, devices, corner, vdd, vsd3_v, vds9_v, vout_v):
             continue
         d = devices[name]
         lookup = tables(d.kind, corner)
-        vgs = vgs_at(lookup, "id_w_a_um", d.id_a / d.w_um, d.l_um, vds, vsb)
-        at[name] = point(lookup, d.l_um, vgs, vds, vsb, d.w_um)
+        at[name] = margins.figures(lookup, d, margins.vgs_for(lookup, d, d.id_a, vds, vsb), vds, vsb)
     return at
-
-
-def plan(tables, d, corner, vdd, vcmi, vout, ib):
-    """Every node of fc_ota in ota_ac's bias at one corner, from the tables, and each device's ID, gm, gds.
-
-    Currents are the design's (mirrors of the master current); each node follows from the device that sets it,
-    with a fixed count of passes where a node depends on its own body effect."""
-    n, p = tables("nfet", corner), tables("pfet", corner)
-
-    def vgs(device, vds, vsb):
-        lookup = n if device.kind == "nfet" else p
-        return vgs_at(lookup, "id_w_a_um", device.id_a / device.w_um, device.l_um, vds, vsb)
-
-    def at(device, vgs_v, vds_v, vsb_v):
-        return point(n if device.kind == "nfet" else p, device.l_um, vgs_v, vds_v, vsb_v, device.w_um)
-
-    v = {"vdd": vdd, "out": vout, "inp": vcmi}
-    v["vbn"] = vgs(d["MB0"], 0.7, 0.0)
-    for _ in range(PLAN_PASSES):
-        v["vbn"] = vgs(d["MB0"], v["vbn"], 0.0)
-    sg2 = 1.0
-    for _ in range(PLAN_PASSES):
-        sg2 = vgs(d["MB2"], sg2, 0.0)
-    v["vbp"] = vdd - sg2
-    sg4 = 1.0
-    for _ in range(PLAN_PASSES):
-        sg4 = vgs(d["MB4"], sg4, 0.0)
-    v["vbpc"] = vdd - sg4
-    gs6 = 1.0
-    for _ in range(PLAN_PASSES):
-        gs6 = vgs(d["MB6"], gs6, 0.0)
-    v["vbnc"] = gs6
-    v["fn"] = vdd - 0.25
-    for _ in range(PLAN_PASSES):
-        v["fn"] = v["vbpc"] + vgs(d["M5"], v["fn"] - vout, vdd - v["fn"])
-    v["sn"] = 0.3
-    for _ in range(PLAN_PASSES):
-        v["sn"] = v["vbnc"] - vgs(d["M7"], vout - v["sn"], v["sn"])
-    v["tail"] = 0.4
-    for _ in range(PLAN_PASSES):
-        v["tail"] = vcmi - vgs(d["M1"], v["fn"] - v["tail"], v["tail"])
-    v["cmfb"] = vgs(d["M9"], v["sn"], 0.0)
-    bias = {  # name: (|VGS|, |VDS|, |VSB|)
-        "M0": (v["vbn"], v["tail"], 0.0), "M1": (vcmi - v["tail"], v["fn"] - v["tail"], v["tail"]),
-        "M3": (vdd - v["vbp"], vdd - v["fn"], 0.0), "M5": (v["fn"] - v["vbpc"], v["fn"] - vout, vdd - v["fn"]),
-        "M7": (v["vbnc"] - v["sn"], vout - v["sn"], v["sn"]), "M9": (v["cmfb"], v["sn"], 0.0),
-        "MB0": (v["vbn"], v["vbn"], 0.0), "MB1": (v["vbn"], v["vbp"], 0.0), "MB3": (v["vbn"], v["vbpc"], 0.0),
-        "MB2": (sg2, sg2, 0.0), "MB5": (sg2, vdd - v["vbnc"], 0.0), "MB4": (sg4, sg4, 0.0), "MB6": (gs6, gs6, 0.0),
-    }
-    for twin, of in (("M2", "M1"), ("M4", "M3"), ("M6", "M5"), ("M8", "M7"), ("M10", "M9")):
-        bias[twin] = bias[of]
-    devices = {}
-    for name, (vgs_v, vds_v, vsb_v) in bias.items():
-        if d[name].note:
-            continue
-        devices[name] = at(d[name], vgs_v, vds_v, vsb_v)
-    return {"nodes": v, "devices": devices}
 
 
 CHOICES = ("l_pcasc_choices_um", "l_psrc_choices_um", "l_n_choices_um")
@@ -447,4 +437,12 @@ def read_targets(path):
                            for v in values)):
             raise DesignError(f"{path}: length.{key} must be a list of lengths from 0.15 to {L_MAX_UM:g} um")
         targets[key] = [float(v) for v in values]
+    headroom = read_toml(path).get("headroom", {})
+    for key in ("bias_allowance_top_v", "bias_allowance_bottom_v"):
+        steps = headroom.get(key)
+        if (not isinstance(steps, list) or not steps
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v >= 0 for v in steps)
+                or any(b <= a for a, b in zip(steps, steps[1:]))):
+            raise DesignError(f"{path}: headroom.{key} must be a rising list of voltages from 0")
+        targets[key] = [float(v) for v in steps]
     return targets

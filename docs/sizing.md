@@ -6,41 +6,80 @@ the tables; the simulated ones are in the proof below and in the note fc_ota sig
 
 ## Headroom at the lowest supply
 
-Output 0.6 to 1.2 V single-ended, 50 mV margin a device, VDD = 1.62 V.
+Output 0.6 to 1.2 V single-ended, 50 mV margin a device, VDD = 1.62 V. Each side keeps an allowance for its cascode bias's spread over the corners.
 
-| Side | Budget | Devices | Split used |
-|---|---|---|---|
-| top (PMOS) | 1.62 - 1.2 - 2 x 0.05 = 320 mV | Vdsat3 + Vdsat5 | 160 mV + 160 mV |
-| bottom (NMOS) | 0.6 - 2 x 0.05 = 500 mV | Vdsat7 + Vdsat9 | 225 mV + 225 mV, after 50 mV for M7's body effect |
+| Side | Budget | Allowance | Devices | Vdsat each, at its worst corner |
+|---|---|---|---|---|
+| top (PMOS) | 1.62 - 1.2 - 2 x 0.05 = 320 mV | 20 mV | M3, M5 | 150 mV |
+| bottom (NMOS) | 0.6 - 2 x 0.05 = 500 mV | 40 mV | M7, M9 | 230 mV |
 
-The reference paper's split (section IV.D: one budget over four devices, Vdsat(P) = 2 Vdsat(N)), redone at 1.62 V: 1.62 - 0.6 - 4 x 0.05 = 820 mV, so Vdsat(N) = 137 mV and Vdsat(P) = 273 mV. The PMOS side would need 547 mV against the 320 mV left above a 1.2 V output, so the 2:1 ratio does not fit; with the output CM fixed at 0.9 V each side is split on its own, and P:N is 0.71.
-
-Planned bias beyond the split: M3/M4's Vsd = Vdsat3 + margin + 50 mV = 260 mV (through vbpc), M9/M10's Vds = 325 mV (through vbnc): the saturation edge is soft.
+The reference paper's split (section IV.D: one budget over four devices, Vdsat(P) = 2 Vdsat(N)), redone at 1.62 V: 1.62 - 0.6 - 4 x 0.05 = 820 mV, so Vdsat(N) = 137 mV and Vdsat(P) = 273 mV. The PMOS side would need 547 mV against the 320 mV left above a 1.2 V output, so the 2:1 ratio does not fit; with the output CM fixed at 0.9 V each side is split on its own, and P:N is 0.65.
 
 Each device with a Vdsat target takes the current density at which the tables' Vdsat reaches it at its worst
-corner (the table corner that needs the least ID/W, ss at 85 C for both kinds here); fingers are 5 to 7 um
-wide (the tables' model bin), and a unit under 5 um is widened, which only lowers its Vdsat.
+corner (the table corner that needs the least ID/W); fingers are 5 to 7 um wide (the tables' model bin), and a
+unit under 5 um is widened, which only lowers its Vdsat.
+
+## Cascode biases
+
+Each cascode gate comes from a diode-connected replica of the cascode (MB4 of M5, MB6 of M7): same length, same
+current density, same body, so its gate-source voltage follows the cascode's over process, temperature and body
+effect. A triode device under the replica (MB7, MB8), its gate on the same node, shifts the replica's source, and
+that shift sets Vsd3 and Vds9. The shift device's length is chosen by bisection so that the two stacked devices
+of its side have equal least margins over the corners.
+
+| Stack | Replica | Level shift | Current |
+|---|---|---|---|
+| M5 | MB4: W 18.57 um (3 x 6.19), L 0.5 um | MB7: W 5 um, L 0.78 um | 20 uA |
+| M7 | MB6: W 22.2 um (4 x 5.55), L 2 um | MB8: W 5 um, L 2.15 um | 60 uA |
+
+## Margins at full-scale output
+
+Vds - Vdsat of each device of one half, planned from the tables at each of the specification's 21 corners, at both full-scale outputs (0.6 and 1.2 V) and both ends of the OTA's input CM in hold; the other half is the same at the opposite output. The bar is 50 mV; exactly at the bar passes. Least first, in mV.
+
+| Device | Least margin | Corner | Output (V) | Input CM (V) | |
+|---|---|---|---|---|---|
+| MB8 | -192 | ss_1v98_85 | 0.6 | 1.036 | triode by design |
+| MB7 | -106 | ss_1v98_85 | 0.6 | 1.036 | triode by design |
+| M5, M6 | 53 | fs_1v62_85 | 1.2 | 1.144 | met |
+| M3, M4 | 54 | sf_1v62_m40 | 1.2 | 1.036 | met |
+| M7, M8 | 62 | ss_1v98_85 | 0.6 | 1.144 | met |
+| M9, M10 | 66 | fs_1v62_m40 | 0.6 | 1.036 | met |
+| MB3 | 82 | sf_1v62_m40 | 0.6 | 1.036 | met |
+| M0 | 154 | fs_1v62_m40 | 0.6 | 1.036 | met |
+| MB1 | 264 | sf_1v62_m40 | 0.6 | 1.036 | met |
+| MB5 | 331 | fs_1v62_85 | 0.6 | 1.036 | met |
+| MB0 | 505 | sf_1v62_85 | 0.6 | 1.036 | met |
+| MB6 | 556 | sf_1v62_85 | 0.6 | 1.036 | met |
+| MB4 | 838 | fs_1v62_85 | 0.6 | 1.036 | met |
+| MB2 | 840 | fs_1v62_85 | 0.6 | 1.036 | met |
+| M1, M2 | 845 | sf_1v62_85 | 0.6 | 1.144 | met |
+
+Allowances tried, first to last (the last is the design):
+
+| Top | Bottom | Vdsat3, 5 | Vdsat7, 9 | W3, W5 (um) | W7, W9 (um) | Gain at tt | Least top | Least bottom |
+|---|---|---|---|---|---|---|---|---|
+| 20 mV | 40 mV | 150 mV | 230 mV | 829.2, 259.92 | 103.65, 98.55 | 65.1 dB | MB7 -106 mV | MB8 -192 mV |
 
 ## Gain and lengths
 
 A = gm1 Rout, Rout = Rup || Rdown, Rup = ro5 + ro31 + gm5 ro5 ro31 (ro31 = ro3 || ro1), Rdown = ro7 + ro9 +
-gm7 ro7 ro9. Lengths tried, shortest PMOS cascode first, for a predicted gain at tt of at least 68 dB: 75 sets; taken: M5/M6 0.5 um, M3/M4 1 um, M7 to M10 1 um. Predicted at tt, 27 C, 1.8 V from the planned operating point: 68.4 dB.
+gm7 ro7 ro9. Lengths tried, shortest PMOS cascode first, for a predicted gain at tt of at least 65 dB: 3 sets; taken: M5/M6 0.5 um, M3/M4 1 um, M7 to M10 2 um. Predicted at tt, 27 C, 1.8 V from the planned operating point: 65.1 dB.
 
 ## Loop, currents and tail (DR1, DR4)
 
 | Figure | Value |
 |---|---|
 | Cs, Cp (top-plate allowance) | 500 fF, 50 fF |
-| beta = Cs / (Cs + Cp + Cgg1) | 0.698 |
+| beta = Cs / (Cs + Cp + Cgg1) | 0.545 |
 | unity-gain frequency aimed at | 200 MHz at tt, 150 MHz at ss |
-| pair gm/ID | 15 /V at tt, 13.3 /V at the worst ss table |
-| gm1 needed | 2.61 mS |
-| I1, Icasc, I3, Itail | 180, 180, 360, 360 uA |
+| pair gm/ID | 18 /V at tt, 16.0 /V at the worst ss table |
+| gm1 needed | 3.52 mS |
+| I1, Icasc, I3, Itail | 200, 280, 480, 400 uA |
 | master current into ibias | 20 uA (every branch a whole multiple, DR1) |
-| OTA supply current (M3 + M4 + bias) | 0.860 mA |
-| VGS1 at ss, -40 C with body effect | 0.817 V |
-| least OTA input CM (tail Vdsat + trim switch + margin below it) | 1.067 V |
-| vcmi chosen | 1.14 V; OTA input CM in hold 1.070 to 1.210 V |
+| OTA supply current (M3 + M4 + bias) | 1.080 mA |
+| VGS1 at ss, -40 C with body effect | 0.776 V |
+| least OTA input CM (tail Vdsat + trim switch + margin below it) | 1.026 V |
+| vcmi chosen | 1.09 V; OTA input CM in hold 1.036 to 1.144 V |
 
 ## Offset budget (DR7)
 
@@ -49,36 +88,38 @@ with the engine's pair Avt: 5.84 mV um (nfet), 8.87 mV um (pfet).
 
 | Contribution | Input-referred sigma |
 |---|---|
-| M1 | 1.107 mV |
-| M3 | 0.633 mV |
-| M9 | 0.636 mV |
+| M1 | 0.711 mV |
+| M3 | 0.522 mV |
+| M9 | 0.302 mV |
 | switches' share (allowance, output) | 1.00 mV |
-| output 3 sigma | 7.13 mV (aim 7.5 mV, 0 length steps) |
+| output 3 sigma | 6.13 mV (aim 7.5 mV, 0 length steps) |
 
 ## Devices, predicted at tt, 27 C, 1.8 V
 
 | Device | Kind | Role | W (um) | L (um) | Fingers | ID (uA) | gm/ID (1/V) | gm (mS) | gds (uS) | Vdsat target, worst corner |
 |---|---|---|---|---|---|---|---|---|---|---|
-| M0 | nfet | tail | 180 | 1 | 36 | 348.3 | 14.0 | 4.883 | 47.84 | 150 mV, ss_85 |
-| M1 | nfet | input pair | 55.76 | 0.5 | 8 | 180.8 | 15.0 | 2.710 | 18.44 | tt_27 (gm/ID) |
-| M2 | nfet | input pair | 55.76 | 0.5 | 8 | 180.8 | 15.0 | 2.710 | 18.44 | tt_27 (gm/ID) |
-| M3 | pfet | PMOS source | 522 | 1 | 90 | 345.3 | 12.0 | 4.128 | 58.11 | 160 mV, ss_85 |
-| M4 | pfet | PMOS source | 522 | 1 | 90 | 345.3 | 12.0 | 4.128 | 58.11 | 160 mV, ss_85 |
-| M5 | pfet | PMOS cascode | 143.22 | 0.5 | 21 | 180.0 | 12.4 | 2.228 | 21.03 | 160 mV, ss_85 |
-| M6 | pfet | PMOS cascode | 143.22 | 0.5 | 21 | 180.0 | 12.4 | 2.228 | 21.03 | 160 mV, ss_85 |
-| M7 | nfet | NMOS cascode | 33.95 | 1 | 5 | 180.4 | 9.4 | 1.693 | 14.94 | 225 mV, ss_85 |
-| M8 | nfet | NMOS cascode | 33.95 | 1 | 5 | 180.4 | 9.4 | 1.693 | 14.94 | 225 mV, ss_85 |
-| M9 | nfet | NMOS sink (cmfb) | 31 | 1 | 5 | 180.1 | 8.7 | 1.568 | 39.05 | 225 mV, ss_85 |
-| M10 | nfet | NMOS sink (cmfb) | 31 | 1 | 5 | 180.1 | 8.7 | 1.568 | 39.05 | 225 mV, ss_85 |
+| M0 | nfet | tail | 200 | 1 | 40 | 387.0 | 14.0 | 5.426 | 53.23 | 150 mV, ss_85 |
+| M1 | nfet | input pair | 135 | 0.5 | 20 | 194.2 | 18.3 | 3.550 | 23.19 | tt_27 (gm/ID) |
+| M2 | nfet | input pair | 135 | 0.5 | 20 | 194.2 | 18.3 | 3.550 | 23.19 | tt_27 (gm/ID) |
+| M3 | pfet | PMOS source | 829.2 | 1 | 120 | 455.4 | 12.4 | 5.667 | 159.77 | 150 mV, ss_85 |
+| M4 | pfet | PMOS source | 829.2 | 1 | 120 | 455.4 | 12.4 | 5.667 | 159.77 | 150 mV, ss_85 |
+| M5 | pfet | PMOS cascode | 259.92 | 0.5 | 38 | 261.0 | 13.2 | 3.451 | 29.82 | 150 mV, ss_85 |
+| M6 | pfet | PMOS cascode | 259.92 | 0.5 | 38 | 261.0 | 13.2 | 3.451 | 29.82 | 150 mV, ss_85 |
+| M7 | nfet | NMOS cascode | 103.65 | 2 | 15 | 261.3 | 9.9 | 2.576 | 17.55 | 230 mV, ss_85 |
+| M8 | nfet | NMOS cascode | 103.65 | 2 | 15 | 261.3 | 9.9 | 2.576 | 17.55 | 230 mV, ss_85 |
+| M9 | nfet | NMOS sink (cmfb) | 98.55 | 2 | 15 | 261.4 | 9.3 | 2.422 | 74.69 | 230 mV, ss_85 |
+| M10 | nfet | NMOS sink (cmfb) | 98.55 | 2 | 15 | 261.4 | 9.3 | 2.422 | 74.69 | 230 mV, ss_85 |
 | MB0 | nfet | master diode (vbn) | 10 | 1 | 2 | 20.0 | 14.0 | 0.279 | 1.66 | 150 mV, a unit of M0 |
-| MB1 | nfet | vbp branch sink | 10 | 1 | 2 | 20.0 | 14.0 | 0.279 | 1.69 | 150 mV, a unit of M0 |
-| MB2 | pfet | PMOS diode (vbp) | 29 | 1 | 5 | 20.0 | 12.0 | 0.241 | 0.51 | 160 mV, a unit of M3 |
-| MB3 | nfet | vbpc branch sink | 10 | 1 | 2 | 19.4 | 14.0 | 0.272 | 2.43 | 150 mV, a unit of M0 |
-| MB4 | pfet | PMOS cascode diode (vbpc) | 6 | 1.59 | 1 | 20.0 | 4.9 | 0.099 | 0.26 | - |
-| MB5 | pfet | vbnc branch source | 116 | 1 | 20 | 78.9 | 12.0 | 0.950 | 3.39 | 160 mV, a unit of M3 |
-| MB6 | nfet | NMOS cascode diode (vbnc) | 6 | 3.46 | 1 | 80.0 | 2.9 | 0.232 | 1.72 | - |
+| MB1 | nfet | vbp branch sink | 10 | 1 | 2 | 20.0 | 14.0 | 0.279 | 1.68 | 150 mV, a unit of M0 |
+| MB2 | pfet | PMOS diode (vbp) | 34.55 | 1 | 5 | 20.1 | 12.7 | 0.254 | 0.52 | 150 mV, a unit of M3 |
+| MB3 | nfet | vbpc branch sink | 10 | 1 | 2 | 19.6 | 14.0 | 0.275 | 2.05 | 150 mV, a unit of M0 |
+| MB4 | pfet | PMOS cascode replica (vbpc) | 18.57 | 0.5 | 3 | 19.6 | 13.1 | 0.258 | 1.79 | - |
+| MB5 | pfet | vbnc branch source | 103.65 | 1 | 15 | 59.5 | 12.7 | 0.754 | 2.23 | 150 mV, a unit of M3 |
+| MB6 | nfet | NMOS cascode replica (vbnc) | 22.2 | 2 | 4 | 59.5 | 9.6 | 0.570 | 3.40 | - |
+| MB7 | pfet | vbpc level shift (triode) | 5 | 0.78 | 1 | 19.6 | 4.6 | 0.090 | 42.67 | - |
+| MB8 | nfet | vbnc level shift (triode) | 5 | 2.15 | 1 | 59.3 | 2.5 | 0.151 | 134.20 | - |
 
-Planned nodes at tt: vdd 1.800 V, out 0.900 V, inp 1.140 V, vbn 0.699 V, vbp 0.671 V, vbpc 0.389 V, vbnc 1.180 V, fn 1.540 V, sn 0.325 V, tail 0.357 V, cmfb 0.799 V.
+Planned nodes at tt: vdd 1.800 V, out 0.900 V, inp 1.090 V, vbn 0.699 V, vbp 0.685 V, vbpc 0.473 V, pshift 1.594 V, vbnc 1.081 V, nshift 0.266 V, fn 1.594 V, sn 0.270 V, tail 0.357 V, cmfb 0.761 V.
 
 <!-- proof -->
 ## Operating-point proof
