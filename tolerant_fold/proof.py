@@ -111,7 +111,7 @@ def op_control(kinds, quantities=tuple(QUANTITIES)):
     """ngspice control lines: an operating point, then each device's quantities printed as name = value.
 
     kinds: {device: "nfet" | "pfet"}. The cell's instance XNAME is flattened by ngspice to
-    m.xdut.xNAME.msky130_fd_pr__KIND_01v8 (lower case); tolerant_fold/hand_gain.py reads five devices so."""
+    m.xdut.xNAME.msky130_fd_pr__KIND_01v8 (lower case); tolerant_fold/hand_gain.py reads its devices so."""
     lines = ["op"]
     for device in sorted(kinds, key=device_order):
         instance = f"@m.xdut.x{device.lower()}.m{netlist.MODELS[kinds[device]]}"
