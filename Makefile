@@ -46,7 +46,7 @@ check: build/gds/fc_ota.gds
 
 # the last sign-off run's figures, a corner a line, for the sign-off note
 table:
-	$(TF) table fc_ota --rows ota_dc_gain phase_margin full_scale_error
+	$(TF) table fc_ota --rows ota_dc_gain phase_margin full_scale_error full_scale_gain
 
 pytest:
 	$(PYTHON) -m pytest -q
