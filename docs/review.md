@@ -26,6 +26,6 @@ Found by reading the plan and the specification; each held for the plan as writt
 
 | Case | In short | Here |
 |---|---|---|
-| 1 | No row compares the held output with the input, so a full-scale output compressed by falling gain passes every row | The OTA's static part is a row of fc_ota's own configuration, full_scale_error: bench ota_swing closes the hold's loop at DC with the sizing's beta and reads \|vout_d - vin_d - vout_d(0)\| at +-0.6 V and input CM 0.8 and 1.0 V, against the 2.34 mV bar of hold_settling. The block's check (stretched track, chosen code) waits for sample_hold: `unbuilt:full_scale_check` |
+| 1 | No row compares the held output with the input, so a full-scale output compressed by falling gain passes every row | The OTA's static part is a row of fc_ota's own configuration, full_scale_error: bench ota_swing closes the hold's loop at DC with the sizing's beta and reads \|vout_d - vin_d - vout_d(0)\| at +-0.6 V and input CM 0.8 and 1.0 V, against the 2.34 mV bar of hold_settling. The same bench reads the gain at those four points for the row full_scale_gain (60.2 dB), which is open in signoff/pending. The block's check (stretched track, chosen code) waits for sample_hold: `unbuilt:full_scale_check` |
 | 2 | The bias start-up is never tested from the zero-current state | not built yet (cgm_bias): `unbuilt:startup_check` holds the rule: VDD ramped from 0 V with every node discharged, fast and slow, every corner; the master current reaches its value, the start-up device then turns off |
 | 3 | loop_gain holds ph2 static, where the flip switches' boosted gates have no valid DC voltage | not built yet (boot_switch, sample_hold): `unbuilt:flip_gate_ports` holds the rule: the boosted gates become test ports, biased in loop_gain through 1 GH inductors at the voltages of the clocked transient at the same corner and code |

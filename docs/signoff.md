@@ -81,3 +81,27 @@ phase margin 66.1 deg (sf_1v62_m40). At the extracted worst corners the layout c
 (ss_1v62_85) and 1.1 deg of phase margin (sf_1v62_m40). An earlier, smaller layout of the same day lost its
 gain to the supply wiring (vss rising up to 13 mV under the tail, the tail 8 % short of its mirror ratio; an
 operating point of its extracted bench); that cause is not re-checked on this layout.
+
+## Gain at full-scale output
+
+The row full_scale_gain was added after the run above and is not in its tables. The gain rule (60.2 dB)
+holds over the whole output swing, while ota_dc_gain is read at a balanced output. Bench ota_swing therefore
+also reads the differential gain at 1 kHz at its four full-scale points (vin_d = +-0.6 V at input CM 0.8 and
+1.0 V), and fs_gain_db is the least of the four. The hold's DC loop is open at 1 kHz there, and the CM loop
+stays closed as the switched-capacitor CMFB holds the output CM in hold. A frozen cmfb would read
+gm1 (Rp + Rn) / 2 at an unbalanced output instead of the smaller gm1 2 Rp Rn / (Rp + Rn).
+
+We ran `signoff sim signoff/fc_ota.toml ota_swing --corner C` at all 21 corners on commit 636400a (sizes of
+ef264c5), extracted and with `--schematic`:
+
+| fs_gain_db | Extracted | Schematic |
+|---|---|---|
+| least | 46.9 dB (fs_1v62_85) | 50.1 dB (fs_1v62_85) |
+| 85 C, 1.62 V | 46.9 to 48.4 dB | 50.1 to 51.2 dB |
+| 85 C, 1.98 V | 53.9 to 55.0 dB | 59.1 to 60.2 dB |
+| tt | 62.0 dB | 66.4 dB |
+| -40 C | 61.2 to 65.4 dB | 65.2 to 70.2 dB |
+
+Every 85 C corner fails extracted, and every one but ff_1v98_85 (60.25 dB) on the schematic, so the row
+stands in signoff/pending. The same runs read swing_err_mv equal to the table above at all 21 corners, to the
+two decimals shown.
