@@ -19,12 +19,21 @@ def test_headroom_at_1v62(targets):
     # top (PMOS M3 + M5): 1.62 - 1.2 - 2 x 0.05 = 0.32 V; bottom (NMOS M7 + M9): 0.6 - 2 x 0.05 = 0.50 V
     assert room["top_v"] == pytest.approx(0.32, abs=1e-9)
     assert room["bottom_v"] == pytest.approx(0.50, abs=1e-9)
-    assert room["vdsat3_v"] == pytest.approx(0.16, abs=1e-9) and room["vdsat5_v"] == pytest.approx(0.16, abs=1e-9)
-    # 0.50 - 0.05 body allowance, halved: 225 mV each; swapped P and N would give 160
-    assert room["vdsat7_v"] == pytest.approx(0.225, abs=1e-9) and room["vdsat9_v"] == pytest.approx(0.225, abs=1e-9)
     # the paper's split: 1.62 - 0.6 - 4 x 0.05 = 0.82 V over 2 N + 4 N: N 137 mV, P 273 mV; the top would need 547 mV
     assert room["paper_n_v"] == pytest.approx(0.82 / 6, abs=1e-9)
     assert not room["paper_fits"]
+
+
+def test_split_after_the_bias_allowances(targets):
+    split = budget.split(budget.headroom(targets), 0.02, 0.04)
+    # top (0.32 - 0.02) / 2 = 150 mV for M3 and M5; bottom (0.50 - 0.04) / 2 = 230 mV; swapped P and N fails
+    assert split["vdsat3_v"] == pytest.approx(0.15, abs=1e-9) and split["vdsat5_v"] == pytest.approx(0.15, abs=1e-9)
+    assert split["vdsat7_v"] == pytest.approx(0.23, abs=1e-9) and split["vdsat9_v"] == pytest.approx(0.23, abs=1e-9)
+
+
+def test_allowance_past_the_budget_stops(targets):
+    with pytest.raises(DesignError, match="leave no headroom"):
+        budget.split(budget.headroom(targets), 0.33, 0.04)
 
 
 def test_no_headroom_stops(targets):

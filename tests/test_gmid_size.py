@@ -75,7 +75,7 @@ def test_missing_table_stops_naming_it(targets, tmp_path):
 
 def test_bad_length_choices_stop_naming_file_and_key(tmp_path):
     bad = tmp_path / "targets.toml"
-    bad.write_text(TARGETS.read_text().replace("l_n_choices_um = [0.5, 0.7, 1.0]", "l_n_choices_um = [0.05]"))
+    bad.write_text(TARGETS.read_text().replace("l_n_choices_um = [1.0, 1.5, 2.0]", "l_n_choices_um = [0.05]"))
     with pytest.raises(DesignError, match=f"{bad}: length.l_n_choices_um"):
         gmid_size.read_targets(bad)
 

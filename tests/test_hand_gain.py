@@ -10,7 +10,7 @@ from tolerant_fold import DesignError, benches, hand_gain, netlist, ngspice
 from conftest import ROOT
 
 TT = ("tt", 27, {"vdd": 1.8, "cload": 1e-12})
-SS_1V62_85 = ("ss", 85, {"vdd": 1.62, "cload": 1e-12})
+SS_85_1V55 = ("ss", 85, {"vdd": 1.55, "cload": 1e-12})   # below the supply range: M6 out of saturation
 
 
 @pytest.fixture(scope="module")
@@ -62,16 +62,17 @@ def at_full_scale(bench_text):
     return text
 
 
-def test_full_scale_gain_matches_hand_gm1_rout_at_ss_1v62_85(built, tmp_path):
+def test_full_scale_gain_matches_hand_gm1_rout_at_ss_85_below_the_supply_range(built, tmp_path):
     """ota_swing's gain at vin_d = +0.6 V, input CM 0.8 V (fs_gain_hi08_db) against gm1 2 Rp Rn / (Rp + Rn)
-    from an operating point of the same deck at that point, schematic at ss, 1.62 V, 85 C.
+    from an operating point of the same deck at that point, schematic at ss, 85 C and 1.55 V.
 
-    1.5 dB catches a factor of 2 (6 dB) in gm1 or in both Rout, and a frozen cmfb (gm1 (Rp + Rn) / 2) when
-    the two sides differ enough. They do at the sizes of commit ef264c5: with outp at 1.2 V and outn at 0.6 V,
-    M6 and M7 are near the edge of saturation and Rn is about 3.2 Rp. There the frozen-CM formula stands
-    3.1 dB above the simulated gain, and the bench with its CM loop low-passed like Exd reads 2.3 dB more."""
+    1.5 dB catches a factor of 2 (6 dB) in gm1 or in both Rout, and a frozen cmfb (gm1 (Rp + Rn) / 2) where the
+    two sides differ enough. The supply sits below the range so that they do: with outp at 1.2 V, M6 leaves
+    saturation and Rn is some 8 Rp, and the frozen-CM formula stands 8 dB above the bench (0.3 dB for the held-CM
+    one, sizes of the re-sizing for full-scale output). At 1.62 V the sides of those sizes differ by 1.8 only,
+    and the frozen-CM formula lands 1.1 dB from the bench, within the bar."""
     cell, _ = built
-    process, temp_c, params = SS_1V62_85
+    process, temp_c, params = SS_85_1V55
     swing_bench = benches.write("ota_swing", ROOT / "design/sizes.toml", tmp_path)
     swing = ngspice.simulate(swing_bench, [cell], process, temp_c, params, tmp_path / "swing")
     op_bench = tmp_path / "ota_swing_op.sp"

@@ -219,7 +219,7 @@ def test_placement_without_the_reach_rule_stops_naming_lu2(out_dir, monkeypatch)
     """The cascodes centred beside the tall pair cell, as before the rule, leave M8's far corner out of the strip's
     reach; Magic flagged LU.2 there. The plan stops and names it."""
     monkeypatch.setattr(route, "BLOCK_REACH_UM", 1000.0)
-    with pytest.raises(DesignError, match=r"latch-up: LU\.2: M8's N-diffusion"):
+    with pytest.raises(DesignError, match=r"latch-up: .*LU\.2: M8's N-diffusion"):
         build.plan("fc_ota", SIZES, out_dir)
 
 

@@ -7,5 +7,5 @@ nf = 1
 l_um = [0.42, 0.5, 0.6, 0.7]
 vgs_step_v = 0.025
 vgs_max_v = 1.8
-vds_v = [0.05, 0.15, 0.3, 0.5, 0.75, 1.05, 1.4, 1.8]
+vds_v = [0.05, 0.15, 0.2, 0.25, 0.3, 0.5, 0.75, 1.05, 1.4, 1.8]
 vsb_v = [0.0, 0.3, 0.6, 0.9]

@@ -29,8 +29,8 @@ of its side have equal least margins over the corners.
 
 | Stack | Replica | Level shift | Current |
 |---|---|---|---|
-| M5 | MB4: W 18.57 um (3 x 6.19), L 0.5 um | MB7: W 5 um, L 0.78 um | 20 uA |
-| M7 | MB6: W 22.2 um (4 x 5.55), L 2 um | MB8: W 5 um, L 2.15 um | 60 uA |
+| M5 | MB4: W 18.45 um (3 x 6.15), L 0.5 um | MB7: W 5 um, L 0.79 um | 20 uA |
+| M7 | MB6: W 22.16 um (4 x 5.54), L 2 um | MB8: W 5 um, L 2.15 um | 60 uA |
 
 ## Margins at full-scale output
 
@@ -40,30 +40,30 @@ Vds - Vdsat of each device of one half, planned from the tables at each of the s
 |---|---|---|---|---|---|
 | MB8 | -192 | ss_1v98_85 | 0.6 | 1.036 | triode by design |
 | MB7 | -106 | ss_1v98_85 | 0.6 | 1.036 | triode by design |
-| M5, M6 | 53 | fs_1v62_85 | 1.2 | 1.144 | met |
-| M3, M4 | 54 | sf_1v62_m40 | 1.2 | 1.036 | met |
+| M5, M6 | 52 | fs_1v62_85 | 1.2 | 1.144 | met |
+| M3, M4 | 53 | sf_1v62_m40 | 1.2 | 1.036 | met |
 | M7, M8 | 62 | ss_1v98_85 | 0.6 | 1.144 | met |
 | M9, M10 | 66 | fs_1v62_m40 | 0.6 | 1.036 | met |
-| MB3 | 82 | sf_1v62_m40 | 0.6 | 1.036 | met |
+| MB3 | 83 | sf_1v62_m40 | 0.6 | 1.036 | met |
 | M0 | 154 | fs_1v62_m40 | 0.6 | 1.036 | met |
 | MB1 | 264 | sf_1v62_m40 | 0.6 | 1.036 | met |
 | MB5 | 331 | fs_1v62_85 | 0.6 | 1.036 | met |
 | MB0 | 505 | sf_1v62_85 | 0.6 | 1.036 | met |
 | MB6 | 556 | sf_1v62_85 | 0.6 | 1.036 | met |
-| MB4 | 838 | fs_1v62_85 | 0.6 | 1.036 | met |
+| MB4 | 839 | fs_1v62_85 | 0.6 | 1.036 | met |
 | MB2 | 840 | fs_1v62_85 | 0.6 | 1.036 | met |
-| M1, M2 | 845 | sf_1v62_85 | 0.6 | 1.144 | met |
+| M1, M2 | 844 | sf_1v62_85 | 0.6 | 1.144 | met |
 
 Allowances tried, first to last (the last is the design):
 
 | Top | Bottom | Vdsat3, 5 | Vdsat7, 9 | W3, W5 (um) | W7, W9 (um) | Gain at tt | Least top | Least bottom |
 |---|---|---|---|---|---|---|---|---|
-| 20 mV | 40 mV | 150 mV | 230 mV | 829.2, 259.92 | 103.65, 98.55 | 65.1 dB | MB7 -106 mV | MB8 -192 mV |
+| 20 mV | 40 mV | 150 mV | 230 mV | 823.2, 258.26 | 103.5, 98.55 | 65.9 dB | MB7 -106 mV | MB8 -192 mV |
 
 ## Gain and lengths
 
 A = gm1 Rout, Rout = Rup || Rdown, Rup = ro5 + ro31 + gm5 ro5 ro31 (ro31 = ro3 || ro1), Rdown = ro7 + ro9 +
-gm7 ro7 ro9. Lengths tried, shortest PMOS cascode first, for a predicted gain at tt of at least 65 dB: 3 sets; taken: M5/M6 0.5 um, M3/M4 1 um, M7 to M10 2 um. Predicted at tt, 27 C, 1.8 V from the planned operating point: 65.1 dB.
+gm7 ro7 ro9. Lengths tried, shortest PMOS cascode first, for a predicted gain at tt of at least 66 dB: 3 sets; taken: M5/M6 0.5 um, M3/M4 1 um, M7 to M10 2 um. Predicted at tt, 27 C, 1.8 V from the planned operating point: 65.9 dB.
 
 ## Loop, currents and tail (DR1, DR4)
 
@@ -92,65 +92,67 @@ with the engine's pair Avt: 5.84 mV um (nfet), 8.87 mV um (pfet).
 | M3 | 0.522 mV |
 | M9 | 0.302 mV |
 | switches' share (allowance, output) | 1.00 mV |
-| output 3 sigma | 6.13 mV (aim 7.5 mV, 0 length steps) |
+| output 3 sigma | 6.14 mV (aim 7.5 mV, 0 length steps) |
 
 ## Devices, predicted at tt, 27 C, 1.8 V
 
 | Device | Kind | Role | W (um) | L (um) | Fingers | ID (uA) | gm/ID (1/V) | gm (mS) | gds (uS) | Vdsat target, worst corner |
 |---|---|---|---|---|---|---|---|---|---|---|
-| M0 | nfet | tail | 200 | 1 | 40 | 387.0 | 14.0 | 5.426 | 53.23 | 150 mV, ss_85 |
-| M1 | nfet | input pair | 135 | 0.5 | 20 | 194.2 | 18.3 | 3.550 | 23.19 | tt_27 (gm/ID) |
-| M2 | nfet | input pair | 135 | 0.5 | 20 | 194.2 | 18.3 | 3.550 | 23.19 | tt_27 (gm/ID) |
-| M3 | pfet | PMOS source | 829.2 | 1 | 120 | 455.4 | 12.4 | 5.667 | 159.77 | 150 mV, ss_85 |
-| M4 | pfet | PMOS source | 829.2 | 1 | 120 | 455.4 | 12.4 | 5.667 | 159.77 | 150 mV, ss_85 |
-| M5 | pfet | PMOS cascode | 259.92 | 0.5 | 38 | 261.0 | 13.2 | 3.451 | 29.82 | 150 mV, ss_85 |
-| M6 | pfet | PMOS cascode | 259.92 | 0.5 | 38 | 261.0 | 13.2 | 3.451 | 29.82 | 150 mV, ss_85 |
-| M7 | nfet | NMOS cascode | 103.65 | 2 | 15 | 261.3 | 9.9 | 2.576 | 17.55 | 230 mV, ss_85 |
-| M8 | nfet | NMOS cascode | 103.65 | 2 | 15 | 261.3 | 9.9 | 2.576 | 17.55 | 230 mV, ss_85 |
-| M9 | nfet | NMOS sink (cmfb) | 98.55 | 2 | 15 | 261.4 | 9.3 | 2.422 | 74.69 | 230 mV, ss_85 |
-| M10 | nfet | NMOS sink (cmfb) | 98.55 | 2 | 15 | 261.4 | 9.3 | 2.422 | 74.69 | 230 mV, ss_85 |
+| M0 | nfet | tail | 200 | 1 | 40 | 386.6 | 14.0 | 5.421 | 53.80 | 150 mV, ss_85 |
+| M1 | nfet | input pair | 135 | 0.5 | 20 | 194.1 | 18.3 | 3.547 | 23.17 | tt_27 (gm/ID) |
+| M2 | nfet | input pair | 135 | 0.5 | 20 | 194.1 | 18.3 | 3.547 | 23.17 | tt_27 (gm/ID) |
+| M3 | pfet | PMOS source | 823.2 | 1 | 120 | 457.1 | 12.5 | 5.721 | 134.32 | 150 mV, ss_85 |
+| M4 | pfet | PMOS source | 823.2 | 1 | 120 | 457.1 | 12.5 | 5.721 | 134.32 | 150 mV, ss_85 |
+| M5 | pfet | PMOS cascode | 258.26 | 0.5 | 37 | 262.9 | 13.2 | 3.463 | 29.98 | 150 mV, ss_85 |
+| M6 | pfet | PMOS cascode | 258.26 | 0.5 | 37 | 262.9 | 13.2 | 3.463 | 29.98 | 150 mV, ss_85 |
+| M7 | nfet | NMOS cascode | 103.5 | 2 | 15 | 263.3 | 9.8 | 2.583 | 17.66 | 230 mV, ss_85 |
+| M8 | nfet | NMOS cascode | 103.5 | 2 | 15 | 263.3 | 9.8 | 2.583 | 17.66 | 230 mV, ss_85 |
+| M9 | nfet | NMOS sink (cmfb) | 98.55 | 2 | 15 | 263.3 | 9.3 | 2.443 | 75.88 | 230 mV, ss_85 |
+| M10 | nfet | NMOS sink (cmfb) | 98.55 | 2 | 15 | 263.3 | 9.3 | 2.443 | 75.88 | 230 mV, ss_85 |
 | MB0 | nfet | master diode (vbn) | 10 | 1 | 2 | 20.0 | 14.0 | 0.279 | 1.66 | 150 mV, a unit of M0 |
 | MB1 | nfet | vbp branch sink | 10 | 1 | 2 | 20.0 | 14.0 | 0.279 | 1.68 | 150 mV, a unit of M0 |
-| MB2 | pfet | PMOS diode (vbp) | 34.55 | 1 | 5 | 20.1 | 12.7 | 0.254 | 0.52 | 150 mV, a unit of M3 |
-| MB3 | nfet | vbpc branch sink | 10 | 1 | 2 | 19.6 | 14.0 | 0.275 | 2.05 | 150 mV, a unit of M0 |
-| MB4 | pfet | PMOS cascode replica (vbpc) | 18.57 | 0.5 | 3 | 19.6 | 13.1 | 0.258 | 1.79 | - |
-| MB5 | pfet | vbnc branch source | 103.65 | 1 | 15 | 59.5 | 12.7 | 0.754 | 2.23 | 150 mV, a unit of M3 |
-| MB6 | nfet | NMOS cascode replica (vbnc) | 22.2 | 2 | 4 | 59.5 | 9.6 | 0.570 | 3.40 | - |
-| MB7 | pfet | vbpc level shift (triode) | 5 | 0.78 | 1 | 19.6 | 4.6 | 0.090 | 42.67 | - |
-| MB8 | nfet | vbnc level shift (triode) | 5 | 2.15 | 1 | 59.3 | 2.5 | 0.151 | 134.20 | - |
+| MB2 | pfet | PMOS diode (vbp) | 34.3 | 1 | 5 | 20.1 | 12.7 | 0.254 | 0.52 | 150 mV, a unit of M3 |
+| MB3 | nfet | vbpc branch sink | 10 | 1 | 2 | 19.6 | 14.0 | 0.275 | 2.06 | 150 mV, a unit of M0 |
+| MB4 | pfet | PMOS cascode replica (vbpc) | 18.45 | 0.5 | 3 | 19.6 | 13.1 | 0.257 | 1.79 | - |
+| MB5 | pfet | vbnc branch source | 102.9 | 1 | 15 | 59.5 | 12.7 | 0.753 | 2.23 | 150 mV, a unit of M3 |
+| MB6 | nfet | NMOS cascode replica (vbnc) | 22.16 | 2 | 4 | 59.5 | 9.6 | 0.570 | 3.40 | - |
+| MB7 | pfet | vbpc level shift (triode) | 5 | 0.79 | 1 | 19.6 | 4.6 | 0.090 | 48.57 | - |
+| MB8 | nfet | vbnc level shift (triode) | 5 | 2.15 | 1 | 59.3 | 2.5 | 0.150 | 132.24 | - |
 
-Planned nodes at tt: vdd 1.800 V, out 0.900 V, inp 1.090 V, vbn 0.699 V, vbp 0.685 V, vbpc 0.473 V, pshift 1.594 V, vbnc 1.081 V, nshift 0.266 V, fn 1.594 V, sn 0.270 V, tail 0.357 V, cmfb 0.761 V.
+Planned nodes at tt: vdd 1.800 V, out 0.900 V, inp 1.090 V, vbn 0.699 V, vbp 0.684 V, vbpc 0.473 V, pshift 1.594 V, vbnc 1.083 V, nshift 0.267 V, fn 1.594 V, sn 0.271 V, tail 0.357 V, cmfb 0.761 V.
 
 <!-- proof -->
 ## Operating-point proof
 
-Made by `tolerant-fold prove` on 2026-12-24 23:02 UTC with ngspice-45 : Circuit level simulation program and sky130A, on host vm: each device's ID, gm and gds from an ngspice `op` in ota_ac's bias (27 C, VDD 1.8 V, cload 1 pF) at tt, ss, ff, against the prediction in design/sizes.toml ([device.NAME.predict.CORNER]).
+Made by `tolerant-fold prove` on 2026-12-25 03:27 UTC with ngspice-45 : Circuit level simulation program and sky130A, on host vm: each device's ID, gm and gds from an ngspice `op` in ota_ac's bias (27 C, VDD 1.8 V, cload 1 pF) at tt, ss, ff, against the prediction in design/sizes.toml ([device.NAME.predict.CORNER]).
 
 The bar is 15 %: error = (simulated - predicted) / predicted, and a figure passes when \|error\| <= 15 %. Errors in %, ID / gm / gds, bold where off; a device without a prediction fails.
 
 | Device | tt: ID / gm / gds (%) | ss: ID / gm / gds (%) | ff: ID / gm / gds (%) |
 |---|---|---|---|
-| M0 | -0.2 / -1.5 / -0.8 | 0.0 / -1.4 / -1.3 | -1.2 / -2.1 / -1.0 |
-| M1 | -3.9 / -2.0 / +2.5 | -3.3 / -1.5 / +4.8 | -4.2 / -2.3 / +0.2 |
-| M2 | -3.9 / -2.0 / +2.5 | -3.3 / -1.5 / +4.8 | -4.2 / -2.3 / +0.2 |
-| M3 | -0.4 / 0.0 / -1.8 | -0.6 / -0.1 / -3.8 | -0.4 / 0.0 / -1.0 |
-| M4 | -0.4 / 0.0 / -1.8 | -0.6 / -0.1 / -3.8 | -0.4 / 0.0 / -1.0 |
-| M5 | -5.4 / -3.8 / -6.5 | -6.3 / -4.4 / -5.3 | -5.1 / -3.6 / -8.4 |
-| M6 | -5.4 / -3.8 / -6.5 | -6.3 / -4.4 / -5.3 | -5.1 / -3.6 / -8.4 |
-| M7 | -5.6 / -2.0 / -6.3 | -6.2 / -2.2 / -6.7 | -5.1 / -1.8 / -5.8 |
-| M8 | -5.6 / -2.0 / -6.3 | -6.2 / -2.2 / -6.7 | -5.1 / -1.8 / -5.8 |
-| M9 | -5.5 / -2.3 / -12.2 | -6.3 / -2.7 / -14.1 | -5.0 / -2.1 / -11.0 |
-| M10 | -5.5 / -2.3 / -12.2 | -6.3 / -2.7 / -14.1 | -5.0 / -2.1 / -11.0 |
+| M0 | -0.2 / -1.4 / -1.2 | +0.1 / -1.3 / -1.4 | -1.1 / -2.0 / -1.4 |
+| M1 | -0.5 / +0.2 / +2.6 | +0.4 / +0.9 / +5.2 | -1.1 / -0.4 / +0.1 |
+| M2 | -0.5 / +0.2 / +2.6 | +0.4 / +0.9 / +5.2 | -1.1 / -0.4 / +0.1 |
+| M3 | -0.5 / -0.5 / -2.5 | -0.5 / -0.4 / -4.5 | -0.2 / -0.3 / +0.2 |
+| M4 | -0.5 / -0.5 / -2.5 | -0.5 / -0.4 / -4.5 | -0.2 / -0.3 / +0.2 |
+| M5 | -0.4 / -0.5 / -2.5 | -1.3 / -1.1 / -1.0 | +0.3 / 0.0 / -4.4 |
+| M6 | -0.4 / -0.5 / -2.5 | -1.3 / -1.1 / -1.0 | +0.3 / 0.0 / -4.4 |
+| M7 | -0.6 / -0.2 / +1.4 | -1.1 / -0.4 / +1.1 | +0.1 / +0.1 / +1.9 |
+| M8 | -0.6 / -0.2 / +1.4 | -1.1 / -0.4 / +1.1 | +0.1 / +0.1 / +1.9 |
+| M9 | -0.6 / 0.0 / -6.1 | -1.1 / -0.1 / -7.9 | +0.1 / +0.3 / -3.6 |
+| M10 | -0.6 / 0.0 / -6.1 | -1.1 / -0.1 / -7.9 | +0.1 / +0.3 / -3.6 |
 | MB0 | -0.1 / -1.5 / +4.4 | -0.5 / -1.8 / +4.1 | -0.4 / -1.7 / +4.0 |
-| MB1 | -0.1 / -1.5 / +4.2 | -0.5 / -1.8 / +3.7 | -0.4 / -1.7 / +4.1 |
-| MB2 | -0.5 / -0.3 / -2.0 | -0.8 / -0.5 / -2.2 | -0.3 / -0.2 / -2.0 |
-| MB3 | -0.2 / -1.5 / -0.4 | -0.6 / -1.8 / -1.5 | -0.5 / -1.7 / 0.0 |
-| MB4 | -3.1 / -1.5 / -2.8 | -3.3 / -1.6 / -2.9 | -2.8 / -1.4 / -2.5 |
-| MB5 | -0.4 / -0.2 / -1.8 | -0.7 / -0.4 / -2.1 | -0.4 / -0.2 / -1.7 |
-| MB6 | -1.9 / -0.8 / -1.4 | -2.1 / -0.9 / -1.5 | -1.6 / -0.7 / -1.3 |
+| MB1 | -0.1 / -1.5 / +4.6 | -0.5 / -1.9 / +4.1 | -0.5 / -1.7 / +4.5 |
+| MB2 | -0.5 / -0.6 / +4.4 | -0.6 / -0.6 / +4.2 | 0.0 / -0.3 / +4.9 |
+| MB3 | -0.1 / -1.5 / +2.3 | -0.5 / -1.8 / +1.5 | -0.5 / -1.7 / +2.3 |
+| MB4 | -0.2 / -0.5 / -0.8 | -0.4 / -0.6 / -0.3 | -0.2 / -0.5 / -1.3 |
+| MB5 | -0.6 / -0.6 / +2.7 | -0.6 / -0.6 / +2.4 | -0.2 / -0.4 / +3.4 |
+| MB6 | -0.6 / -0.5 / -1.1 | -0.7 / -0.6 / -1.1 | -0.2 / -0.2 / -0.8 |
+| MB7 | 0.0 / -1.9 / +4.1 | 0.0 / -1.9 / +3.2 | 0.0 / -1.9 / +4.9 |
+| MB8 | -0.2 / -0.6 / -1.5 | -0.4 / -0.6 / -2.0 | 0.0 / -0.6 / -0.8 |
 
-Worst figure: M9 gds at ss, -14.1 % (predicted 3.89e-05 S, simulated 3.34e-05 S).
-162 of 162 figures within 15 %.
+Worst figure: M9 gds at ss, -7.9 % (predicted 7.45e-05 S, simulated 6.86e-05 S).
+180 of 180 figures within 15 %.
 
 Figures more than 15 % off: none.
 <!-- /proof -->
