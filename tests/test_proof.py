@@ -77,8 +77,8 @@ def test_worst_leaves_out_rows_without_prediction():
 
 def test_fixture_reads_with_every_device():
     found = proof.read_predictions(SIZES)
-    assert sorted(found, key=proof.device_order) == [f"M{k}" for k in range(11)] + [f"MB{k}" for k in range(7)]
-    assert found["MB6"]["corners"] == {} and "W bin" in found["MB6"]["note"]
+    assert sorted(found, key=proof.device_order) == [f"M{k}" for k in range(11)] + [f"MB{k}" for k in range(9)]
+    assert found["MB6"]["corners"] == {} and "could not predict" in found["MB6"]["note"]
     assert all(set(found["M3"]["corners"][c]) == {"id", "gm", "gds"} for c in proof.CORNERS)
 
 
@@ -88,7 +88,7 @@ def test_fixture_reads_with_every_device():
     ("[device.M5.predict.ss]\nid_a = ", "[device.M5.predict.ss]\nid_a = \"1e-4\"\n#", "device.M5.predict.ss.id_a"),
     ("[device.M7.predict.tt]\nid_a = ", "[device.M7.predict.tt]\nid_a = 0\n#", "device.M7.predict.tt.id_a"),
     ("[device.M7.predict.tt]\nid_a = ", "[device.M7.predict.tt]\nid_a = -1e-4\n#", "device.M7.predict.tt.id_a"),
-    ("predict_note = \"finger", "predict_note = 3\n#", "device.MB6.predict_note"),
+    ("predict_note = \"planted", "predict_note = 3\n#", "device.MB6.predict_note"),
     ("[device.M0.predict.tt]\n", "[device.M0.predict]\ntt = 1\n[device.M0.predict.x]\n", "device.M0.predict.tt"),
     ("[device.M1]\n", "[device.M1\n", ""),                                                   # garbled TOML
 ])
@@ -213,10 +213,10 @@ def test_prove_on_fixture(tmp_path, capsys):
                      "--pending", str(CASES / "pending"), "--doc", str(doc)])
     out = capsys.readouterr().out
     assert code == 0, out
-    assert "prove: worst M9 gm ss -20.0 %" in out and "prove: 151 of 162 figures within 15 %" in out
+    assert "prove: worst M9 gm ss -20.0 %" in out and "prove: 169 of 180 figures within 15 %" in out
     lines = (tmp_path / "build/gmid/proof.csv").read_text().splitlines()
     rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
-    assert len(rows) == 18 * 3 * 3
+    assert len(rows) == 20 * 3 * 3
     assert all(float(r["simulated"]) > 0 for r in rows)                        # a number for every device
     assert {(r["device"], r["quantity"], r["corner"]) for r in rows if r["ok"] == "false"} == PLANTED_OFF
     assert all(abs(float(r["error_pct"])) < 0.5 for r in rows if r["error_pct"]

@@ -21,7 +21,7 @@ INFO = {"vgs": "vgs_v", "vds": "vds_v", "vbs": "vsb_v"}
 # (device, corner, quantity): error the simulation must show against the written prediction
 PLANTED = {("M3", "ff", "gds"): +0.182, ("M9", "ss", "gm"): -0.20,      # off: flagged
            ("M1", "tt", "id"): +0.14, ("M5", "tt", "gm"): -0.14}        # within 15 %: pass
-NO_PREDICTION = {"MB6": "finger 0.45 um lies in the 0.42 to 0.55 um W bin, not the 5 to 7 um bin of the tables"}
+NO_PREDICTION = {"MB6": "planted by make_sizes.py: a device that the sizing could not predict"}
 
 
 def info_control(kinds):
@@ -50,8 +50,10 @@ def main(out):
                     found[proof.QUANTITIES[quantity]] /= 1 + error
             found.update({key: abs(values[proof.vector(quantity, device)][-1]) for quantity, key in INFO.items()})
             tables.setdefault(device, []).append((corner, found))
-    text = SOURCE.read_text().replace(
-        SOURCE.read_text().split("\n", 1)[0],
+    source = re.sub(r"^\[device\.\w+\.predict\.\w+\]\n(?:[^\[\n].*\n)*", "", SOURCE.read_text(), flags=re.M)
+    source = re.sub(r"^predict_note = .*\n", "", source, flags=re.M)  # the sizing's own predictions go
+    text = source.replace(
+        source.split("\n", 1)[0],
         "# Fixture of tests/test_proof.py: design/sizes.toml with predict tables, made by "
         "tests/cases/proof/make_sizes.py (see README.md).")
     for device, corners in tables.items():
