@@ -14,13 +14,13 @@ GMID_SRC = $(wildcard tolerant_fold/gmid/*.py) $(wildcard templates/gmid/*.sp.j2
 
 all: tables netlist benches layout
 
-# gm/ID tables of nfet_01v8 and pfet_01v8 (18 corners) and the Vth mismatch coefficients
+# gm/ID tables of nfet_01v8 and pfet_01v8 (5 processes, 3 temperatures) and the Vth mismatch coefficients
 tables: build/gmid/mismatch.toml
 build/gmid/mismatch.toml: $(GMID_SRC)
 	$(TF) tables
 
 size: design/sizes.toml
-design/sizes.toml docs/sizing.md &: design/targets.toml $(SIZING_SRC) build/gmid/mismatch.toml
+design/sizes.toml docs/sizing.md &: design/targets.toml $(SIZING_SRC) build/gmid/mismatch.toml signoff/fc_ota.limits.toml
 	$(TF) size
 
 # the sized OTA's operating point at tt, ss, ff against the sizing's predictions (15 %); writes its section

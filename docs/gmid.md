@@ -2,18 +2,18 @@
 
 `tolerant-fold tables` (package tolerant_fold/gmid, decks templates/gmid/*.sp.j2) sweeps
 sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 from the kit's combined library
-(libs.tech/combined/sky130.lib.spice) at tt, ss, ff and -40, 27, 85 C, and fits Vth mismatch from the
+(libs.tech/combined/sky130.lib.spice) at tt, ss, ff, sf, fs and -40, 27, 85 C, and fits Vth mismatch from the
 kit's mismatch section. The tables replace the square-law constants of the first-cut sizing.
 
 ## What the verb writes
 
 | File | What |
 |---|---|
-| build/gmid/DEVICE_PROCESS_TEMP.csv | 18 tables, e.g. nfet_tt_27.csv, pfet_ss_m40.csv: TOML settings in `# ` header lines (device, model, process, temp_c, kit, library, grid, rows, overlap capacitances, run: command, date, machine, simulator), then 51 392 CSV rows, 4.8 MB each |
+| build/gmid/DEVICE_PROCESS_TEMP.csv | 30 tables, e.g. nfet_tt_27.csv, pfet_sf_m40.csv: TOML settings in `# ` header lines (device, model, process, temp_c, kit, library, grid, rows, overlap capacitances, run: command, date, machine, simulator), then 64 240 CSV rows, 6.0 MB each |
 | build/gmid/mismatch.toml | Avt of nfet and pfet with the per-size sigmas, seed and run |
 | build/gmid/runs/NAME/ | one folder a run: the deck, its .spiceinit (one thread, ngbehavior=hsa) and the log; the raw wrdata files are deleted once read and checked |
 
-One ngspice process a device, process and temperature (18), plus one mismatch run a device (2), in a thread
+One ngspice process a device, process and temperature (30), plus one mismatch run a device (2), in a thread
 pool of min(os.cpu_count(), runs, 32) workers; each table goes out through files.write_atomic (temporary
 file and rename), so a crash leaves the old table or none. Options: `--grid TOML`, `--devices`,
 `--processes`, `--temps`, `--jobs`, `--no-mismatch`, `--figures DIR`.
@@ -24,10 +24,15 @@ file and rename), so a crash leaves the old table or none. Options: `--grid TOML
 |---|---|---|
 | L (um) | 0.15 0.16 0.17 0.18 0.19 0.2 0.21 0.22 0.25 0.3 0.35 0.42 0.5 0.6 0.7 0.8 1 1.25 1.5 2 3 4 | 22 |
 | \|VGS\| (V) | 0 to 1.8 in 25 mV | 73 |
-| \|VDS\| (V) | 0.05 0.15 0.3 0.5 0.75 1.05 1.4 1.8 | 8 |
+| \|VDS\| (V) | 0.05 0.15 0.2 0.25 0.3 0.5 0.75 1.05 1.4 1.8 | 10 |
 | \|VSB\| (V) | 0 0.3 0.6 0.9 | 4 |
 | W | 6 um, nf = 1, at every L | 1 |
 
+- **Skewed corners.** The kit's sf has the fast nfet and the slow pfet, beyond ff and ss in Vth (0.597 V and
+  1.033 V at 27 C for a 5 x 0.5 um device, against ff's 0.611 V and ss's 0.996 V), and fs the reverse, so the
+  skewed corners get tables of their own; the sizing plans its margins at all 21 corners of the specification.
+- **Drain voltage.** VDS is dense from 0.15 to 0.3 V, the saturation knee: M3/M4 and the cascode biases' level
+  shifts work there, and on the coarser grid M3's gds came out 17 to 19 % off its ngspice figure.
 - **Width.** The kit's models (continuous/models_fet.spice) bin W at 0.42, 0.55, 1, 3, 5, 7 and 1010 um and L at
   0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8 and 20.2 um; ngspice takes min <= x < max. W = 5 um is a bin edge, so the
   tables use W = 6 um, mid-bin of the 5 to 7 um bins at every L, near the design's fingers (6 to 8.4 um).
@@ -65,9 +70,11 @@ file and rename), so a crash leaves the old table or none. Options: `--grid TOML
 
 ## Lookups (tolerant_fold/gmid/lookup.py)
 
-`Lookup(path).value(name, l_um, vgs_v, vds_v, vsb_v)` interpolates pchip over VGS, VDS and VSB at each stored
-length, then pchip over log L among the lengths of the kit bin that holds L; every quantity but Vth goes
-as its logarithm. A swept point returns the swept value. `device_point(l_um, w_um, ..., nf)` scales to a
+`Lookup(path).value(name, l_um, vgs_v, vds_v, vsb_v)` interpolates pchip over VSB, VDS and then VGS at each
+stored length, then pchip over log L among the lengths of the kit bin that holds L; every quantity but Vth goes
+as its logarithm. The pchip is the module's own, worked out on the one interval that holds the point with
+scipy's derivative formulas: it equals scipy's RegularGridInterpolator and PchipInterpolator to 1e-13 (a test
+holds it to them) at a tenth of their time, which the sizing's margin plan over 21 corners needs. A swept point returns the swept value. `device_point(l_um, w_um, ..., nf)` scales to a
 device; `vgs_for_gm_id` and `id_w_for_gm_id` invert gm/ID on the branch above the gm/ID peak, as the gm/ID
 method does. These stop with a DesignError, nothing extrapolated: a point outside the sweep; L or a finger
 outside the kit's bins; a finger in another W bin than the table's (an 8.39 um finger is in the 7 to 1010 um
@@ -153,19 +160,12 @@ through the origin), its 95 % interval from chi-square on 147 degrees of freedom
 
 ## Run time
 
-Whole process `python3 -m tolerant_fold tables` (18 tables and 2 mismatch runs), on AMD EPYC, nproc = 8,
-8 workers, 2026-12-24 22:25 to 22:27 UTC. Other sessions were working on the machine at the same time
-(1-minute load average 2.75, 3.84 and 4.76 before the three runs), so these are upper figures.
+Whole process `make tables` (30 tables and 2 mismatch runs), on AMD EPYC, nproc = 8, 8 workers, 2026-12-25 at
+commit 3bdf4b0's grid, once, with two other workers loading the machine: 53.7 s wall, 236 s of CPU (user + sys,
+bash `time`), so 3.9 core-minutes. The plan's budget for the tables is 6 core-minutes.
 
-| Run | Wall (s) | CPU user + sys (s) | Wall x workers (core-min) |
-|---|---|---|---|
-| 1 | 18.56 | 88.9 | 2.47 |
-| 2 | 20.99 | 94.5 | 2.80 |
-| 3 | 17.85 | 77.7 | 2.38 |
-| **median** | **18.56** | **88.9** | **2.47** |
-
-The plan's budget is 6 core-minutes for all 18 tables: the median takes 2.47 (wall x workers), 1.48 in CPU
-time. One table run takes some 5 s of ngspice, 1.5 s of it loading the library.
+The earlier grid (18 tables, 8 drain voltages) took a median of 18.56 s wall and 88.9 s of CPU over three runs
+on 2026-12-24 (load average 2.75 to 4.76).
 
 ## Tests (tests/test_gmid.py)
 
@@ -184,5 +184,4 @@ and a short fixed-seed tt_mm run gives spread within a factor 2 of the kit's coe
 - The design's fingers of 7.35 and 8.39 um (design/sizes.toml) lie in the kit's 7 to 1010 um W bin; the
   6 um tables do not serve them (device_point stops). Either hold fingers under 7 um or build a second set at
   W = 8 um (`tables --grid` with w_um = 8 into another `--out`).
-- gds within 0.2 V of the saturation edge: up to 16 % off (pfet); a finer VDS grid at the low end would cut it.
 - The mismatch runs take tt_mm only (27 C); the ss_mm and ff_mm sections carry the same mismatch terms.
