@@ -92,7 +92,7 @@ def test_planned_margins_match_an_ngspice_op_at_full_scale(tmp_path):
     margins there are some 60 mV, against 300 to 700 mV at the other output, so a swapped output or sense, or
     Vdsat counted twice, fails."""
     sizes_path = ROOT / "design/sizes.toml"
-    sizes = read_sizes(sizes_path)
+    sizes, devices, design = committed_design()
     cell = netlist.write("fc_ota", sizes_path, tmp_path)
     deck = benches.write("ota_swing", sizes_path, tmp_path).read_text()
     deck, count = re.subn(r"^\.param vin_cm=0\.8 vin_d=0$", ".param vin_cm=0.8 vin_d=0.6", deck, flags=re.M)
@@ -103,11 +103,6 @@ def test_planned_margins_match_an_ngspice_op_at_full_scale(tmp_path):
     values = ngspice.simulate(op_bench, [cell], process, temp_c, params, tmp_path / "op")
     simulated = {name: abs(values[f"vds_{name}"][-1]) - abs(values[f"vdsat_{name}"][-1]) for name in ("m6", "m7")}
 
-    devices = {name: gmid_size.Device(name, d["kind"], d["role"], d["l_um"], d["wf_um"], d["nf"], d["id_a"])
-               for name, d in sizes["device"].items()}
-    ib = sizes["ota"]["ibias_a"]
-    design = {"ibias_a": ib, **{key: round(sizes["device"][name]["id_a"] / ib)
-                                for key, name in (("n_tail", "M0"), ("n3", "M3"), ("n4", "MB4"), ("n6", "MB6"))}}
     tables = gmid_size.Tables(ROOT / "build/gmid")
     n, p = tables("nfet", "ss_85"), tables("pfet", "ss_85")
     vx = sizes["ota"]["vcmi_v"] + sizes["ota"]["beta"] * (0.9 - 0.8)
@@ -116,3 +111,26 @@ def test_planned_margins_match_an_ngspice_op_at_full_scale(tmp_path):
     assert high == pytest.approx(simulated["m6"], abs=0.015), (high, simulated)
     assert low == pytest.approx(simulated["m7"], abs=0.015), (low, simulated)
     assert simulated["m6"] < 0.15 and simulated["m7"] < 0.15   # the point tests the edge, not deep saturation
+
+
+def committed_design():
+    sizes = read_sizes(ROOT / "design/sizes.toml")
+    devices = {name: gmid_size.Device(name, d["kind"], d["role"], d["l_um"], d["wf_um"], d["nf"], d["id_a"])
+               for name, d in sizes["device"].items()}
+    ib = sizes["ota"]["ibias_a"]
+    design = {"ibias_a": ib, **{key: round(sizes["device"][name]["id_a"] / ib)
+                                for key, name in (("n_tail", "M0"), ("n3", "M3"), ("n4", "MB4"), ("n6", "MB6"))}}
+    return sizes, devices, design
+
+
+def test_committed_design_keeps_every_margin_at_both_full_scale_outputs():
+    """The bar holds for design/sizes.toml at the 21 corners, both outputs and both input CM ends in hold."""
+    sizes, devices, design = committed_design()
+    targets = gmid_size.read_targets(ROOT / "design/targets.toml")
+    beta, vcmi = sizes["ota"]["beta"], sizes["ota"]["vcmi_v"]
+    vx = (vcmi - beta * (targets["vin_cm_max_v"] - targets["vout_cm_v"]),
+          vcmi + beta * (targets["vout_cm_v"] - targets["vin_cm_min_v"]))
+    rows = margins.margins(gmid_size.Tables(ROOT / "build/gmid"), devices, design,
+                           margins.conditions(ROOT / "signoff/fc_ota.limits.toml"),
+                           (targets["vout_min_v"], targets["vout_max_v"]), vx)
+    assert margins.short(margins.worst(rows), targets["margin_v"]) == []
