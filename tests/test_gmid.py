@@ -28,7 +28,7 @@ def test_table_is_whole_and_named_by_corner(built):
     tb = built.table
     assert tb.path.name == "nfet_tt_27.csv"
     assert (tb.device, tb.process, tb.temp_c) == ("nfet", "tt", 27)
-    assert tb.meta["rows"] == 4 * 73 * 8 * 4 and tb.data["id_w_a_um"].shape == (4, 73, 8, 4)
+    assert tb.meta["rows"] == 4 * 73 * 10 * 4 and tb.data["id_w_a_um"].shape == (4, 73, 10, 4)
     assert not list(tb.path.parent.glob(".*.part"))  # no temporary file left beside it
 
 

@@ -11,10 +11,10 @@ Rows, bottom up; each row's devices keep the netlist's order. Rows are chosen fr
 
 | Row | Devices (today) | Tap strip |
 |---|---|---|
-| NMOS on ground | MB0 MB1 MB3 MB6 M0 M9 M10 | substrate, vss, bottom edge |
-| pair row | fc_ota_pair in its guard ring, M7 M8 | substrate, vss, bottom edge |
-| PMOS off supply | M5 M6 | nwell, vdd, top edge |
-| PMOS on supply | MB2 MB4 MB5, M3a M4a / M4b M3b | nwell, vdd, top edge |
+| NMOS on ground | MB0 MB1 MB3 MB8 M0 M9 M10 | substrate, vss, bottom edge |
+| pair row | fc_ota_pair in its guard ring, MB6 M7 M8 | substrate, vss, bottom edge |
+| PMOS off supply | MB4 M5 M6 | nwell, vdd, top edge |
+| PMOS on supply | MB2 MB7 MB5, M3a M4a / M4b M3b | nwell, vdd, top edge |
 
 A row deeper than its strip reaches gets a second strip along its other edge (see Latch-up reach).
 
@@ -47,16 +47,17 @@ numbered in the subckt's order.
 
 ## Result
 
-Sizes of design/sizes.toml at 571bebb (gm/ID sizing; M1/M2 drawn as 4 units of nf = 2, wf = 6.97 um), in a copy
-of the tree with this generator.
+Sizes of design/sizes.toml at 518aa00 (the re-sizing for full-scale output; 20 devices with the replica cascode
+biases MB4, MB6 and their level shifts MB7, MB8; M1/M2 drawn as 4 units of nf = 5, wf = 6.75 um), with this
+generator.
 
 | Figure | Value | Run |
 |---|---|---|
-| cell | 94.85 x 94.72 um | `tolerant-fold layout` (build/mag/fc_ota.summary) |
-| build time | 1.3 s | same |
-| DRC, Magic drc(full) and KLayout sky130A_mr | no violation | `signoff run signoff/fc_ota.toml --only drc` |
-| LVS | 18 devices and 8 ports match | `signoff run signoff/fc_ota.toml --only lvs` |
-| PEX (rc) | 1127 fF of wiring | `signoff run signoff/fc_ota.toml --only pex` |
+| cell | 190.40 x 76.58 um | `tolerant-fold layout` (build/mag/fc_ota.summary) |
+| build time | 1.8 s | same |
+| DRC, Magic drc(full) and KLayout sky130A_mr | no violation | `signoff run signoff/fc_ota.toml` (note fc_ota sign-off) |
+| LVS | 20 devices and 8 ports match | same |
+| PEX (rc) | 1546 fF and 12 693 resistors of wiring | same |
 
 ## Latch-up reach (LU.2, LU.3)
 

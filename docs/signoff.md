@@ -1,27 +1,35 @@
 # fc_ota sign-off
 
-The run: `signoff run signoff/fc_ota.toml` (signoff 1.6c) on commit 506faf2, 2026-12-24 23:34 UTC, on this
-project's machine (8 cores, nproc), after `make all`: fc_ota sized from the gm/ID tables (fc_ota sizing (gm/ID)).
-Verdict: **SIGNOFF PASS** (6 passed; lef, rebuilt and goals not applicable). Only that last line signs off;
-see the README.
+The run: `signoff run signoff/fc_ota.toml` (signoff 1.6c) on commit 518aa00, 2026-12-25, on this project's machine
+(8 cores, nproc), after `make all`: fc_ota re-sized for full-scale output (fc_ota sizing (gm/ID)). Verdict:
+**SIGNOFF OPEN**: lock, drc, lvs, pex and both faults pass, and in spec the row full_scale_gain is missed and
+stands in signoff/pending, marked out of reach with three recorded attempts. Only SIGNOFF PASS signs off; see the
+README.
 
 ## Time (DR10)
 
 | Figure | Value |
 |---|---|
-| wall time | 8 min 56 s |
-| processor time, user + sys of the whole run (bash `time`) | 51.0 core-minutes |
-| of which the spec check (ota_ac and ota_swing at 21 corners, extracted) | 350 s of wall time |
-| of which the two faults (the short-cascode fault re-sizes, re-extracts and re-simulates ota_dc_gain) | 185 s of wall time |
+| wall time | 10 min 45 s |
+| processor time, user + sys of the whole run (bash `time`) | 50.0 core-minutes |
+| of which the spec check (ota_ac and ota_swing at 21 corners, extracted) | 235 s of wall time |
+| of which the two faults (the short-cascode fault re-sizes, re-extracts and re-simulates ota_dc_gain) | 409 s of wall time |
 | the plan's budget for fc_ota's sign-off (tolerant-fold: architecture, section 3) | 8 core-minutes |
 
-The run is over the plan's budget by a factor of 6. The gm/ID sizing made the OTA larger (M3/M4 522 um wide,
-90 fingers each; the cell 95 x 95 um, 9000 um2), so the extracted netlist holds some 9000 resistors and
-capacitors, and one extracted bench takes 45 to 55 s of ngspice. Under ngspice's hsa compatibility, which
-signoff sets, every DC point of ota_swing needs gmin stepping (seen on the schematic too), so its six
-operating points cost as much as ota_ac's two AC sweeps. On CI's two cores the whole sign-off takes about
-26 minutes (estimate: 51 core-minutes over 2 cores), inside CI's 60 minutes with the tables and tests. Not
-yet tried: a transient form of ota_swing (a first try with the bench's ideal CM loop oscillated).
+The re-sized cell is larger (190 x 77 um, 14 600 um2, M3/M4 823 um wide), and its extracted netlist holds
+12 700 resistors against 8800 before. Every operating point falls back to gmin stepping on it. Two changes
+cut the cost at the solver and the operating point, with the same figures:
+
+- `[spice] options = "klu"`: on the extracted ota_swing at ss_1v62_85 one run took 113 s of CPU before and 38 s
+  after (plain `ngspice -b` on a copy of the sign-off's run folder, four runs at once), swing_err_mv and
+  fs_gain_db equal to 7 digits.
+- ota_ac reads out_cm_v from its first AC run's operating point (keepopinfo) instead of a separate `op`, so it
+  solves two operating points, not three: 76 s to 48 s of CPU at sf_1v62_m40, figures unchanged.
+
+The whole sign-off went from 114.9 core-minutes (28 min 31 s wall, commit 75fa163's configuration before both
+changes, same sizes and layout) to 50.0. Between the two runs the rows moved by at most 0.022 dB
+(ota_dc_gain, ss_1v62_85), 0.014 deg (phase_margin), 0.05 uV (full_scale_error) and 0.00001 dB
+(full_scale_gain) over the 21 corners. The budget stays unmet and is a row of signoff/pending.
 
 ## Checks
 
@@ -29,70 +37,63 @@ yet tried: a transient form of ota_swing (a first try with the bench's ideal CM 
 |---|---|
 | lock | both limit files equal to the locked copies |
 | drc | no violation, Magic's full deck and KLayout's (density rules run only on cells marked for them; antenna rules not run, as signoff notes) |
-| lvs | 18 devices and 8 ports match |
+| lvs | 20 devices and 8 ports match |
 | pex | "rc" extraction ran |
-| spec | 3 of 3 rows met at all 21 corners on the extracted netlist (R+C); mismatch not simulated (no row asks for it) |
+| spec | 4 of 5 rows met at all 21 corners on the extracted netlist (R+C); full_scale_gain missed at 9 corners; mismatch not simulated (no row asks for it) |
 | faults | pmos_cascode_short_l fails spec:ota_dc_gain; guard_ring_gap makes `make check` print "guard ring not closed" |
 
 ## Rows, extracted, worst over 21 corners
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| ota_dc_gain (ota_ac.dc_gain_db) | >= 60.2 dB | 64.66 dB | ss_1v62_85 |
-| phase_margin (ota_ac.pm_deg) | >= 60 deg | 65.1 deg | sf_1v62_m40 |
-| full_scale_error (ota_swing.swing_err_mv, the project's row) | <= 2.34 mV | 0.98 mV | fs_1v62_85 |
+| ota_dc_gain (ota_ac.dc_gain_db) | >= 60.2 dB | 63.07 dB | ss_1v62_85 |
+| phase_margin (ota_ac.pm_deg) | >= 60 deg | 63.09 deg | sf_1v62_m40 |
+| full_scale_error (ota_swing.swing_err_mv, the project's row) | <= 2.34 mV | 1.02 mV | ss_1v62_85 |
+| full_scale_gain (ota_swing.fs_gain_db, the project's row) | >= 60.2 dB | 53.91 dB, missed at 9 corners | ss_1v62_85 |
 
 ## Every corner, extracted
 
-Columns: ota_dc_gain in dB, phase_margin in deg, full_scale_error in mV.
+Columns: ota_dc_gain in dB, phase_margin in deg, full_scale_error in mV, full_scale_gain in dB.
 
-| Corner | ota_dc_gain | phase_margin | full_scale_error |
-|---|---|---|---|
-| tt | 67.00 | 67.46 | 0.45 |
-| tt_1v62_m40 | 65.91 | 65.95 | 0.50 |
-| tt_1v62_85 | 64.95 | 67.94 | 0.94 |
-| tt_1v98_m40 | 67.30 | 66.93 | 0.41 |
-| tt_1v98_85 | 67.05 | 68.48 | 0.60 |
-| ss_1v62_m40 | 65.56 | 65.53 | 0.53 |
-| ss_1v62_85 | 64.66 | 67.56 | 0.96 |
-| ss_1v98_m40 | 66.94 | 66.56 | 0.44 |
-| ss_1v98_85 | 66.72 | 68.12 | 0.64 |
-| ff_1v62_m40 | 66.26 | 66.38 | 0.49 |
-| ff_1v62_85 | 65.27 | 68.35 | 0.91 |
-| ff_1v98_m40 | 67.61 | 67.33 | 0.39 |
-| ff_1v98_85 | 67.41 | 68.89 | 0.57 |
-| sf_1v62_m40 | 65.33 | 65.06 | 0.53 |
-| sf_1v62_85 | 64.79 | 67.34 | 0.90 |
-| sf_1v98_m40 | 67.04 | 66.23 | 0.42 |
-| sf_1v98_85 | 66.95 | 67.92 | 0.60 |
-| fs_1v62_m40 | 66.23 | 66.75 | 0.49 |
-| fs_1v62_85 | 65.04 | 68.54 | 0.98 |
-| fs_1v98_m40 | 67.49 | 67.63 | 0.40 |
-| fs_1v98_85 | 67.11 | 69.06 | 0.61 |
+| Corner | ota_dc_gain | phase_margin | full_scale_error | full_scale_gain |
+|---|---|---|---|---|
+| tt | 65.22 | 65.32 | 0.66 | 62.84 |
+| tt_1v62_m40 | 64.34 | 63.71 | 0.74 | 61.42 |
+| tt_1v62_85 | 63.25 | 66.22 | 1.00 | 54.25 |
+| tt_1v98_m40 | 66.04 | 64.53 | 0.58 | 64.90 |
+| tt_1v98_85 | 65.48 | 66.71 | 0.69 | 60.05 |
+| ss_1v62_m40 | 64.17 | 63.47 | 0.76 | 61.22 |
+| ss_1v62_85 | 63.07 | 65.95 | 1.02 | 53.91 |
+| ss_1v98_m40 | 65.77 | 64.30 | 0.63 | 63.31 |
+| ss_1v98_85 | 65.28 | 66.43 | 0.73 | 59.18 |
+| ff_1v62_m40 | 64.56 | 63.97 | 0.72 | 61.64 |
+| ff_1v62_85 | 63.46 | 66.54 | 0.97 | 54.59 |
+| ff_1v98_m40 | 66.24 | 64.79 | 0.56 | 65.10 |
+| ff_1v98_85 | 65.73 | 67.01 | 0.67 | 60.39 |
+| sf_1v62_m40 | 64.06 | 63.09 | 0.76 | 61.23 |
+| sf_1v62_85 | 63.11 | 65.69 | 1.00 | 54.41 |
+| sf_1v98_m40 | 65.92 | 63.99 | 0.58 | 64.82 |
+| sf_1v98_85 | 65.39 | 66.19 | 0.69 | 60.17 |
+| fs_1v62_m40 | 64.54 | 64.31 | 0.73 | 61.53 |
+| fs_1v62_85 | 63.35 | 66.77 | 1.00 | 54.05 |
+| fs_1v98_m40 | 66.16 | 65.09 | 0.57 | 64.97 |
+| fs_1v98_85 | 65.57 | 67.25 | 0.69 | 59.90 |
 
 Generated by `make table` (`tolerant-fold table`, tolerant_fold/corner_table.py) from the run's
 build/signoff/fc_ota/spec/values.csv; not re-simulated.
 
-## Extraction's cost
-
-On the schematic (`signoff sim signoff/fc_ota.toml ota_ac --corner C --schematic` at all 21 corners, same
-commit, 2026-12-24 23:47 UTC) the least gain was 67.45 dB (sf_1v62_85; 67.57 dB at ss_1v62_85) and the least
-phase margin 66.1 deg (sf_1v62_m40). At the extracted worst corners the layout costs 2.9 dB of gain
-(ss_1v62_85) and 1.1 deg of phase margin (sf_1v62_m40). An earlier, smaller layout of the same day lost its
-gain to the supply wiring (vss rising up to 13 mV under the tail, the tail 8 % short of its mirror ratio; an
-operating point of its extracted bench); that cause is not re-checked on this layout.
-
 ## Gain at full-scale output
 
-The row full_scale_gain was added after the run above and is not in its tables. The gain rule (60.2 dB)
-holds over the whole output swing, while ota_dc_gain is read at a balanced output. Bench ota_swing therefore
-also reads the differential gain at 1 kHz at its four full-scale points (vin_d = +-0.6 V at input CM 0.8 and
-1.0 V), and fs_gain_db is the least of the four. The hold's DC loop is open at 1 kHz there, and the CM loop
-stays closed as the switched-capacitor CMFB holds the output CM in hold. A frozen cmfb would read
+The gain rule (60.2 dB) holds over the whole output swing, while ota_dc_gain is read at a balanced output. Bench
+ota_swing therefore also reads the differential gain at 1 kHz at its four full-scale points (vin_d = +-0.6 V at
+input CM 0.8 and 1.0 V), and fs_gain_db is the least of the four. The hold's DC loop is open at 1 kHz there, and
+the CM loop stays closed as the switched-capacitor CMFB holds the output CM in hold. A frozen cmfb would read
 gm1 (Rp + Rn) / 2 at an unbalanced output instead of the smaller gm1 2 Rp Rn / (Rp + Rn).
 
-We ran `signoff sim signoff/fc_ota.toml ota_swing --corner C` at all 21 corners on commit 636400a (sizes of
-ef264c5), extracted and with `--schematic`:
+### The sizes before
+
+`signoff sim signoff/fc_ota.toml ota_swing --corner C` at all 21 corners on commit 636400a (sizes of ef264c5),
+extracted and with `--schematic`:
 
 | fs_gain_db | Extracted | Schematic |
 |---|---|---|
@@ -102,6 +103,63 @@ ef264c5), extracted and with `--schematic`:
 | tt | 62.0 dB | 66.4 dB |
 | -40 C | 61.2 to 65.4 dB | 65.2 to 70.2 dB |
 
-Every 85 C corner fails extracted, and every one but ff_1v98_85 (60.25 dB) on the schematic, so the row
-stands in signoff/pending. The same runs read swing_err_mv equal to the table above at all 21 corners, to the
-two decimals shown.
+Operating points of the same sizes on the schematic, in ota_swing's loop at vin_d = +-0.6 V with each device's
+vds and vdsat printed (ngspice 45 through tolerant_fold.ngspice, not committed), reproduced every finding the
+re-sizing started from:
+
+- ss_1v62_85: M6 at -12 mV from saturation (Vsd - Vdsat) at a 1.2 V output, fs_1v62_85 -19 mV, gain 50.1 to
+  51.3 dB; M3 at Vsd = 0.28 V.
+- 1.98 V, 85 C: M7 at -11 mV (ss) to -2 mV (ff) at the 0.6 V side, gain 59.1 to 60.5 dB; sn at 0.26 V at -40 C and
+  0.37 to 0.39 V at 85 C.
+- MB3 (vbpc branch): 31 mV above Vdsat at sf_1v62_m40, 56 mV at ss_1v62_m40.
+- The pair fully steered (inputs at vcmi +- 0.25 V, cmfb at 0.7 V): M5's current falls to 0 uA and fn to 0.63 V
+  at ss_1v62_85, because I3 equals Itail.
+
+### What was changed
+
+- I3 = 1.2 Itail (24 master currents against a 20-current tail), so a cascode keeps 80 uA with the pair fully
+  steered.
+- The sizing plans each device's Vds - Vdsat at both full-scale outputs and both ends of the hold's input CM at
+  the specification's 21 corners, from gm/ID tables now built at sf and fs too: the kit's sf has the fast nfet
+  and the slow pfet, beyond ff and ss in Vth, and planning it with the ss and ff tables put MB3's margin 24 mV
+  too high. docs/sizing.md prints each device's least margin and where; tests/test_margins.py holds the plan
+  against an ngspice op at ss_1v62_85 within 15 mV and the committed design to the 50 mV bar.
+- Each cascode gate comes from a replica of its cascode (same length, current density and body) over a triode
+  level shift (MB7, MB8), whose length balances the two stacked devices' least margins. The earlier vbnc diode
+  (L 3.46 um, gm/ID 2.9) let sn move by 120 mV over temperature.
+- The headroom is split with an allowance for the biases' spread, and the pair runs at gm/ID 18 for less
+  current at the same gm.
+
+### The trade
+
+Six sizings on the schematic, `tolerant-fold size` with the keys shown, then `signoff sim signoff/fc_ota.toml
+BENCH --schematic --corner C` for ota_ac and ota_swing at tt, ss_1v62_85, fs_1v62_85, ss_1v98_85, ss_1v62_m40
+and sf_1v62_m40, on commit 8a97f96. Least of the six corners:
+
+| Id | Pair gm/ID, allowances top/bottom, L M5, M3, M7 (um) | fs_gain_db | dc_gain_db | pm_deg | Supply current |
+|---|---|---|---|---|---|
+| a | 15, 0/0 mV, 0.5, 1, 2 | 52.46 (ss_1v62_85) | 61.77 | 66.20 | 0.98 mA |
+| b | 18, 0/0 mV, 0.5, 1, 2 | 54.22 (ss_1v62_85) | 63.48 | 66.43 | 1.06 mA |
+| c | 18, 40/40 mV, 0.5, 1, 1.5 | 58.41 (ss_1v62_85) | 66.15 | 63.50 | 1.06 mA |
+| d | 18, 60/60 mV, 0.5, 1, 1 | 59.42 (ss_1v62_85) | 66.62 | 61.40 | 1.08 mA |
+| e | 15, 0/0 mV, 0.7, 1, 2 | 53.31 (ss_1v62_85) | 63.64 | **58.46** | 0.98 mA |
+| f, the design | 18, 20/40 mV, 0.5, 1, 2 | 57.55 (ss_1v62_85) | 65.58 | 65.38 | 1.08 mA |
+
+At 1.62 V the 420 mV above a 1.2 V output must hold M3 and M6 above Vdsat. At 50 to 60 mV above it their ro is
+a quarter of its balanced value, and more headroom means wider M3 and M5 on the folding node: each 10 mV costs
+some 1 deg of phase margin, and the layout's wiring on the folding node takes 2 to 4 deg more. No sizing reached
+60.2 dB at 1.62 V, 85 C within the phase margin, so the row stands in signoff/pending as out of reach with the
+records of a, d and f (docs/attempts). Neither did any reach the 68 deg aimed at for fc_ota alone: the design
+keeps 65.4 deg on the schematic and the least extracted figure is in the rows above. Not tried: gain-boosted
+cascodes, or a longer M5 with a lower current.
+
+## Supply wiring
+
+In the extracted operating point the supply wiring lifts the sources of the mirrors' outputs against their
+references (on the sizes before: vss terminals 0 to 23.6 mV above the port, M0's source 10 mV above MB0's), so
+the tail runs short of its ratio and the extracted unity-gain frequency falls (sf_1v62_m40: 159 MHz extracted,
+215 MHz on the schematic, this design). A layout generator with met1 and met2 straps over every tap strip and a
+met3 bus a supply was tried in a copy of the project on the sizes before: the vss spread fell to 4.4 mV and
+dc_gain_db rose by 2.1 to 2.9 dB, but pm_deg fell by 2.5 to 3.3 deg (the tail no longer starved) and one
+extracted ota_ac run cost 46 % more. It is not taken here: with this design's margin it would bring the phase
+margin within about 1 deg of 60, and the sign-off over CI's time.
