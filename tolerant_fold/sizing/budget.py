@@ -1,7 +1,4 @@
-"""The sizing's budgets as plain arithmetic: targets, headroom, the tail's input CM (DR4) and the offset (DR7).
-
-tolerant_fold/sizing/gmid_size.py fills them with figures from the gm/ID tables; tests check them by formula.
-"""
+"""The sizing's budgets as plain arithmetic: headroom, split, the tail's input CM (DR4) and the offset (DR7)."""
 
 import math
 

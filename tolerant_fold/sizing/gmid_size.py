@@ -1,21 +1,8 @@
-"""fc_ota sized from the headroom budget with the gm/ID tables (tolerant-fold: architecture, sections 3 and 4).
-
-Method, after the reference paper's Vdsat split (section IV.D) redone for 1.8 V:
-- the headroom budget per side at the lowest supply gives each stacked device its Vdsat (budget.headroom);
-- each device's Vdsat gives its current density ID/W at its worst corner among the tables (the one that needs
-  the least ID/W for that Vdsat), and so its gm/ID;
-- L of the PMOS and NMOS branch devices from the gain aim through gm/gds (a search over a few lengths);
-- W from ID/W, in fingers of 5 to 7 um (the tables' model bin); a mirror's unit carries the master current;
-- the pair's gm from the loop's unity-gain frequency at ss; the pair and load areas from the measured Avt (DR7);
-- the tail budget at ss, -40 C with vcmi (DR4); one master current for every branch (DR1).
-The sized design's operating point is then planned node by node at tt, ss and ff (27 C, the nominal supply):
-each device's predicted ID, gm and gds, which `tolerant-fold prove` compares with ngspice.
-"""
+"""fc_ota sized from the headroom budget with the gm/ID tables, after the reference paper's Vdsat split."""
 
 import dataclasses
 import math
 
-import numpy as np
 
 from .. import DesignError, ROOT
 from ..files import read_toml

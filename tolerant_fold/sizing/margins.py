@@ -111,7 +111,7 @@ def figures(lookup, device, vgs_v, vds_v, vsb_v, margin_only=False):
 
 def level_shift(lookup, replica, shift, id_a):
     """|VDS| of a triode level-shift device under a diode replica, their gates tied (the replica's drain): the
-    shift at which the shift device carries id_a, with the replica's body effect. Bisection, a fixed count."""
+    shift at which the shift device carries id_a, with the replica's body effect; brentq, a bounded count."""
     top_vgs = lookup.table.grid.vgs_v[-1]
 
     def current(vds_v):
