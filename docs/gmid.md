@@ -160,12 +160,20 @@ through the origin), its 95 % interval from chi-square on 147 degrees of freedom
 
 ## Run time
 
-Whole process `make tables` (30 tables and 2 mismatch runs), on AMD EPYC, nproc = 8, 8 workers, 2026-12-25 at
-commit 3bdf4b0's grid, once, with two other workers loading the machine: 53.7 s wall, 236 s of CPU (user + sys,
-bash `time`), so 3.9 core-minutes. The plan's budget for the tables is 6 core-minutes.
+Whole process `python3 -m tolerant_fold --out /tmp/tabbench tables` (30 tables and 2 mismatch runs), on AMD EPYC,
+nproc = 8, 8 workers, 2026-12-25 05:37 to 05:40 UTC at commit 39ed48e, after one run not counted; nothing else
+ran on the machine (the load averages before each run come from the runs themselves).
 
-The earlier grid (18 tables, 8 drain voltages) took a median of 18.56 s wall and 88.9 s of CPU over three runs
-on 2026-12-24 (load average 2.75 to 4.76).
+| Run | Load before | Wall (s) | CPU user + sys (s) |
+|---|---|---|---|
+| 1 | 2.72 | 43.39 | 224.6 |
+| 2 | 3.93 | 49.66 | 250.9 |
+| 3 | 4.45 | 53.12 | 248.1 |
+| **median** | | **49.66** | **248.1** |
+
+The median takes 4.1 core-minutes of CPU, under the plan's 6 for the tables; wall time times workers would be
+6.6. The earlier grid (18 tables, 8 drain voltages) took a median of 18.56 s wall and 88.9 s of CPU on
+2026-12-24.
 
 ## Tests (tests/test_gmid.py)
 
