@@ -160,7 +160,7 @@ through the origin), its 95 % interval from chi-square on 147 degrees of freedom
 
 ## Run time
 
-Whole process `python3 -m tolerant_fold --out /tmp/tabbench tables` (30 tables and 2 mismatch runs), on AMD EPYC,
+Whole process `python3 -m tolerant_fold --out OUT tables` into an empty folder (30 tables and 2 mismatch runs), on AMD EPYC,
 nproc = 8, 8 workers, 2026-12-25 05:37 to 05:40 UTC at commit 39ed48e, after one run not counted; nothing else
 ran on the machine (the load averages before each run come from the runs themselves).
 
