@@ -3,12 +3,12 @@
 import dataclasses
 import math
 
-
 from .. import DesignError, ROOT
 from ..files import read_toml
 from ..gmid import PROCESSES, TEMPS_C
 from ..gmid.lookup import open_table
 from . import budget, margins
+from .margins import vgs_at
 
 FINGER_MIN_UM, FINGER_MAX_UM = 5.0, 7.0   # the tables' W bin (5 to 7 um, tables at 6 um)
 GROWTH_STEPS = 40                         # offset: at most this many length steps
@@ -60,9 +60,6 @@ class Tables:
 
 def corner_names():
     return [f"{p}_{'m' + str(-t) if t < 0 else t}" for p in PROCESSES for t in TEMPS_C]
-
-
-vgs_at = margins.vgs_at
 
 
 def density_for_vdsat(tables, kind, vdsat_v, l_um, vds_v, vsb_v):
