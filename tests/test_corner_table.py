@@ -44,3 +44,21 @@ def test_wrong_columns_and_missing_file_stop(tmp_path):
         corner_table.read_values(path)
     with pytest.raises(DesignError, match="file not found"):
         corner_table.read_values(tmp_path / "none.csv")
+
+
+def test_change_is_after_minus_before_and_largest_in_either_order(tmp_path):
+    before = corner_table.read_values(write(tmp_path, "gain,ss,61.0,dB,layout\ngain,tt,66.0,dB,layout\n"))
+    after = {"ss": {"gain": 61.3}, "tt": {"gain": 65.5}}
+    text = corner_table.change_table_md(before, after, ["gain"], digits=2)
+    assert "| ss | 61.00 | 61.30 | +0.30 |" in text and "| tt | 66.00 | 65.50 | -0.50 |" in text
+    assert text.rstrip().endswith("gain -0.50 at tt.")
+    flipped = {"ss": {"gain": 60.5}, "tt": {"gain": 66.3}}
+    assert corner_table.change_table_md(before, flipped, ["gain"], digits=2).rstrip().endswith("gain -0.50 at ss.")
+
+
+def test_change_table_stops_on_a_corner_or_row_in_one_run_only(tmp_path):
+    before = {"tt": {"gain": 66.0}, "ss": {"gain": 61.0}}
+    with pytest.raises(DesignError, match="differ in corners: ss"):
+        corner_table.change_table_md(before, {"tt": {"gain": 66.0}}, ["gain"])
+    with pytest.raises(DesignError, match="corner tt has no figure for pm"):
+        corner_table.change_table_md({"tt": {"gain": 66.0}}, {"tt": {"gain": 66.0, "pm": 65.0}}, ["pm"])

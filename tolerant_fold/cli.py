@@ -84,7 +84,10 @@ def cmd_table(args):
     from . import corner_table
     values = corner_table.read_values(args.values or Path("build/signoff") / args.config / "spec/values.csv")
     rows = args.rows or list(next(iter(values.values())))
-    print(corner_table.corner_table_md(values, rows), end="")
+    if args.against:
+        print(corner_table.change_table_md(corner_table.read_values(args.against), values, rows), end="")
+    else:
+        print(corner_table.corner_table_md(values, rows), end="")
 
 
 def parser():
@@ -124,6 +127,7 @@ def parser():
     table.add_argument("config", nargs="?", default="fc_ota", help="the run's name (default: fc_ota)")
     table.add_argument("--values", type=Path, default=None, help="spec/values.csv (default: build/signoff/NAME/...)")
     table.add_argument("--rows", nargs="+", default=None, help="rows to print, in order (default: all)")
+    table.add_argument("--against", type=Path, default=None, help="an earlier run's values.csv: print the changes")
     table.set_defaults(run=cmd_table)
     bench = verbs.add_parser("benches", help="bench decks")
     bench.add_argument("benches", nargs="*")

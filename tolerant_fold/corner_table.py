@@ -41,3 +41,24 @@ def corner_table_md(values, rows, digits=2):
             raise DesignError(f"corner {corner} has no figure for {', '.join(missing)}")
         lines.append(f"| {corner} | " + " | ".join(f"{figures[row]:.{digits}f}" for row in rows) + " |")
     return "\n".join(lines) + "\n"
+
+
+def change_table_md(before, after, rows, digits=3):
+    """Markdown: a line a corner, each row's figure before, after and after - before, then the largest change."""
+    if set(before) != set(after):
+        raise DesignError(f"the runs differ in corners: {', '.join(sorted(set(before) ^ set(after)))}")
+    head = [f"{row} {part}" for row in rows for part in ("before", "after", "change")]
+    lines = ["| Corner | " + " | ".join(head) + " |", "|---|" + "---|" * len(head)]
+    largest = {row: (0.0, None) for row in rows}
+    for corner, figures in after.items():
+        cells = []
+        for row in rows:
+            if row not in figures or row not in before[corner]:
+                raise DesignError(f"corner {corner} has no figure for {row} in both runs")
+            change = figures[row] - before[corner][row]
+            if largest[row][1] is None or abs(change) > abs(largest[row][0]):
+                largest[row] = (change, corner)
+            cells += [f"{before[corner][row]:.{digits}f}", f"{figures[row]:.{digits}f}", f"{change:+.{digits}f}"]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    summary = ", ".join(f"{row} {change:+.{digits}f} at {corner}" for row, (change, corner) in largest.items())
+    return "\n".join(lines) + f"\n\nLargest change: {summary}.\n"
