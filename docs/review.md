@@ -1,8 +1,8 @@
 # Review table
 
-Each finding of the design review of the architecture (DR1 to DR10), and each case of the second review
-of the plan, with the test or run that covers it in this project, or the step of the plan (tolerant-fold:
-architecture, section 8) that will. "Covered" stands only where the named test or run exists and passes;
+Each finding of the design review of the architecture (DR1 to DR10 in its first round, DR11 to DR15 in its
+second), and each case of the second review of the plan, with the test or run that covers it in this project,
+or the step of the plan (tolerant-fold: architecture, section 8) that will. "Covered" stands only where the named test or run exists and passes;
 open parts stand in signoff/pending.
 
 ## Design review, DR1 to DR10
@@ -19,6 +19,16 @@ open parts stand in signoff/pending.
 | DR8 | The frame has no time for non-overlap | - | the timing table in hold_step and every sample_hold bench: step 4 (`unbuilt:hold_step`) |
 | DR9 | The noise figure does not repeat | - | trrandom sources from .noise: step 6 (`unbuilt:noise`) |
 | DR10 | CI does not fit 60 minutes on 2 cores | fc_ota's sign-off time in core-minutes: fc_ota sign-off, Time | the short extracted transient timed first: step 4 (`unbuilt:transient_time`) |
+
+## Design review, second round, DR11 to DR15
+
+| Id | Finding, in short | Covered here by | Still to come (plan step; pending row) |
+|---|---|---|---|
+| DR11 | The flip switch's Ron spends more phase margin than the OTA has | - (fc_ota alone keeps 63.1 deg extracted, below the 68 deg aimed at: `aim:fc_ota_phase_margin`) | the switch table's flip-switch line (Ron x C <= 40 ps, about 230 ohm at ss, -40 C, 1.62 V), the row switch_ron, and the 8-code sweep with real switches: steps 4 and 5 (`unbuilt:boot_switch`, `unbuilt:trim_sweep`) |
+| DR12 | The track switches are sized for half the real step | - | input plus top-plate switch tau <= 160 ps with the x-node, switch_track from the opposite full scale, hold_step's full-scale frames each with its own final frame, track_step at both input CM ends: step 4 (`unbuilt:boot_switch`, `unbuilt:hold_step`, `unbuilt:track_step`) |
+| DR13 | Measured costs break the run budget | fc_ota sign-off, Time: both benches' operating points by direct Newton, KLU, the whole sign-off in core-minutes against the plan's 10; the transient time step and the block's budget table in the same note | the block's transient timed with fc_ota's extracted netlist inside the schematic block: step 4 (`unbuilt:transient_time`) |
+| DR14 | Bootstrapped switches overstress at turn-on | - | the turn-on sequence, switch_track at 1.98 V with a picosecond step, the row device_stress: step 4 (`unbuilt:boot_switch`), and the stress check over hold_step and cm_step (`unbuilt:stress`) |
+| DR15 | Bench inductors act as current sources in transients | hold_tran, the step study's transient, has no inductor and starts from zero with {vdd} ramped and `uic` | test ports left open in hold_step and cm_step, inductors only in loop_gain's AC runs with each one's operating-point current printed: steps 4 and 5 (`unbuilt:hold_step`, `unbuilt:cm_step`, `unbuilt:loop_gain`) |
 
 ## Second review of the plan, cases 1 to 3
 

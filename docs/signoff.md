@@ -6,30 +6,116 @@ The run: `signoff run signoff/fc_ota.toml` (signoff 1.6c) on commit 518aa00, 202
 stands in signoff/pending, marked out of reach with three recorded attempts. Only SIGNOFF PASS signs off; see the
 README.
 
-## Time (DR10)
+## Time (DR10, DR13)
+
+Run on commit f6d2fdc with `/usr/bin/time taskset -c 0-3 signoff run signoff/fc_ota.toml` (four cores of this
+machine, helpers' runs on the other four):
 
 | Figure | Value |
 |---|---|
-| wall time | 10 min 45 s |
-| processor time, user + sys of the whole run (bash `time`) | 50.0 core-minutes |
-| of which the spec check (ota_ac and ota_swing at 21 corners, extracted) | 235 s of wall time |
-| of which the two faults (the short-cascode fault re-sizes, re-extracts and re-simulates ota_dc_gain) | 409 s of wall time |
-| the plan's budget for fc_ota's sign-off (tolerant-fold: architecture, section 3) | 8 core-minutes |
+| processor time, user + sys of the whole run | 9.5 core-minutes (535 s user, 35 s sys) |
+| wall time | 4 min 37 s |
+| spec check (ota_ac and ota_swing at 21 corners, extracted) | 68 s of wall time |
+| the two faults (the short-cascode fault re-sizes, re-extracts and re-simulates ota_dc_gain) | 209 s of wall time |
+| the plan's budget for fc_ota's sign-off (tolerant-fold: architecture, section 3) | 10 core-minutes |
 
-The re-sized cell is larger (190 x 77 um, 14 600 um2, M3/M4 823 um wide), and its extracted netlist holds
-12 700 resistors against 8800 before. Every operating point falls back to gmin stepping on it. Two changes
-cut the cost at the solver and the operating point, with the same figures:
+The run on commit 518aa00 took 50.0 core-minutes, and 114.9 before KLU and the dropped `op` (below). One
+extracted run now costs 5.3 core-seconds (ota_ac) and 5.7 (ota_swing) at ss_1v62_m40, plain `ngspice -b` on
+copies of the run folders with signoff's start-up file: 2.0 s of that is reading the deck (0.2 s with the
+schematic), and each 154-point AC sweep of ota_ac takes 0.9 s.
 
-- `[spice] options = "klu"`: on the extracted ota_swing at ss_1v62_85 one run took 113 s of CPU before and 38 s
-  after (plain `ngspice -b` on a copy of the sign-off's run folder, four runs at once), swing_err_mv and
-  fs_gain_db equal to 7 digits.
-- ota_ac reads out_cm_v from its first AC run's operating point (keepopinfo) instead of a separate `op`, so it
-  solves two operating points, not three: 76 s to 48 s of CPU at sf_1v62_m40, figures unchanged.
+### Operating point
 
-The whole sign-off went from 114.9 core-minutes (28 min 31 s wall, commit 75fa163's configuration before both
-changes, same sizes and layout) to 50.0. Between the two runs the rows moved by at most 0.022 dB
-(ota_dc_gain, ss_1v62_85), 0.014 deg (phase_margin), 0.05 uV (full_scale_error) and 0.00001 dB
-(full_scale_gain) over the 21 corners. The budget stays unmet and is a row of signoff/pending.
+Every operating point of both benches used to fall back to gmin stepping, some 900 Newton iterations and
+12.5 s each on the extracted netlist. We traced it on copies of the ota_ac run folder at ss_1v62_m40 (plain
+`ngspice -b`, signoff's start-up file, `rusage totiter`), editing the bench or the netlist in each copy:
+
+| Netlist | CM drive | Start | Iterations | Fallback |
+|---|---|---|---|---|
+| schematic | clamped (0 V to {vdd}) | every node at 0 V | 2787 | gmin stepping |
+| schematic | unclamped | every node at 0 V | 9 | none |
+| extracted, every resistor merged into its net | unclamped | every node at 0 V | 141 (itl1 raised) | gmin stepping at itl1 = 100 |
+| the same, each finger turned to the schematic's drain and source | unclamped | every node at 0 V | 9 | none |
+| extracted | unclamped | every node at 0 V | 779 (itl1 raised) | gmin stepping at itl1 = 100 |
+| extracted, each finger turned to the schematic's drain and source | unclamped | every node at 0 V | 9 | none |
+| extracted | clamped | nodeset outp = outn = 0.9 V | 18 | none |
+
+Two causes add up. From every node at 0 V the CM loop's clamped drive sits at 0 V, where its slope is zero, so
+the first iterations see the loop open. In the extracted netlist Magic gives every other finger of a
+shared-diffusion device its drain on the source net (254 of 493 devices against the schematic's orientation),
+and the device models start each finger at a forward Vds of 0.1 V in its own orientation, so Newton begins with
+half the fingers driven backwards. The turned fingers were only a diagnosis: the netlist is signoff's own
+extraction and is never edited. The benches now start the outputs where the loops will hold them (`.nodeset` of
+outp and outn at the output CM, and in ota_swing at each point's own full-scale output, set by `alterparam` and
+`reset`), and every operating point of both benches at all 21 corners converges by direct Newton. ota_ac solves
+two operating points (one per AC run of the Tian probe) and ota_swing six (a zero input and two full-scale
+inputs at each input CM), as their figures need.
+
+Against the run on 518aa00 (`tolerant-fold table fc_ota --against docs/runs/fc_ota_518aa00.csv`, from the
+two runs' spec/values.csv, copied into docs/runs/):
+
+| Corner | ota_dc_gain before | ota_dc_gain after | ota_dc_gain change | phase_margin before | phase_margin after | phase_margin change | full_scale_error before | full_scale_error after | full_scale_error change | full_scale_gain before | full_scale_gain after | full_scale_gain change |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 65.222 | 65.239 | +0.017 | 65.324 | 65.314 | -0.010 | 0.658 | 0.658 | -0.000 | 62.841 | 62.841 | -0.000 |
+| tt_1v62_m40 | 64.343 | 64.349 | +0.006 | 63.711 | 63.707 | -0.004 | 0.742 | 0.741 | -0.000 | 61.425 | 61.423 | -0.002 |
+| tt_1v62_85 | 63.248 | 63.244 | -0.004 | 66.221 | 66.221 | +0.000 | 0.999 | 1.000 | +0.000 | 54.249 | 54.249 | -0.000 |
+| tt_1v98_m40 | 66.038 | 66.034 | -0.004 | 64.532 | 64.532 | +0.000 | 0.578 | 0.578 | +0.000 | 64.898 | 64.893 | -0.005 |
+| tt_1v98_85 | 65.485 | 65.479 | -0.006 | 66.708 | 66.706 | -0.001 | 0.689 | 0.690 | +0.001 | 60.049 | 60.049 | -0.000 |
+| ss_1v62_m40 | 64.173 | 64.180 | +0.007 | 63.471 | 63.467 | -0.004 | 0.757 | 0.757 | -0.000 | 61.218 | 61.218 | -0.000 |
+| ss_1v62_85 | 63.071 | 63.094 | +0.022 | 65.954 | 65.941 | -0.014 | 1.023 | 1.023 | -0.000 | 53.905 | 53.905 | -0.000 |
+| ss_1v98_m40 | 65.767 | 65.767 | -0.000 | 64.303 | 64.303 | -0.000 | 0.628 | 0.628 | -0.000 | 63.308 | 63.308 | -0.000 |
+| ss_1v98_85 | 65.280 | 65.280 | +0.000 | 66.428 | 66.428 | -0.000 | 0.727 | 0.727 | -0.000 | 59.182 | 59.182 | -0.000 |
+| ff_1v62_m40 | 64.564 | 64.564 | -0.000 | 63.973 | 63.973 | +0.000 | 0.723 | 0.723 | -0.000 | 61.641 | 61.641 | -0.000 |
+| ff_1v62_85 | 63.456 | 63.457 | +0.001 | 66.537 | 66.535 | -0.001 | 0.972 | 0.971 | -0.001 | 54.592 | 54.591 | -0.001 |
+| ff_1v98_m40 | 66.244 | 66.243 | -0.001 | 64.790 | 64.790 | -0.000 | 0.564 | 0.564 | -0.000 | 65.097 | 65.096 | -0.001 |
+| ff_1v98_85 | 65.728 | 65.727 | -0.001 | 67.005 | 67.005 | -0.001 | 0.669 | 0.667 | -0.002 | 60.390 | 60.386 | -0.004 |
+| sf_1v62_m40 | 64.062 | 64.065 | +0.003 | 63.094 | 63.092 | -0.002 | 0.764 | 0.764 | +0.000 | 61.226 | 61.226 | -0.000 |
+| sf_1v62_85 | 63.113 | 63.113 | -0.000 | 65.690 | 65.690 | -0.000 | 1.005 | 1.005 | -0.000 | 54.410 | 54.410 | -0.000 |
+| sf_1v98_m40 | 65.919 | 65.920 | +0.000 | 63.994 | 63.993 | -0.000 | 0.585 | 0.585 | -0.000 | 64.815 | 64.815 | -0.000 |
+| sf_1v98_85 | 65.392 | 65.392 | -0.000 | 66.189 | 66.189 | -0.000 | 0.691 | 0.691 | -0.000 | 60.171 | 60.170 | -0.001 |
+| fs_1v62_m40 | 64.536 | 64.543 | +0.007 | 64.312 | 64.309 | -0.003 | 0.728 | 0.728 | -0.000 | 61.530 | 61.530 | -0.000 |
+| fs_1v62_85 | 63.350 | 63.360 | +0.011 | 66.771 | 66.766 | -0.005 | 0.998 | 0.998 | -0.000 | 54.050 | 54.050 | -0.000 |
+| fs_1v98_m40 | 66.156 | 66.154 | -0.003 | 65.091 | 65.091 | -0.000 | 0.572 | 0.570 | -0.001 | 64.974 | 64.970 | -0.004 |
+| fs_1v98_85 | 65.568 | 65.573 | +0.005 | 67.247 | 67.244 | -0.003 | 0.688 | 0.688 | -0.000 | 59.897 | 59.897 | -0.000 |
+
+Largest change: ota_dc_gain +0.022 at ss_1v62_85, phase_margin -0.014 at ss_1v62_85, full_scale_error -0.002 at ff_1v98_85, full_scale_gain -0.005 at tt_1v98_m40.
+
+The gmin-stepped solutions of the earlier run ended up to 0.022 dB away from the direct ones, well inside the
+0.05 dB and 0.2 deg allowed for a change of solver or start point.
+
+### KLU
+
+`[spice] options = "klu"` stays in signoff/fc_ota.toml. ota_ac at all 21 corners with `signoff sim
+signoff/fc_ota.toml ota_ac` on commit acac840, and the same with a copy of the configuration without the
+option (ngspice's default sparse solver), both with the nodeset: 216 core-seconds without KLU, 103 with it, for
+21 runs including signoff's extraction.
+
+| Corner | ota_dc_gain before | ota_dc_gain after | ota_dc_gain change | phase_margin before | phase_margin after | phase_margin change |
+|---|---|---|---|---|---|---|
+| tt | 65.239 | 65.239 | +0.000 | 65.314 | 65.314 | +0.000 |
+| tt_1v62_m40 | 64.349 | 64.349 | +0.000 | 63.707 | 63.707 | +0.000 |
+| tt_1v62_85 | 63.244 | 63.244 | +0.000 | 66.221 | 66.221 | +0.000 |
+| tt_1v98_m40 | 66.034 | 66.034 | +0.000 | 64.532 | 64.532 | +0.000 |
+| tt_1v98_85 | 65.479 | 65.479 | +0.000 | 66.706 | 66.706 | +0.000 |
+| ss_1v62_m40 | 64.180 | 64.180 | +0.000 | 63.467 | 63.467 | +0.000 |
+| ss_1v62_85 | 63.094 | 63.094 | +0.000 | 65.941 | 65.941 | +0.000 |
+| ss_1v98_m40 | 65.767 | 65.767 | +0.000 | 64.303 | 64.303 | +0.000 |
+| ss_1v98_85 | 65.280 | 65.280 | +0.000 | 66.428 | 66.428 | +0.000 |
+| ff_1v62_m40 | 64.564 | 64.564 | +0.000 | 63.973 | 63.973 | +0.000 |
+| ff_1v62_85 | 63.457 | 63.457 | +0.000 | 66.535 | 66.535 | +0.000 |
+| ff_1v98_m40 | 66.243 | 66.243 | +0.000 | 64.790 | 64.790 | +0.000 |
+| ff_1v98_85 | 65.727 | 65.727 | +0.000 | 67.005 | 67.005 | +0.000 |
+| sf_1v62_m40 | 64.065 | 64.065 | +0.000 | 63.092 | 63.092 | +0.000 |
+| sf_1v62_85 | 63.113 | 63.113 | +0.000 | 65.690 | 65.690 | +0.000 |
+| sf_1v98_m40 | 65.920 | 65.920 | +0.000 | 63.993 | 63.993 | +0.000 |
+| sf_1v98_85 | 65.392 | 65.392 | +0.000 | 66.189 | 66.189 | +0.000 |
+| fs_1v62_m40 | 64.543 | 64.543 | +0.000 | 64.309 | 64.309 | +0.000 |
+| fs_1v62_85 | 63.360 | 63.360 | +0.000 | 66.766 | 66.766 | +0.000 |
+| fs_1v98_m40 | 66.154 | 66.154 | +0.000 | 65.091 | 65.091 | +0.000 |
+| fs_1v98_85 | 65.573 | 65.573 | +0.000 | 67.244 | 67.244 | +0.000 |
+
+Largest change: ota_dc_gain +0.000 at tt, phase_margin +0.000 at tt.
+
 
 ## Checks
 
