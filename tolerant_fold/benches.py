@@ -14,13 +14,14 @@ def environment(template_dir=None):
                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
-def render(bench, sizes_path):
+def render(bench, sizes_path, **settings):
+    """settings (step_ps, method, startup_track_ns) override a template's defaults, for studies."""
     sizes = read_sizes(sizes_path)
     try:
         template = environment().get_template(f"{bench}.sp.j2")
     except jinja2.TemplateNotFound:
         raise DesignError(f"no template templates/benches/{bench}.sp.j2") from None
-    return template.render(ota=sizes["ota"])
+    return template.render(ota=sizes["ota"], **settings)
 
 
 def write(bench, sizes_path, out_dir):
