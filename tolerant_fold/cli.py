@@ -87,6 +87,27 @@ def cmd_table(args):
     print(corner_table.corner_table_md(values, rows), end="")
 
 
+def cmd_step_study(args):
+    from . import bench_cost
+    rows = bench_cost.step_table(bench_cost.step_study(args.steps, args.method, args.out / "study", args.sizes,
+                                                       args.run_dir, args.jobs, args.startup_ns), min(args.steps))
+    print("step_ps method settle_err_mv hold_vd_v d_settle_mv d_hold_mv core_s sim_ns core_s_per_ns")
+    for row in rows:
+        print(f"{row['step_ps']:g} {row['method']} {row['settle_err_mv']:.4f} {row['hold_vd']:.6f} "
+              f"{row['d_settle_mv']:.4f} {row['d_hold_mv']:.4f} {row['core_s']:.1f} {row['sim_ns']:.1f} "
+              f"{row['core_s_per_ns']:.3f}")
+    print(f"step-study: largest step within 0.1 mV of {min(args.steps):g} ps: {bench_cost.chosen_step(rows):g} ps")
+
+
+def cmd_bench_signoff(args):
+    from . import bench_cost
+    result = bench_cost.signoff_benchmark(args.config, args.study, args.signoff, args.corner)
+    print(f"bench-signoff: {args.config}: {result['signoff_core_min']:.1f} core-minutes (user + sys of every child), "
+          f"{result['signoff_wall_min']:.1f} minutes of wall time")
+    print(f"bench-signoff: hold_tran at {args.corner}: {result['hold_core_s']:.0f} core-s for {result['hold_sim_ns']:.1f} "
+          f"simulated ns, {result['hold_core_s_per_ns']:.3f} core-s per ns")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="tolerant-fold", description=__doc__)
     top.add_argument("--kit", default=None, help="kit under $PDK_ROOT (default: sky130A)")
@@ -125,6 +146,21 @@ def parser():
     table.add_argument("--values", type=Path, default=None, help="spec/values.csv (default: build/signoff/NAME/...)")
     table.add_argument("--rows", nargs="+", default=None, help="rows to print, in order (default: all)")
     table.set_defaults(run=cmd_table)
+    study = verbs.add_parser("step-study", help="hold_tran on the extracted fc_ota at several maximum steps")
+    study.add_argument("--steps", nargs="+", type=float, default=[2, 10, 20, 50], metavar="PS")
+    study.add_argument("--method", choices=["trap", "gear"], default="trap")
+    study.add_argument("--jobs", type=int, default=2, help="runs at once, one ngspice thread each (default: 2)")
+    study.add_argument("--startup-ns", type=float, default=None, help="start-up track (default: the bench's)")
+    from .bench_cost import SIGNOFF_RUN
+    study.add_argument("--run-dir", type=Path, default=SIGNOFF_RUN,
+                       help="signoff run folder whose header and cells.spice are used (default: ota_ac at ss_1v62_m40)")
+    study.set_defaults(run=cmd_step_study)
+    cost = verbs.add_parser("bench-signoff", help="fc_ota's sign-off and hold_tran's cost in core time")
+    cost.add_argument("--config", default="signoff/fc_ota.toml")
+    cost.add_argument("--study", default="signoff/fc_ota_study.toml")
+    cost.add_argument("--corner", default="ss_1v62_m40")
+    cost.add_argument("--signoff", default="signoff")
+    cost.set_defaults(run=cmd_bench_signoff)
     bench = verbs.add_parser("benches", help="bench decks")
     bench.add_argument("benches", nargs="*")
     bench.set_defaults(run=cmd_benches)
