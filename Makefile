@@ -10,7 +10,7 @@ SIZING_SRC = $(wildcard tolerant_fold/sizing/*.py)
 LAYOUT_SRC = $(wildcard tolerant_fold/layout/*.py)
 GMID_SRC = $(wildcard tolerant_fold/gmid/*.py) $(wildcard templates/gmid/*.sp.j2)
 
-.PHONY: all tables size prove netlist benches layout check table test pytest signoff pending lock clean
+.PHONY: all tables size prove netlist benches layout check table test pytest signoff pending lock clean bench-signoff
 
 all: tables netlist benches layout
 
@@ -53,6 +53,11 @@ pytest:
 
 signoff: all
 	$(SIGNOFF) run signoff/fc_ota.toml
+
+# a benchmark, not a test: fc_ota's whole sign-off in core-minutes and wall time, then hold_tran's core-seconds per
+# simulated ns at ss_1v62_m40
+bench-signoff: all
+	$(TF) bench-signoff --signoff $(SIGNOFF)
 
 pending:
 	@echo "signoff/pending (open items):"; cat signoff/pending
