@@ -142,6 +142,9 @@ def signoff_benchmark(config, study_config, signoff="signoff", corner=CORNER):
                      log=ROOT / "build/bench_signoff_hold_tran.log")
     if hold.returncode:
         raise DesignError(f"{signoff} sim {study_config} hold_tran exited {hold.returncode}")
-    sim_ns = figure(ngspice.values(hold.output), "sim_ns")
+    run_log = ROOT / "build/signoff" / Path(study_config).stem / "spec/hold_tran" / corner / "run.log"
+    if not run_log.is_file():
+        raise DesignError(f"{run_log} is missing after {signoff} sim")
+    sim_ns = figure(ngspice.values(run_log.read_text()), "sim_ns")
     return {"signoff_core_min": core_s / 60, "signoff_wall_min": wall_s / 60, "hold_core_s": hold.core_s,
             "hold_sim_ns": sim_ns, "hold_core_s_per_ns": per_ns(hold.core_s, sim_ns)}
