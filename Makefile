@@ -10,7 +10,7 @@ SIZING_SRC = $(wildcard tolerant_fold/sizing/*.py)
 LAYOUT_SRC = $(wildcard tolerant_fold/layout/*.py)
 GMID_SRC = $(wildcard tolerant_fold/gmid/*.py) $(wildcard templates/gmid/*.sp.j2)
 
-.PHONY: all tables size prove netlist benches layout check table test pytest signoff pending lock clean bench-signoff
+.PHONY: all tables size prove netlist benches layout check table test pytest signoff pending lock clean bench-signoff step-study
 
 all: tables netlist benches layout
 
@@ -58,6 +58,11 @@ signoff: all
 # simulated ns at ss_1v62_m40
 bench-signoff: all
 	$(TF) bench-signoff --signoff $(SIGNOFF)
+
+# hold_tran at maximum steps of 2 to 50 ps on the extracted fc_ota at ss_1v62_m40, from signoff's run folder
+step-study: benches
+	$(SIGNOFF) sim signoff/fc_ota_study.toml hold_tran --corner ss_1v62_m40
+	$(TF) step-study --steps 2 10 20 50
 
 pending:
 	@echo "signoff/pending (open items):"; cat signoff/pending

@@ -13,7 +13,7 @@ from pathlib import Path
 from . import DesignError, ROOT, benches, ngspice
 
 CORNER = "ss_1v62_m40"
-SIGNOFF_RUN = ROOT / "build/signoff/fc_ota/spec/ota_ac" / CORNER
+SIGNOFF_RUN = ROOT / "build/signoff/fc_ota_study/spec/hold_tran" / CORNER
 
 
 @dataclass
@@ -83,7 +83,7 @@ def spiceinit(run_dir):
     """signoff's start-up file without its sourcepath line."""
     source = Path(run_dir).parents[2] / "spice/.spiceinit"
     if not source.is_file():
-        raise DesignError(f"{source} is missing: run signoff on fc_ota first")
+        raise DesignError(f"{source} is missing: run `signoff sim signoff/fc_ota_study.toml hold_tran` first")
     return "".join(line for line in source.read_text().splitlines(True) if "sourcepath" not in line)
 
 

@@ -153,7 +153,7 @@ def parser():
     study.add_argument("--startup-ns", type=float, default=None, help="start-up track (default: the bench's)")
     from .bench_cost import SIGNOFF_RUN
     study.add_argument("--run-dir", type=Path, default=SIGNOFF_RUN,
-                       help="signoff run folder whose header and cells.spice are used (default: ota_ac at ss_1v62_m40)")
+                       help="signoff run folder whose header and cells.spice are used (default: hold_tran at ss_1v62_m40)")
     study.set_defaults(run=cmd_step_study)
     cost = verbs.add_parser("bench-signoff", help="fc_ota's sign-off and hold_tran's cost in core time")
     cost.add_argument("--config", default="signoff/fc_ota.toml")
