@@ -13,7 +13,7 @@ from pathlib import Path
 from . import DesignError, ROOT, benches, ngspice
 
 CORNER = "ss_1v62_m40"
-SIGNOFF_RUN = ROOT / "build/signoff/fc_ota_study/spec/hold_tran" / CORNER
+SIGNOFF_RUN = ROOT / "build/signoff/fc_ota_study.sim.hold_tran/spec/hold_tran" / CORNER
 
 
 @dataclass
@@ -142,7 +142,7 @@ def signoff_benchmark(config, study_config, signoff="signoff", corner=CORNER):
                      log=ROOT / "build/bench_signoff_hold_tran.log")
     if hold.returncode:
         raise DesignError(f"{signoff} sim {study_config} hold_tran exited {hold.returncode}")
-    run_log = ROOT / "build/signoff" / Path(study_config).stem / "spec/hold_tran" / corner / "run.log"
+    run_log = ROOT / "build/signoff" / f"{Path(study_config).stem}.sim.hold_tran/spec/hold_tran" / corner / "run.log"
     if not run_log.is_file():
         raise DesignError(f"{run_log} is missing after {signoff} sim")
     sim_ns = figure(ngspice.values(run_log.read_text()), "sim_ns")
