@@ -70,9 +70,9 @@ def header_and_tail(run_sp):
     return "\n".join(lines[:cells + 1]) + "\n", "\n".join(lines[endc + 1:])
 
 
-def study_deck(run_sp, step_ps, method, sizes_path, startup_ns=None):
+def study_deck(run_sp, step_ps, method, sizes_path, startup_ns=None, **settings):
     head, tail = header_and_tail(run_sp)
-    extra = {"step_ps": step_ps, "method": method}
+    extra = {"step_ps": step_ps, "method": method, **settings}
     if startup_ns is not None:
         extra["startup_track_ns"] = startup_ns
     body = benches.render("hold_tran", sizes_path, **extra).split("\n", 1)[1]
@@ -87,12 +87,13 @@ def spiceinit(run_dir):
     return "".join(line for line in source.read_text().splitlines(True) if "sourcepath" not in line)
 
 
-def run_step(run_dir, folder, step_ps, method, sizes_path, startup_ns=None):
+def run_step(run_dir, folder, step_ps, method, sizes_path, startup_ns=None, **settings):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(run_dir) / "cells.spice", folder / "cells.spice")
     (folder / ".spiceinit").write_text(spiceinit(run_dir))
-    (folder / "run.sp").write_text(study_deck(Path(run_dir) / "run.sp", step_ps, method, sizes_path, startup_ns))
+    (folder / "run.sp").write_text(study_deck(Path(run_dir) / "run.sp", step_ps, method, sizes_path, startup_ns,
+                                                   **settings))
     timed = run_timed(["ngspice", "-b", "run.sp"], cwd=folder, log=folder / "run.log")
     if timed.returncode:
         raise DesignError(f"ngspice exited {timed.returncode} in {folder}")
@@ -123,11 +124,12 @@ def chosen_step(rows, bar_mv=0.1):
     return max(passing)
 
 
-def step_study(steps, method, out, sizes_path, run_dir=SIGNOFF_RUN, jobs=2, startup_ns=None):
+def step_study(steps, method, out, sizes_path, run_dir=SIGNOFF_RUN, jobs=2, startup_ns=None, **settings):
     tag = "" if startup_ns is None else f"_start{startup_ns:g}"
+    tag += "".join(f"_{name}{value:g}" for name, value in sorted(settings.items()))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_step, run_dir, Path(out) / f"{method}_{step:g}ps{tag}", step, method, sizes_path,
-                               startup_ns) for step in sorted(steps)]
+                               startup_ns, **settings) for step in sorted(steps)]
         return [future.result() for future in futures]
 
 

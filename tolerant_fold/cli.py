@@ -89,14 +89,18 @@ def cmd_table(args):
 
 def cmd_step_study(args):
     from . import bench_cost
-    rows = bench_cost.step_table(bench_cost.step_study(args.steps, args.method, args.out / "study", args.sizes,
-                                                       args.run_dir, args.jobs, args.startup_ns), min(args.steps))
+    settings = {name: value for name, value in (("fine_ps", args.fine_ps), ("fine_window_ns", args.fine_window_ns))
+                if value is not None}
+    runs = bench_cost.step_study(args.steps, args.method, args.out / "study", args.sizes, args.run_dir, args.jobs,
+                                 args.startup_ns, **settings)
+    rows = bench_cost.step_table(runs, args.reference or min(args.steps))
     print("step_ps method settle_err_mv hold_vd_v d_settle_mv d_hold_mv core_s sim_ns core_s_per_ns")
     for row in rows:
         print(f"{row['step_ps']:g} {row['method']} {row['settle_err_mv']:.4f} {row['hold_vd']:.6f} "
               f"{row['d_settle_mv']:.4f} {row['d_hold_mv']:.4f} {row['core_s']:.1f} {row['sim_ns']:.1f} "
               f"{row['core_s_per_ns']:.3f}")
-    print(f"step-study: largest step within 0.1 mV of {min(args.steps):g} ps: {bench_cost.chosen_step(rows):g} ps")
+    print(f"step-study: largest step within 0.1 mV of {args.reference or min(args.steps):g} ps: "
+          f"{bench_cost.chosen_step(rows):g} ps")
 
 
 def cmd_bench_signoff(args):
@@ -151,6 +155,9 @@ def parser():
     study.add_argument("--method", choices=["trap", "gear"], default="trap")
     study.add_argument("--jobs", type=int, default=2, help="runs at once, one ngspice thread each (default: 2)")
     study.add_argument("--startup-ns", type=float, default=None, help="start-up track (default: the bench's)")
+    study.add_argument("--fine-ps", type=float, default=None, help="breakpoints at this spacing near each track's end")
+    study.add_argument("--fine-window-ns", type=float, default=None, help="how long before ph1's fall they start")
+    study.add_argument("--reference", type=float, default=None, help="reference step (default: the least)")
     from .bench_cost import SIGNOFF_RUN
     study.add_argument("--run-dir", type=Path, default=SIGNOFF_RUN,
                        help="signoff run folder whose header and cells.spice are used (default: hold_tran at ss_1v62_m40)")
