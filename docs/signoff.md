@@ -163,3 +163,117 @@ met3 bus a supply was tried in a copy of the project on the sizes before: the vs
 dc_gain_db rose by 2.1 to 2.9 dB, but pm_deg fell by 2.5 to 3.3 deg (the tail no longer starved) and one
 extracted ota_ac run cost 46 % more. It is not taken here: with this design's margin it would bring the phase
 margin within about 1 deg of 60, and the sign-off over CI's time.
+
+## Transient time step
+
+Bench hold_tran (templates/benches/hold_tran.sp.j2, with the clocks and reads of hold_frames.j2) holds fc_ota
+in the flip-around hold of the block: Cs = 0.5 pF a side, 50 fF at each x-node, 1 pF on each output, and
+bench-only switches whose conductance follows the clock from 1 pS to 1/200 Ohm over each 50 ps edge. A
+proportional-integral CM loop drives cmfb (no inductor, DR15). The run starts from 0 V with `uic`: the supply and
+the 20 uA master current rise in 1 ns, so no operating point is solved. The frames are those of the timing table
+(ph2 11.1 ns, gaps 100 ps, ph1 1.2 ns, ph1e 100 ps ahead of ph1), all at input CM 1.0 V:
+
+| Frame | Input | Read |
+|---|---|---|
+| start-up track, 600 ns | -0.6 V | |
+| hold | -0.6 V | |
+| track and hold | +0.6 V | hold_vd at ph2's fall (623.7 ns) |
+| track and hold | -0.6 V | |
+| track and a 44.4 ns hold | +0.6 V | final_vd at ph2's fall (682.0 ns) |
+
+It prints settle_err_mv = |hold_vd - final_vd| in mV, final_cm_v, idd_ma (the supply's average over the read
+frame) and sim_ns. tests/test_hold_tran.py runs the same clocks and reads around a first-order loop (2 kOhm,
+1 pF) at both signs of the step and holds settle_err_mv within 2 % of 0.6 V (exp(-11.1/2) - exp(-44.4/2)), and
+a run whose final read falls after the end of the transient must stop with no settle_err_mv printed.
+
+The bench is not in signoff/fc_ota.toml, whose every bench `signoff run` simulates at the 21 corners. It stands
+in signoff/fc_ota_study.toml, which includes the same locked limits and is run one corner at a time with
+`signoff sim signoff/fc_ota_study.toml hold_tran --corner ss_1v62_m40`. With it in place, `signoff lock` and
+`signoff run signoff/fc_ota.toml --only lock` pass, and the ota_ac and ota_swing decks render byte for byte as
+before (commit 75ed84a). The whole `signoff run signoff/fc_ota.toml` was not run on this branch.
+
+### Cold start
+
+The 600 ns start-up track is far longer than one frame because the bias starts from zero current. fc_ota's vbp
+holds the gates of M3, M4 and MB5 (some 14 pF) and is charged by MB1's 20 uA alone, so the outputs reach their
+CM only after about 450 ns at ss_1v62_m40. Extracted, at a 20 ps step (`tolerant-fold step-study --steps 20
+--startup-ns N`):
+
+| Start-up track | settle_err_mv | hold_vd | Commit |
+|---|---|---|---|
+| 400 ns | 29.82 mV | 0.547504 V | 9df3143 |
+| 500 ns | 0.4153 mV | 0.578105 V | 9df3143 |
+| 600 ns (the bench) | 0.3784 mV | 0.578161 V | 4ebdd21 |
+| 900 ns | 0.3768 mV | 0.578164 V | 262e961 |
+
+### Step study
+
+Extracted fc_ota (signoff's "rc" netlist of the sign-off run in docs/signoff.md, commit 518aa00) at ss_1v62_m40
+with signoff's header for that corner, `.option klu`, one thread and ngbehavior=hsa. Command: `tolerant-fold
+step-study --steps 2 10 20 50 --method trap` on commit 4ebdd21, two runs at once under `taskset -c 4,5`. Core
+time is user + sys of each ngspice run (wait4). Differences are against the 2 ps run.
+
+| Max step | settle_err_mv | hold_vd | settle_err_mv against 2 ps | hold_vd against 2 ps | Core-s | Core-s per ns |
+|---|---|---|---|---|---|---|
+| 2 ps | 0.3915 | 0.578381 V | | | 2858.9 | 4.191 |
+| 10 ps | 0.3949 | 0.577617 V | 0.0034 mV | 0.764 mV | 627.5 | 0.920 |
+| 20 ps | 0.3784 | 0.578161 V | 0.0131 mV | 0.220 mV | 313.9 | 0.460 |
+| 50 ps | 0.3691 | 0.578167 V | 0.0224 mV | 0.214 mV | 168.3 | 0.247 |
+
+Every run simulates 682.1 ns. The settled error agrees within 0.03 mV at every step, but the held value does
+not converge with the step: 10 ps lies further from 2 ps than 20 and 50 ps do. The error is common to hold_vd
+and final_vd, which read the same sampled charge, so it drops out of settle_err_mv and stays in any absolute
+figure (the full-scale check, offset). Breakpoints every 2 ps at a 50 ps step did not remove it (commit 7925d90,
+`tolerant-fold step-study --steps 50 --fine-ps 2`, and the same with `--fine-window-ns 1.3`):
+
+| Breakpoints every 2 ps | settle_err_mv | hold_vd against 2 ps | Core-s per ns |
+|---|---|---|---|
+| last 0.4 ns of each track | 0.3713 | 0.256 mV | 0.299 |
+| the whole track | 0.3788 | 0.440 mV | 0.397 |
+
+Method: trap. At 50 ps its held output shows no step-to-step ringing (the sign of the change between points
+flips at most once in any stretch of the hold). Gear at 50 ps lies 1.005 mV from trap's 2 ps held value
+(settle_err_mv 0.3115) and costs 0.317 core-s per ns against trap's 0.255 (both from one deck each, written by
+the study's code with a `wrdata` of the output added, `ngspice -b` under /usr/bin/time, on 262e961; not a
+committed command).
+
+The step for the block's benches is therefore 2 ps, the only step whose two figures stay within 0.1 mV of the
+2 ps run, at 4.19 core-s per simulated ns. No 1 ps run was made, so whether 2 ps itself has converged on the
+held value is not known. `signoff sim signoff/fc_ota_study.toml hold_tran --corner ss_1v62_m40` at the earlier
+10 ps default (commit 75ed84a) printed settle_err_mv = 0.3948 and hold_vd = 0.57762, as the study's 10 ps run
+did, in 571 core-s with extraction.
+
+## Run budget of sample_hold
+
+Core-minutes at 2 ps and trap, from the cost of fc_ota's extracted transient above (4.191 core-s per ns).
+The block adds switches, CMFB and bias to that netlist, so each transient line is a lower bound. Bench lengths
+follow the plan's bench table with its one-frame start-up: a frame is 12.5 ns (11.1 + 0.1 + 1.2 + 0.1), a
+final frame 45.8 ns (1.2 + 0.2 + 4 x 11.1). The AC runs (loop_gain, and noise's .noise) take the 48 s of one
+extracted ota_ac run in the Time section.
+
+| Item | Arithmetic | Core-min |
+|---|---|---|
+| search transients, 3 a bench, 4 benches, 21 corners | 252 runs x 37.5 ns (start-up, +FS, -FS) x 4.191 s/ns | 660.1 |
+| benches at 21 corners: hold_step, cm_step, track_step | 21 x (258.2 + 50 + 62.5) ns x 4.191 s/ns | 543.8 |
+| loop_gain at 21 corners (AC) | 21 x 48 s | 16.8 |
+| offset, 40 samples at 3 corners, each with its search | 120 x 3 runs x 50 ns (start-up, +FS, -FS, zero input) x 4.191 s/ns | 1257.3 |
+| noise at 3 corners | 3 x (412.5 ns (start-up and 32 frames) x 4.191 s/ns + 48 s) | 88.8 |
+| DRC, LVS, extraction | fc_ota's 5.5 s, 0.1 s and 8.2 s of wall time (file times of the sign-off run of commit 518aa00) x 2.7 (40 000 / 14 600 um2), estimated | 0.6 |
+| faults: cmfb_sense_short (layout and LVS) | fc_ota's guard_ring_gap fault, 3 s of wall time, x 2.7 with LVS, estimated | 1 |
+| fc_ota's own sign-off | to be filled by the sign-off worker | |
+| CI on this machine, `taskset -c 0,1` | to be filled | |
+| total without the two open lines | | 2568.4 |
+| budget | 60 minutes on 2 cores | 120 |
+
+hold_step is 258.2 ns (start-up, 4 full-scale frames, 4 final frames, a zero-input frame), cm_step 50 ns (start-up
+and input CM 0.9, 1.0 and 0.8 V) and track_step 62.5 ns (start-up and four frames, each full-scale step after the
+opposite one). Counted this way, the hold_step run at the chosen code repeats its search, which DR13 forbids, so
+that line holds some 21 x 258.2 ns too many if the search's runs are made full length.
+
+The budget is missed about 21 times over. Two causes lie outside the step:
+- The cold start. Each of the 678 transients above needs 587.5 ns more than the plan's one start-up frame:
+  398 325 ns, another 27 823 core-minutes at 2 ps. The bias must start in about one frame, or the runs must
+  start from a solved point.
+- The step. At 50 ps, where settle_err_mv alone agrees within 0.03 mV, the same table comes to 150.1
+  core-minutes of transients and 170.9 in all. The held value's dependence on the step must be found and cut
+  before the absolute figures can use a step longer than 2 ps.
