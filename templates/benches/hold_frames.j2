@@ -2,8 +2,8 @@
     and +FS again with a hold four times as long, the final value of the same history. Times in ns at 50 % of
     each edge; linear edges of 62.5 ps are 50 ps from 10 to 90 %.
     The start-up track lasts 600 ns. From a cold start fc_ota's vbp (the gates of M3, M4 and MB5, some 14 pF)
-    charges from MB1's 20 uA, and at ss_1v62_m40 on the schematic settle_err_mv still moves by 2.3 mV after a
-    400 ns start-up and by 0.007 mV after 500 ns. -#}
+    charges from MB1's 20 uA. Extracted at ss_1v62_m40, settle_err_mv moves by 29 mV from a 400 ns start-up to a
+    600 ns one, and by 0.002 mV from 600 to 900 ns. -#}
 {%- set edge = 0.0625 %}
 {%- set hold_ns = 11.1 %}
 {%- set track_ns = 1.2 %}

@@ -196,7 +196,7 @@ before (commit 75ed84a). The whole `signoff run signoff/fc_ota.toml` was not run
 
 The 600 ns start-up track is far longer than one frame because the bias starts from zero current. fc_ota's vbp
 holds the gates of M3, M4 and MB5 (some 14 pF) and is charged by MB1's 20 uA alone, so the outputs reach their
-CM only after about 450 ns at ss_1v62_m40. Extracted, at a 20 ps step (`tolerant-fold step-study --steps 20
+CM only after 400 to 500 ns at ss_1v62_m40. Extracted, at a 20 ps step (`tolerant-fold step-study --steps 20
 --startup-ns N`):
 
 | Start-up track | settle_err_mv | hold_vd | Commit |
@@ -231,8 +231,8 @@ figure (the full-scale check, offset). Breakpoints every 2 ps at a 50 ps step di
 | last 0.4 ns of each track | 0.3713 | 0.256 mV | 0.299 |
 | the whole track | 0.3788 | 0.440 mV | 0.397 |
 
-Method: trap. At 50 ps its held output shows no step-to-step ringing (the sign of the change between points
-flips at most once in any stretch of the hold). Gear at 50 ps lies 1.005 mV from trap's 2 ps held value
+Method: trap. At 50 ps its held output shows no step-to-step ringing (in the stretches of hold checked, the sign
+of the change between points flips at most once). Gear at 50 ps lies 1.005 mV from trap's 2 ps held value
 (settle_err_mv 0.3115) and costs 0.317 core-s per ns against trap's 0.255 (both from one deck each, written by
 the study's code with a `wrdata` of the output added, `ngspice -b` under /usr/bin/time, on 262e961; not a
 committed command).
