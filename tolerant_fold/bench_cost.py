@@ -105,9 +105,11 @@ def run_step(run_dir, folder, step_ps, method, sizes_path, startup_ns=None, **se
             "core_s_per_ns": per_ns(timed.core_s, sim_ns)}
 
 
-def step_table(rows, reference_ps):
-    """Each run's settled error and held value against the reference step's, in mV."""
-    reference = next((row for row in rows if row["step_ps"] == reference_ps), None)
+def step_table(rows, reference_ps, reference=None):
+    """Each run's settled error and held value against the reference run's (by default the one at reference_ps),
+    in mV."""
+    if reference is None:
+        reference = next((row for row in rows if row["step_ps"] == reference_ps), None)
     if reference is None:
         raise DesignError(f"no run at the reference step of {reference_ps} ps")
     for row in rows:

@@ -89,17 +89,26 @@ def cmd_table(args):
 
 def cmd_step_study(args):
     from . import bench_cost
-    settings = {name: value for name, value in (("fine_ps", args.fine_ps), ("fine_window_ns", args.fine_window_ns))
-                if value is not None}
+    settings = {name: value for name, value in (("fine_ps", args.fine_ps), ("fine_window_ns", args.fine_window_ns),
+                                                ("reltol", args.reltol)) if value is not None}
+    if args.cold:
+        settings["cold"] = True
+    reference_ps = args.reference or min(args.steps)
     runs = bench_cost.step_study(args.steps, args.method, args.out / "study", args.sizes, args.run_dir, args.jobs,
                                  args.startup_ns, **settings)
-    rows = bench_cost.step_table(runs, args.reference or min(args.steps))
+    reference = None
+    if args.reference_reltol is not None:
+        reference = bench_cost.step_study([reference_ps], args.method, args.out / "study", args.sizes, args.run_dir,
+                                          1, args.startup_ns, **{**settings, "reltol": args.reference_reltol})[0]
+        print(f"step-study: reference {reference_ps:g} ps at reltol {args.reference_reltol:g}: settle_err_mv "
+              f"{reference['settle_err_mv']:.4f}, hold_vd {reference['hold_vd']:.6f} V, {reference['core_s']:.1f} core-s")
+    rows = bench_cost.step_table(runs, reference_ps, reference)
     print("step_ps method settle_err_mv hold_vd_v d_settle_mv d_hold_mv core_s sim_ns core_s_per_ns")
     for row in rows:
         print(f"{row['step_ps']:g} {row['method']} {row['settle_err_mv']:.4f} {row['hold_vd']:.6f} "
               f"{row['d_settle_mv']:.4f} {row['d_hold_mv']:.4f} {row['core_s']:.1f} {row['sim_ns']:.1f} "
               f"{row['core_s_per_ns']:.3f}")
-    print(f"step-study: largest step within 0.1 mV of {args.reference or min(args.steps):g} ps: "
+    print(f"step-study: largest step within 0.1 mV of the {reference_ps:g} ps reference: "
           f"{bench_cost.chosen_step(rows):g} ps")
 
 
@@ -158,6 +167,10 @@ def parser():
     study.add_argument("--fine-ps", type=float, default=None, help="breakpoints at this spacing near each track's end")
     study.add_argument("--fine-window-ns", type=float, default=None, help="how long before ph1's fall they start")
     study.add_argument("--reference", type=float, default=None, help="reference step (default: the least)")
+    study.add_argument("--reltol", type=float, default=None, help="the bench's reltol (default: the bench's)")
+    study.add_argument("--reference-reltol", type=float, default=None,
+                       help="an extra run at the reference step and this reltol, as the reference")
+    study.add_argument("--cold", action="store_true", help="start from 0 V with uic")
     from .bench_cost import SIGNOFF_RUN
     study.add_argument("--run-dir", type=Path, default=SIGNOFF_RUN,
                        help="signoff run folder whose header and cells.spice are used (default: hold_tran at ss_1v62_m40)")

@@ -1,15 +1,16 @@
 {#- Clocks, input and read-out of the hold transients: a start-up track, then -FS, +FS (read at ph2's fall), -FS
     and +FS again with a hold four times as long, the final value of the same history. Times in ns at 50 % of
     each edge; linear edges of 62.5 ps are 50 ps from 10 to 90 %.
-    The start-up track lasts 600 ns. From a cold start fc_ota's vbp (the gates of M3, M4 and MB5, some 14 pF)
-    charges from MB1's 20 uA. Extracted at ss_1v62_m40, settle_err_mv moves by 29 mV from a 400 ns start-up to a
-    600 ns one, and by 0.002 mV from 600 to 900 ns. -#}
+    From the operating point the start-up track is one frame, rst high in its first half. A cold start (cold)
+    takes 600 ns: fc_ota's vbp (the gates of M3, M4 and MB5, some 14 pF) charges from MB1's 20 uA, and
+    extracted at ss_1v62_m40 settle_err_mv moves by 29 mV from a 400 ns start-up to a 600 ns one, and by
+    0.002 mV from 600 to 900 ns. -#}
 {%- set edge = 0.0625 %}
 {%- set hold_ns = 11.1 %}
 {%- set track_ns = 1.2 %}
 {%- set gap_ns = 0.1 %}
 {%- set lead_ns = 0.1 %}
-{%- set startup_ns = startup_track_ns | default(600) %}
+{%- set startup_ns = startup_track_ns | default(600 if cold | default(false) else 2 * 6.2) %}
 {%- set rst_ns = 6.2 %}
 {%- set frames = namespace(t=0.0, ph1=[], ph1e=[], ph2=[], vind=[], read_ns=0.0, final_ns=0.0) %}
 {%- for sign, hold in ((-1, hold_ns), (1, hold_ns), (-1, hold_ns), (1, 4 * hold_ns)) %}
@@ -76,7 +77,7 @@ Einn vinn 0 vol='vin_cm - v(vind)/2'
 {%- macro measures(step_ps, method) -%}
 save v(outp) v(outn) i(vdd)
 option method={{ method }}
-tran {{ step_ps }}p {{ ns(frames.final_ns + gap_ns) }} 0 {{ step_ps }}p uic
+tran {{ step_ps }}p {{ ns(frames.final_ns + gap_ns) }} 0 {{ step_ps }}p{{ ' uic' if cold | default(false) }}
 let outd = v(outp) - v(outn)
 let out_cm = (v(outp) + v(outn))/2
 meas tran hold_vd find outd at={{ ns(frames.read_ns) }}
