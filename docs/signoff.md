@@ -255,17 +255,16 @@ margin within about 1 deg of 60, and the sign-off over CI's time.
 Bench hold_tran (templates/benches/hold_tran.sp.j2, with the clocks and reads of hold_frames.j2) holds fc_ota
 in the flip-around hold of the block: Cs = 0.5 pF a side, 50 fF at each x-node, 1 pF on each output, and
 bench-only switches whose conductance follows the clock from 1 pS to 1/200 Ohm over each 50 ps edge. A
-proportional-integral CM loop drives cmfb (no inductor, DR15). The run starts from 0 V with `uic`: the supply and
-the 20 uA master current rise in 1 ns, so no operating point is solved. The frames are those of the timing table
-(ph2 11.1 ns, gaps 100 ps, ph1 1.2 ns, ph1e 100 ps ahead of ph1), all at input CM 1.0 V:
+proportional-integral CM loop drives cmfb (no inductor, DR15). The frames are those of the timing table (ph2
+11.1 ns, gaps 100 ps, ph1 1.2 ns, ph1e 100 ps ahead of ph1), all at input CM 1.0 V:
 
 | Frame | Input | Read |
 |---|---|---|
-| start-up track, 600 ns | -0.6 V | |
+| start-up track, 12.4 ns, rst high in its first 6.2 ns | -0.6 V | |
 | hold | -0.6 V | |
-| track and hold | +0.6 V | hold_vd at ph2's fall (623.7 ns) |
+| track and hold | +0.6 V | hold_vd at ph2's fall (36.1 ns) |
 | track and hold | -0.6 V | |
-| track and a 44.4 ns hold | +0.6 V | final_vd at ph2's fall (682.0 ns) |
+| track and a 44.4 ns hold | +0.6 V | final_vd at ph2's fall (94.4 ns) |
 
 It prints settle_err_mv = |hold_vd - final_vd| in mV, final_cm_v, idd_ma (the supply's average over the read
 frame) and sim_ns. tests/test_hold_tran.py runs the same clocks and reads around a first-order loop (2 kOhm,
@@ -274,81 +273,72 @@ a run whose final read falls after the end of the transient must stop with no se
 
 The bench is not in signoff/fc_ota.toml, whose every bench `signoff run` simulates at the 21 corners. It stands
 in signoff/fc_ota_study.toml, which includes the same locked limits and is run one corner at a time with
-`signoff sim signoff/fc_ota_study.toml hold_tran --corner ss_1v62_m40`. With it in place, `signoff lock` and
-`signoff run signoff/fc_ota.toml --only lock` pass, and the ota_ac and ota_swing decks render byte for byte as
-before (commit 75ed84a). The whole `signoff run signoff/fc_ota.toml` was not run on this branch.
+`signoff sim signoff/fc_ota_study.toml hold_tran --corner ss_1v62_m40`.
 
-### Cold start
+### Start from the operating point
 
-The 600 ns start-up track is far longer than one frame because the bias starts from zero current. fc_ota's vbp
-holds the gates of M3, M4 and MB5 (some 14 pF) and is charged by MB1's 20 uA alone, so the outputs reach their
-CM only after 400 to 500 ns at ss_1v62_m40. Extracted, at a 20 ps step (`tolerant-fold step-study --steps 20
---startup-ns N`):
+The run starts from the track's operating point (a `.nodeset` of the outputs at 0.9 V, solved by direct Newton),
+not from 0 V with `uic`. From a cold start the bias needs some 500 ns: fc_ota's vbp holds the gates of M3, M4 and
+MB5 (some 14 pF) and is charged by MB1's 20 uA alone. The cold start stays in the bench as an option (`cold`),
+for the start-up check of the block (second review of the plan, case 2). Extracted at ss_1v62_m40, cold, at a
+20 ps step and reltol 1e-3 (`tolerant-fold step-study --steps 20 --startup-ns N`):
 
 | Start-up track | settle_err_mv | hold_vd | Commit |
 |---|---|---|---|
 | 400 ns | 29.82 mV | 0.547504 V | 9df3143 |
 | 500 ns | 0.4153 mV | 0.578105 V | 9df3143 |
-| 600 ns (the bench) | 0.3784 mV | 0.578161 V | 4ebdd21 |
+| 600 ns | 0.3784 mV | 0.578161 V | 4ebdd21 |
 | 900 ns | 0.3768 mV | 0.578164 V | 262e961 |
+
+A cold start therefore adds some 590 ns to every transient, more than six times the 94.5 ns of the run itself.
 
 ### Step study
 
-Extracted fc_ota (signoff's "rc" netlist of the sign-off run in docs/signoff.md, commit 518aa00) at ss_1v62_m40
-with signoff's header for that corner, `.option klu`, one thread and ngbehavior=hsa. Command: `tolerant-fold
-step-study --steps 2 10 20 50 --method trap` on commit 4ebdd21, two runs at once under `taskset -c 4,5`. Core
-time is user + sys of each ngspice run (wait4). Differences are against the 2 ps run.
+Extracted fc_ota (signoff's "rc" netlist of the sign-off run on commit 518aa00) at ss_1v62_m40 with signoff's
+header for that corner, `.option klu`, one thread and ngbehavior=hsa, trap. Command: `tolerant-fold step-study
+--steps 2 10 20 50 --jobs 4 --reference-reltol 1e-5` on commit 36194b2 (the bench at reltol 1e-4), under
+`taskset -c 0-4` with other runs on the machine. Core time is user + sys of each ngspice run (wait4), and the
+reference is the 2 ps run at reltol 1e-5 (hold_vd 0.579040 V, settle_err_mv 0.3847, 947 core-s).
 
-| Max step | settle_err_mv | hold_vd | settle_err_mv against 2 ps | hold_vd against 2 ps | Core-s | Core-s per ns |
+| Max step | settle_err_mv | hold_vd | settle_err_mv against the reference | hold_vd against the reference | Core-s | Core-s per ns |
 |---|---|---|---|---|---|---|
-| 2 ps | 0.3915 | 0.578381 V | | | 2858.9 | 4.191 |
-| 10 ps | 0.3949 | 0.577617 V | 0.0034 mV | 0.764 mV | 627.5 | 0.920 |
-| 20 ps | 0.3784 | 0.578161 V | 0.0131 mV | 0.220 mV | 313.9 | 0.460 |
-| 50 ps | 0.3691 | 0.578167 V | 0.0224 mV | 0.214 mV | 168.3 | 0.247 |
+| 2 ps | 0.3851 | 0.578566 V | 0.0004 mV | 0.474 mV | 755.7 | 7.997 |
+| 10 ps | 0.3848 | 0.578982 V | 0.0001 mV | 0.058 mV | 172.7 | 1.828 |
+| 20 ps | 0.3843 | 0.579079 V | 0.0004 mV | 0.039 mV | 98.2 | 1.039 |
+| 50 ps | 0.3773 | 0.579198 V | 0.0074 mV | 0.158 mV | 42.9 | 0.454 |
 
-Every run simulates 682.1 ns. The settled error agrees within 0.03 mV at every step, but the held value does
-not converge with the step: 10 ps lies further from 2 ps than 20 and 50 ps do. The error is common to hold_vd
-and final_vd, which read the same sampled charge, so it drops out of settle_err_mv and stays in any absolute
-figure (the full-scale check, offset). Breakpoints every 2 ps at a 50 ps step did not remove it (commit 7925d90,
-`tolerant-fold step-study --steps 50 --fine-ps 2`, and the same with `--fine-window-ns 1.3`):
+Newton's tolerance, not the step, sets the held value. At ngspice's default reltol of 1e-3 (commit 4ebdd21, the
+same frames after the 600 ns cold start) the held value moved by 0.76 mV between 2 and 10 ps and did not converge
+as the step fell, while settle_err_mv agreed within 0.03 mV at every step, because hold_vd and final_vd read the
+same sampled charge. At reltol 1e-4 the error grows again below 10 ps (2 ps lies 0.47 mV off), as each time point
+leaves a residue of the Newton tolerance in the floating x-nodes' charge. At reltol 1e-5, 10 and 20 ps give
+0.579048 and 0.579093 V (`tolerant-fold step-study --steps 10 20 --reltol 1e-5`, same commit), within 0.055 mV of
+the 2 ps reference, so the reference has converged to that level. At 50 ps, gear lay 1.0 mV from trap's 2 ps held
+value and cost 24 % more (commit 262e961, one deck each, not a committed command), so trap stays.
 
-| Breakpoints every 2 ps | settle_err_mv | hold_vd against 2 ps | Core-s per ns |
-|---|---|---|---|
-| last 0.4 ns of each track | 0.3713 | 0.256 mV | 0.299 |
-| the whole track | 0.3788 | 0.440 mV | 0.397 |
-
-Method: trap. At 50 ps its held output shows no step-to-step ringing (in the stretches of hold checked, the sign
-of the change between points flips at most once). Gear at 50 ps lies 1.005 mV from trap's 2 ps held value
-(settle_err_mv 0.3115) and costs 0.317 core-s per ns against trap's 0.255 (both from one deck each, written by
-the study's code with a `wrdata` of the output added, `ngspice -b` under /usr/bin/time, on 262e961; not a
-committed command).
-
-The step for the block's benches is therefore 2 ps, the only step whose two figures stay within 0.1 mV of the
-2 ps run, at 4.19 core-s per simulated ns. No 1 ps run was made, so whether 2 ps itself has converged on the
-held value is not known. `signoff sim signoff/fc_ota_study.toml hold_tran --corner ss_1v62_m40` at the earlier
-10 ps default (commit 75ed84a) printed settle_err_mv = 0.3948 and hold_vd = 0.57762, as the study's 10 ps run
-did, in 571 core-s with extraction.
+The block's benches use a 20 ps maximum step, trap and reltol 1e-4: both figures stay within 0.04 mV of the
+reference, at 1.04 core-s per simulated ns of fc_ota alone. hold_tran's default step is 20 ps.
 
 ## Run budget of sample_hold
 
-Core-minutes at 2 ps and trap, from the cost of fc_ota's extracted transient above (4.191 core-s per ns).
-The block adds switches, CMFB and bias to that netlist, so each transient line is a lower bound. Bench lengths
-follow the plan's bench table with its one-frame start-up: a frame is 12.5 ns (11.1 + 0.1 + 1.2 + 0.1), a
-final frame 45.8 ns (1.2 + 0.2 + 4 x 11.1). The AC runs (loop_gain, and noise's .noise) take the 48 s of one
-extracted ota_ac run in the Time section.
+Core-minutes at 20 ps, trap and reltol 1e-4, from the cost of fc_ota's extracted transient above (1.039 core-s
+per ns, operating point and reading the deck included). The block adds switches, CMFB and bias to that netlist,
+so each transient line is a lower bound. Bench lengths follow the plan's bench table with its one-frame start-up
+from the operating point: a frame is 12.5 ns (11.1 + 0.1 + 1.2 + 0.1), a final frame 45.8 ns (1.2 + 0.2 + 4 x
+11.1). The AC runs (loop_gain, and noise's .noise) take the 5.3 core-s of one extracted ota_ac run in the Time
+section.
 
 | Item | Arithmetic | Core-min |
 |---|---|---|
-| search transients, 3 a bench, 4 benches, 21 corners | 252 runs x 37.5 ns (start-up, +FS, -FS) x 4.191 s/ns | 660.1 |
-| benches at 21 corners: hold_step, cm_step, track_step | 21 x (258.2 + 50 + 62.5) ns x 4.191 s/ns | 543.8 |
-| loop_gain at 21 corners (AC) | 21 x 48 s | 16.8 |
-| offset, 40 samples at 3 corners, each with its search | 120 x 3 runs x 50 ns (start-up, +FS, -FS, zero input) x 4.191 s/ns | 1257.3 |
-| noise at 3 corners | 3 x (412.5 ns (start-up and 32 frames) x 4.191 s/ns + 48 s) | 88.8 |
+| search transients, 3 a bench, 4 benches, 21 corners | 252 runs x 37.5 ns (start-up, +FS, -FS) x 1.039 s/ns | 163.6 |
+| benches at 21 corners: hold_step, cm_step, track_step | 21 x (258.2 + 50 + 62.5) ns x 1.039 s/ns | 134.8 |
+| loop_gain at 21 corners (AC) | 21 x 5.3 s | 1.9 |
+| offset, 40 samples at 3 corners, each with its search | 120 x 3 runs x 50 ns (start-up, +FS, -FS, zero input) x 1.039 s/ns | 311.7 |
+| noise at 3 corners | 3 x (412.5 ns (start-up and 32 frames) x 1.039 s/ns + 5.3 s) | 21.7 |
 | DRC, LVS, extraction | fc_ota's 5.5 s, 0.1 s and 8.2 s of wall time (file times of the sign-off run of commit 518aa00) x 2.7 (40 000 / 14 600 um2), estimated | 0.6 |
 | faults: cmfb_sense_short (layout and LVS) | fc_ota's guard_ring_gap fault, 3 s of wall time, x 2.7 with LVS, estimated | 1 |
-| fc_ota's own sign-off | to be filled by the sign-off worker | |
-| CI on this machine, `taskset -c 0,1` | to be filled | |
-| total without the two open lines | | 2568.4 |
+| fc_ota's own sign-off | the Time section | 10.3 |
+| total | | 645.6 |
 | budget | 60 minutes on 2 cores | 120 |
 
 hold_step is 258.2 ns (start-up, 4 full-scale frames, 4 final frames, a zero-input frame), cm_step 50 ns (start-up
@@ -356,10 +346,7 @@ and input CM 0.9, 1.0 and 0.8 V) and track_step 62.5 ns (start-up and four frame
 opposite one). Counted this way, the hold_step run at the chosen code repeats its search, which DR13 forbids, so
 that line holds some 21 x 258.2 ns too many if the search's runs are made full length.
 
-The budget is missed about 21 times over. Two causes lie outside the step:
-- The cold start. Each of the 678 transients above needs 587.5 ns more than the plan's one start-up frame:
-  398 325 ns, another 27 823 core-minutes at 2 ps. The bias must start in about one frame, or the runs must
-  start from a solved point.
-- The step. At 50 ps, where settle_err_mv alone agrees within 0.03 mV, the same table comes to 150.1
-  core-minutes of transients and 170.9 in all. The held value's dependence on the step must be found and cut
-  before the absolute figures can use a step longer than 2 ps.
+The budget is missed more than five times over, and the offset's 360 transients are half of it. Before the
+block's benches are written, the cost per simulated ns must fall (the extracted netlist's node count, below) and
+the offset must be read inside the search's transients at its three corners, as the plan's budget assumes. The
+row `budget:sample_hold_signoff` of signoff/pending holds the figure.
