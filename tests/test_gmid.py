@@ -48,6 +48,15 @@ def test_vgs_curve_equals_point_lookups_off_grid(built):
         assert curve[::9] == pytest.approx(points, rel=1e-9, abs=1e-15), name
 
 
+def test_cached_curves_repeat_exactly_and_refuse_writes(built):
+    first = built.vgs_curve("vdsat_v", 0.65, 0.83, 0.17)[1]
+    again = built.vgs_curve("vdsat_v", 0.65, 0.83, 0.17)[1]
+    assert np.array_equal(first, again)
+    curves, _ = built._curves("vdsat_v", 0.65, 0.83, 0.17)
+    with pytest.raises(ValueError):
+        curves[0, 0] = 0.0
+
+
 def test_lookup_equals_scipy_pchip_over_vgs_vds_vsb_then_log_l(built):
     # the lookup's own pchip against scipy's: RegularGridInterpolator (pchip) at each stored length, then
     # PchipInterpolator over log L within the bin (0.5, 0.6 and 0.7 um of the fixture's lengths)

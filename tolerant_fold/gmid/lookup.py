@@ -86,6 +86,7 @@ class Lookup:
         values = values if name in LINEAR else np.log(values)
         return np.ascontiguousarray(np.transpose(values, (3, 2, 1, 0)))
 
+    @functools.lru_cache(maxsize=8192)
     def _curves(self, name, l_um, vds_v, vsb_v):
         """The quantity over the VGS grid at each stored length of l_um's bin: (VGS, L) and those lengths.
 
@@ -94,7 +95,10 @@ class Lookup:
         stack = self._stack(name)[:, :, :, piece]
         grid_vgs, grid_vds, grid_vsb = self._bias_axes
         at_vsb = pchip_at(grid_vsb, stack, float(np.clip(vsb_v, grid_vsb[0], grid_vsb[-1])))
-        return pchip_at(grid_vds, at_vsb, float(np.clip(vds_v, grid_vds[0], grid_vds[-1]))), piece
+        curves = pchip_at(grid_vds, at_vsb, float(np.clip(vds_v, grid_vds[0], grid_vds[-1])))
+        # cached: a caller that writes into them stops instead of changing later lookups
+        curves.flags.writeable = piece.flags.writeable = False
+        return curves, piece
 
     def _along_l(self, stored, piece, l_um):
         """pchip over log L among the bin's stored lengths (last axis of stored); a stored length as is."""
