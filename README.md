@@ -28,7 +28,7 @@ failing item stands in `signoff/pending` with its reason; that list is printed b
 | benches | templates/benches/*.sp.j2, design/sizes.toml | build/benches/BENCH.sp |
 | layout | build/netlist, design/targets.toml | build/mag/CELL.tcl, .mag, build/gds/CELL.gds |
 | check | build/gds/CELL.gds | own layout checks (guard ring around the input pair) |
-| table | build/signoff/NAME/spec/values.csv | the last sign-off run's figures, a corner a line, as markdown (for the sign-off note) |
+| table | build/signoff/NAME/spec/values.csv, and with `--against` an earlier run's (docs/runs/) | the last sign-off run's figures, a corner a line, as markdown (for the sign-off note), or each row's change from the earlier run |
 | step-study | signoff's hold_tran run folder at ss_1v62_m40 (`signoff sim signoff/fc_ota_study.toml hold_tran`) | build/study/METHOD_STEPps/: hold_tran on the extracted fc_ota at each maximum step, printed with each run's core-seconds |
 | bench-signoff | signoff/fc_ota.toml, signoff/fc_ota_study.toml | prints the sign-off's core-minutes and wall time, and hold_tran's core-seconds per simulated ns (a benchmark, not in `make test`) |
 
@@ -56,6 +56,6 @@ All four Python libraries the plan names are served here; none is replaced.
     tolerant_fold/  the package: gmid/, sizing/, layout/, checks/, cli.py, netlist.py, benches.py, ngspice.py, kit.py
     signoff/     fc_ota.toml, fc_ota_study.toml (benches run one corner at a time), the locked *.limits.toml, pending
     tests/       test_*.py, cases/ (own inputs), faults/ (planted test bugs)
-    docs/        sizing.md, gmid.md, layout.md, review.md, signoff.md
+    docs/        sizing.md, gmid.md, layout.md, review.md, signoff.md, runs/ (spec/values.csv of named sign-off runs)
 
 The specification is `signoff/*.limits.toml`, copies of the locked files (`make lock` copies them).
