@@ -6,9 +6,11 @@ PYTHON ?= python3
 TF = $(PYTHON) -m tolerant_fold
 SIGNOFF ?= signoff
 
-SIZING_SRC = $(wildcard tolerant_fold/sizing/*.py)
+# the lookup reads the tables and does not write them, so a change to it re-sizes without a rebuild
+LOOKUP_SRC = tolerant_fold/gmid/lookup.py
+SIZING_SRC = $(wildcard tolerant_fold/sizing/*.py) $(LOOKUP_SRC)
 LAYOUT_SRC = $(wildcard tolerant_fold/layout/*.py)
-GMID_SRC = $(wildcard tolerant_fold/gmid/*.py) $(wildcard templates/gmid/*.sp.j2)
+GMID_SRC = $(filter-out $(LOOKUP_SRC),$(wildcard tolerant_fold/gmid/*.py)) $(wildcard templates/gmid/*.sp.j2)
 
 .PHONY: all tables size prove netlist benches layout check table test pytest signoff pending lock clean bench-signoff step-study
 
