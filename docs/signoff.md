@@ -1,23 +1,25 @@
 # fc_ota sign-off
 
-The run: `signoff run signoff/fc_ota.toml` (signoff 1.6c) on commit 518aa00, 2026-12-25, on this project's machine
-(8 cores, nproc), after `make all`: fc_ota re-sized for full-scale output (fc_ota sizing (gm/ID)). Verdict:
-**SIGNOFF OPEN**: lock, drc, lvs, pex and both faults pass, and in spec the row full_scale_gain is missed and
-stands in signoff/pending, marked out of reach with three recorded attempts. Only SIGNOFF PASS signs off; see the
-README.
+The run: `signoff run signoff/fc_ota.toml` (signoff 1.6c) on commit ca6ce02, 2026-12-25, after `make all`. The
+design is the one signed off on commit 518aa00 (fc_ota re-sized for full-scale output, fc_ota sizing (gm/ID)); its
+benches now reach their operating points by direct Newton. Verdict: **SIGNOFF OPEN**: lock, drc, lvs, pex and
+both faults pass, and in spec the row full_scale_gain is missed and stands in signoff/pending, marked out of reach
+with three recorded attempts. Only SIGNOFF PASS signs off; see the README.
 
 ## Time (DR10, DR13)
 
-Run on commit f6d2fdc with `/usr/bin/time taskset -c 0-3 signoff run signoff/fc_ota.toml` (four cores of this
-machine, helpers' runs on the other four):
+Each run below is `/usr/bin/time taskset -c 0-3 signoff run signoff/fc_ota.toml` on four cores of this machine,
+with other runs on its other four cores. Processor time is user + sys of the whole run, faults included.
 
-| Figure | Value |
-|---|---|
-| processor time, user + sys of the whole run | 9.5 core-minutes (535 s user, 35 s sys) |
-| wall time | 4 min 37 s |
-| spec check (ota_ac and ota_swing at 21 corners, extracted) | 68 s of wall time |
-| the two faults (the short-cascode fault re-sizes, re-extracts and re-simulates ota_dc_gain) | 209 s of wall time |
-| the plan's budget for fc_ota's sign-off (tolerant-fold: architecture, section 3) | 10 core-minutes |
+| Commit | Processor time | Wall time | spec check (wall) | faults (wall) | Load on the other cores |
+|---|---|---|---|---|---|
+| f6d2fdc (nodesets) | 9.5 core-minutes | 4 min 37 s | 68 s | 209 s | 2 runs |
+| 0039f4e (reltol 1e-4) | 10.3 core-minutes | 5 min 22 s | 59 s | 262 s | 2 runs |
+| ca6ce02 (this note's run) | 13.8 core-minutes | 6 min 46 s | 86 s | 318 s | 3 runs |
+
+The figures are equal in the three runs, and the processor time grows with the load on the machine's shared
+caches. The plan's budget for fc_ota's sign-off (tolerant-fold: architecture, section 3) is 10 core-minutes, so
+the row `budget:fc_ota_signoff` of signoff/pending stands until a run on an otherwise idle machine meets it.
 
 The run on commit 518aa00 took 50.0 core-minutes, and 114.9 before KLU and the dropped `op` (below). One
 extracted run now costs 5.3 core-seconds (ota_ac) and 5.7 (ota_swing) at ss_1v62_m40, plain `ngspice -b` on
@@ -51,16 +53,16 @@ outp and outn at the output CM, and in ota_swing at each point's own full-scale 
 two operating points (one per AC run of the Tian probe) and ota_swing six (a zero input and two full-scale
 inputs at each input CM), as their figures need.
 
-Against the run on 518aa00 (`tolerant-fold table fc_ota --against docs/runs/fc_ota_518aa00.csv`, from the
-two runs' spec/values.csv, copied into docs/runs/):
+Against the run on 518aa00 (`tolerant-fold table fc_ota --against docs/runs/fc_ota_518aa00.csv` on the run of
+commit ca6ce02, whose spec/values.csv is docs/runs/fc_ota_ca6ce02.csv):
 
 | Corner | ota_dc_gain before | ota_dc_gain after | ota_dc_gain change | phase_margin before | phase_margin after | phase_margin change | full_scale_error before | full_scale_error after | full_scale_error change | full_scale_gain before | full_scale_gain after | full_scale_gain change |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 65.222 | 65.239 | +0.017 | 65.324 | 65.314 | -0.010 | 0.658 | 0.658 | -0.000 | 62.841 | 62.841 | -0.000 |
-| tt_1v62_m40 | 64.343 | 64.349 | +0.006 | 63.711 | 63.707 | -0.004 | 0.742 | 0.741 | -0.000 | 61.425 | 61.423 | -0.002 |
-| tt_1v62_85 | 63.248 | 63.244 | -0.004 | 66.221 | 66.221 | +0.000 | 0.999 | 1.000 | +0.000 | 54.249 | 54.249 | -0.000 |
-| tt_1v98_m40 | 66.038 | 66.034 | -0.004 | 64.532 | 64.532 | +0.000 | 0.578 | 0.578 | +0.000 | 64.898 | 64.893 | -0.005 |
-| tt_1v98_85 | 65.485 | 65.479 | -0.006 | 66.708 | 66.706 | -0.001 | 0.689 | 0.690 | +0.001 | 60.049 | 60.049 | -0.000 |
+| tt_1v62_m40 | 64.343 | 64.351 | +0.008 | 63.711 | 63.707 | -0.004 | 0.742 | 0.742 | -0.000 | 61.425 | 61.425 | -0.000 |
+| tt_1v62_85 | 63.248 | 63.248 | +0.000 | 66.221 | 66.220 | -0.000 | 0.999 | 0.999 | -0.000 | 54.249 | 54.249 | -0.000 |
+| tt_1v98_m40 | 66.038 | 66.038 | +0.000 | 64.532 | 64.532 | -0.000 | 0.578 | 0.578 | -0.000 | 64.898 | 64.898 | -0.000 |
+| tt_1v98_85 | 65.485 | 65.487 | +0.002 | 66.708 | 66.706 | -0.002 | 0.689 | 0.689 | -0.000 | 60.049 | 60.049 | -0.000 |
 | ss_1v62_m40 | 64.173 | 64.180 | +0.007 | 63.471 | 63.467 | -0.004 | 0.757 | 0.757 | -0.000 | 61.218 | 61.218 | -0.000 |
 | ss_1v62_85 | 63.071 | 63.094 | +0.022 | 65.954 | 65.941 | -0.014 | 1.023 | 1.023 | -0.000 | 53.905 | 53.905 | -0.000 |
 | ss_1v98_m40 | 65.767 | 65.767 | -0.000 | 64.303 | 64.303 | -0.000 | 0.628 | 0.628 | -0.000 | 63.308 | 63.308 | -0.000 |
@@ -68,7 +70,7 @@ two runs' spec/values.csv, copied into docs/runs/):
 | ff_1v62_m40 | 64.564 | 64.564 | -0.000 | 63.973 | 63.973 | +0.000 | 0.723 | 0.723 | -0.000 | 61.641 | 61.641 | -0.000 |
 | ff_1v62_85 | 63.456 | 63.457 | +0.001 | 66.537 | 66.535 | -0.001 | 0.972 | 0.971 | -0.001 | 54.592 | 54.591 | -0.001 |
 | ff_1v98_m40 | 66.244 | 66.243 | -0.001 | 64.790 | 64.790 | -0.000 | 0.564 | 0.564 | -0.000 | 65.097 | 65.096 | -0.001 |
-| ff_1v98_85 | 65.728 | 65.727 | -0.001 | 67.005 | 67.005 | -0.001 | 0.669 | 0.667 | -0.002 | 60.390 | 60.386 | -0.004 |
+| ff_1v98_85 | 65.728 | 65.727 | -0.001 | 67.005 | 67.005 | -0.001 | 0.669 | 0.669 | +0.000 | 60.390 | 60.390 | -0.000 |
 | sf_1v62_m40 | 64.062 | 64.065 | +0.003 | 63.094 | 63.092 | -0.002 | 0.764 | 0.764 | +0.000 | 61.226 | 61.226 | -0.000 |
 | sf_1v62_85 | 63.113 | 63.113 | -0.000 | 65.690 | 65.690 | -0.000 | 1.005 | 1.005 | -0.000 | 54.410 | 54.410 | -0.000 |
 | sf_1v98_m40 | 65.919 | 65.920 | +0.000 | 63.994 | 63.993 | -0.000 | 0.585 | 0.585 | -0.000 | 64.815 | 64.815 | -0.000 |
@@ -78,10 +80,15 @@ two runs' spec/values.csv, copied into docs/runs/):
 | fs_1v98_m40 | 66.156 | 66.154 | -0.003 | 65.091 | 65.091 | -0.000 | 0.572 | 0.570 | -0.001 | 64.974 | 64.970 | -0.004 |
 | fs_1v98_85 | 65.568 | 65.573 | +0.005 | 67.247 | 67.244 | -0.003 | 0.688 | 0.688 | -0.000 | 59.897 | 59.897 | -0.000 |
 
-Largest change: ota_dc_gain +0.022 at ss_1v62_85, phase_margin -0.014 at ss_1v62_85, full_scale_error -0.002 at ff_1v98_85, full_scale_gain -0.005 at tt_1v98_m40.
+Largest change: ota_dc_gain +0.022 at ss_1v62_85, phase_margin -0.014 at ss_1v62_85, full_scale_error -0.001 at fs_1v98_m40, full_scale_gain -0.004 at fs_1v98_m40.
 
 The gmin-stepped solutions of the earlier run ended up to 0.022 dB away from the direct ones, well inside the
-0.05 dB and 0.2 deg allowed for a change of solver or start point.
+0.05 dB and 0.2 deg allowed for a change of solver or start point. The direct ones are the closer: at ss_1v62_85
+with reltol 1e-6 both starts give 63.0936 dB. The benches set reltol 1e-4, because on the schematic direct Newton
+at the default 1e-3 stopped 0.008 dB short (tests/test_start_point.py holds both benches on the schematic at
+ss_1v62_m40 to the gmin-stepped figures within 0.002). One fallback is left: at sf_1v62_m40 ota_swing's two
+points with outp at 0.6 V still take gmin stepping (965 iterations), and with the fingers turned to the
+schematic's drain and source the same point converges directly in 21.
 
 ### KLU
 
@@ -132,7 +139,7 @@ Largest change: ota_dc_gain +0.000 at tt, phase_margin +0.000 at tt.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| ota_dc_gain (ota_ac.dc_gain_db) | >= 60.2 dB | 63.07 dB | ss_1v62_85 |
+| ota_dc_gain (ota_ac.dc_gain_db) | >= 60.2 dB | 63.09 dB | ss_1v62_85 |
 | phase_margin (ota_ac.pm_deg) | >= 60 deg | 63.09 deg | sf_1v62_m40 |
 | full_scale_error (ota_swing.swing_err_mv, the project's row) | <= 2.34 mV | 1.02 mV | ss_1v62_85 |
 | full_scale_gain (ota_swing.fs_gain_db, the project's row) | >= 60.2 dB | 53.91 dB, missed at 9 corners | ss_1v62_85 |
@@ -143,27 +150,27 @@ Columns: ota_dc_gain in dB, phase_margin in deg, full_scale_error in mV, full_sc
 
 | Corner | ota_dc_gain | phase_margin | full_scale_error | full_scale_gain |
 |---|---|---|---|---|
-| tt | 65.22 | 65.32 | 0.66 | 62.84 |
-| tt_1v62_m40 | 64.34 | 63.71 | 0.74 | 61.42 |
+| tt | 65.24 | 65.31 | 0.66 | 62.84 |
+| tt_1v62_m40 | 64.35 | 63.71 | 0.74 | 61.42 |
 | tt_1v62_85 | 63.25 | 66.22 | 1.00 | 54.25 |
 | tt_1v98_m40 | 66.04 | 64.53 | 0.58 | 64.90 |
-| tt_1v98_85 | 65.48 | 66.71 | 0.69 | 60.05 |
-| ss_1v62_m40 | 64.17 | 63.47 | 0.76 | 61.22 |
-| ss_1v62_85 | 63.07 | 65.95 | 1.02 | 53.91 |
+| tt_1v98_85 | 65.49 | 66.71 | 0.69 | 60.05 |
+| ss_1v62_m40 | 64.18 | 63.47 | 0.76 | 61.22 |
+| ss_1v62_85 | 63.09 | 65.94 | 1.02 | 53.91 |
 | ss_1v98_m40 | 65.77 | 64.30 | 0.63 | 63.31 |
 | ss_1v98_85 | 65.28 | 66.43 | 0.73 | 59.18 |
 | ff_1v62_m40 | 64.56 | 63.97 | 0.72 | 61.64 |
 | ff_1v62_85 | 63.46 | 66.54 | 0.97 | 54.59 |
 | ff_1v98_m40 | 66.24 | 64.79 | 0.56 | 65.10 |
-| ff_1v98_85 | 65.73 | 67.01 | 0.67 | 60.39 |
+| ff_1v98_85 | 65.73 | 67.00 | 0.67 | 60.39 |
 | sf_1v62_m40 | 64.06 | 63.09 | 0.76 | 61.23 |
 | sf_1v62_85 | 63.11 | 65.69 | 1.00 | 54.41 |
 | sf_1v98_m40 | 65.92 | 63.99 | 0.58 | 64.82 |
 | sf_1v98_85 | 65.39 | 66.19 | 0.69 | 60.17 |
 | fs_1v62_m40 | 64.54 | 64.31 | 0.73 | 61.53 |
-| fs_1v62_85 | 63.35 | 66.77 | 1.00 | 54.05 |
-| fs_1v98_m40 | 66.16 | 65.09 | 0.57 | 64.97 |
-| fs_1v98_85 | 65.57 | 67.25 | 0.69 | 59.90 |
+| fs_1v62_85 | 63.36 | 66.77 | 1.00 | 54.05 |
+| fs_1v98_m40 | 66.15 | 65.09 | 0.57 | 64.97 |
+| fs_1v98_85 | 65.57 | 67.24 | 0.69 | 59.90 |
 
 Generated by `make table` (`tolerant-fold table`, tolerant_fold/corner_table.py) from the run's
 build/signoff/fc_ota/spec/values.csv; not re-simulated.
@@ -350,3 +357,34 @@ The budget is missed more than five times over, and the offset's 360 transients 
 block's benches are written, the cost per simulated ns must fall (the extracted netlist's node count, below) and
 the offset must be read inside the search's transients at its three corners, as the plan's budget assumes. The
 row `budget:sample_hold_signoff` of signoff/pending holds the figure.
+
+## Fewer nodes
+
+The extracted netlist's size follows its device terminals: Magic gives each finger its own device and each device
+its own nodes on every net it touches, most of them on vdd and vss. Branch i9-finger draws fc_ota on fewer, wider
+fingers: gm/ID tables at a second reference width of 12 um in the kit's 7 to 1010 um W bin (the pfet's current
+per width moves by +5.8 % at 7 um and -4.6 % at 30 um against 12 um, so wide fingers are held to 9 to 15 um), and
+the sizing takes each device's fingers from the widest table set its unit fits. Its own sign-off (`signoff run
+signoff/fc_ota.toml -j 3` under `taskset -c 5,6,7` on commit 8bc573e, with this note's earlier benches):
+
+| Figure | This design (f2f79b8) | Wide fingers (8bc573e) |
+|---|---|---|
+| M3, M4 | 120 x 6.86 um | 72 x 11.06 um |
+| M5, M6 | 37 x 6.98 um | 17 x 15 um |
+| M7 to M10 | 15 fingers, L 2 um | 5 or 6 fingers, L 1.5 um |
+| extracted devices, resistors | 493, 12 693 | 281, 9012 |
+| area | 14 603 um2 | 10 741 um2 |
+| spec check, processor time (3 cores, old benches) | 20.5 core-minutes | 11.1 core-minutes |
+| ota_dc_gain, worst | 63.07 dB | 62.89 dB |
+| phase_margin, worst | 63.09 deg | 63.41 deg |
+| full_scale_gain, worst | 53.91 dB, 9 corners missed | 53.79 dB, 10 corners missed |
+| gm/ID tables, both sets | 4.1 core-minutes | about 7.0 core-minutes |
+
+On the 12 um tables the NMOS lengths of 1.5 um already reach the sizing's 66 dB aim at tt, so the sizing took
+them, and the gain at full-scale output fell further. It is not merged here: its figures move by up to 0.18 dB and
+0.32 deg against the 0.05 dB and 0.2 deg allowed for this cost work, a tenth corner misses full_scale_gain, and
+the second table set costs CI about 3 core-minutes of what the faster runs save. Supply straps ported onto it
+doubled the extracted resistors (9012 to 18 402) instead of reducing them, because signoff's netlist joins a
+supply's nodes nearly all to all. The wide fingers wait for the block's benches, whose cost per simulated ns
+they cut, with the NMOS lengths chosen for the full-scale gain.
+
