@@ -61,10 +61,11 @@ signoff: all
 bench-signoff: all
 	$(TF) bench-signoff --signoff $(SIGNOFF)
 
-# hold_tran at maximum steps of 2 to 50 ps on the extracted fc_ota at ss_1v62_m40, from signoff's run folder
+# hold_tran at maximum steps of 2 to 50 ps on the extracted fc_ota at ss_1v62_m40, from signoff's run folder,
+# against a 2 ps run at reltol 1e-5
 step-study: benches
 	$(SIGNOFF) sim signoff/fc_ota_study.toml hold_tran --corner ss_1v62_m40
-	$(TF) step-study --steps 2 10 20 50
+	$(TF) step-study --steps 2 10 20 50 --reference-reltol 1e-5
 
 pending:
 	@echo "signoff/pending (open items):"; cat signoff/pending

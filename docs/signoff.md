@@ -381,9 +381,15 @@ signoff/fc_ota.toml -j 3` under `taskset -c 5,6,7` on commit 8bc573e, with this 
 | gm/ID tables, both sets | 4.1 core-minutes | about 7.0 core-minutes |
 
 On the 12 um tables the NMOS lengths of 1.5 um already reach the sizing's 66 dB aim at tt, so the sizing took
-them, and the gain at full-scale output fell further. It is not merged here: its figures move by up to 0.18 dB and
-0.32 deg against the 0.05 dB and 0.2 deg allowed for this cost work, a tenth corner misses full_scale_gain, and
-the second table set costs CI about 3 core-minutes of what the faster runs save. Supply straps ported onto it
+them, and the gain at full-scale output fell further. With this note's benches merged into the branch (commit
+d4ec8bf, the same `signoff run` on 3 cores) the wide-finger netlist still fell back to gmin stepping at 57 of its
+168 operating points, mostly at 85 C and fs, and one ota_swing point (sf_1v98_85) went on to a transient
+operating point that was stopped after 10 minutes, so that run ended SIGNOFF FAIL. A variant with M7 to M10 kept
+at 2 um (not committed) read 65.30 dB, 62.00 deg and 56.35 dB of full-scale gain where it converged, with five
+ota_swing runs lost the same way. The branch is not merged: its operating points do not converge, its figures
+move by up to 0.18 dB and 0.32 deg against the 0.05 dB and 0.2 deg allowed for this cost work, and the second
+table set costs CI about 3 core-minutes of what the faster runs save. Why the nodeset does not hold there has not
+been traced. Supply straps ported onto it
 doubled the extracted resistors (9012 to 18 402) instead of reducing them, because signoff's netlist joins a
 supply's nodes nearly all to all. The wide fingers wait for the block's benches, whose cost per simulated ns
 they cut, with the NMOS lengths chosen for the full-scale gain.
