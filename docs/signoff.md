@@ -8,18 +8,27 @@ with three recorded attempts. Only SIGNOFF PASS signs off; see the README.
 
 ## Time (DR10, DR13)
 
-Each run below is `/usr/bin/time taskset -c 0-3 signoff run signoff/fc_ota.toml` on four cores of this machine,
-with other runs on its other four cores. Processor time is user + sys of the whole run, faults included.
+`make bench-signoff` on commit 44363a5, under `taskset -c 0,1` with the machine otherwise idle, read 9.5
+core-minutes (user + sys of every child) and 7.3 minutes of wall time for the whole sign-off: the spec check took
+133 s and the two faults 305 s of wall time. The plan's budget for fc_ota's sign-off (tolerant-fold: architecture,
+section 3) is 10 core-minutes. The same run costs more where the machine is loaded, and the planted fault's design
+sits on the edge of convergence, so the figure moves from run to run:
 
-| Commit | Processor time | Wall time | spec check (wall) | faults (wall) | Load on the other cores |
-|---|---|---|---|---|---|
-| f6d2fdc (nodesets) | 9.5 core-minutes | 4 min 37 s | 68 s | 209 s | 2 runs |
-| 0039f4e (reltol 1e-4) | 10.3 core-minutes | 5 min 22 s | 59 s | 262 s | 2 runs |
-| ca6ce02 (this note's run) | 13.8 core-minutes | 6 min 46 s | 86 s | 318 s | 3 runs |
+| Run | Processor time | Wall time | spec check (wall) | faults (wall) |
+|---|---|---|---|---|
+| `make bench-signoff`, 44363a5, 2 idle cores | 9.5 core-minutes | 7 min 18 s | 133 s | 305 s |
+| `signoff run`, f6d2fdc, 4 cores, other runs on the other four | 9.5 core-minutes | 4 min 37 s | 68 s | 209 s |
+| `signoff run`, 0039f4e, the same | 10.3 core-minutes | 5 min 22 s | 59 s | 262 s |
+| `signoff run`, ca6ce02 (this note's figures), the same | 13.8 core-minutes | 6 min 46 s | 86 s | 318 s |
+| within CI, 7f662db, 2 cores | | | 160 s | 575 s |
 
-The figures are equal in the three runs, and the processor time grows with the load on the machine's shared
-caches. The plan's budget for fc_ota's sign-off (tolerant-fold: architecture, section 3) is 10 core-minutes, so
-the row `budget:fc_ota_signoff` of signoff/pending stands until a run on an otherwise idle machine meets it.
+In the CI run the faulted design's two fs runs at -40 C failed gmin stepping and fell to source stepping, some
+3 minutes each, where the benchmark's converged by gmin stepping in 40 s. Their extracted netlists differ by 3 of
+17 865 resistors. The row `budget:fc_ota_signoff` of signoff/pending therefore stands with these figures.
+
+CI itself (`.ci/run` on a clean clone of commit 7f662db, empty HOME, `taskset -c 0,1`, the machine otherwise
+idle but for one helper's runs) took 17 min 33 s of wall time and 22.7 core-minutes, against 47 min 2 s and 60.5
+core-minutes on commit 39ed48e.
 
 The run on commit 518aa00 took 50.0 core-minutes, and 114.9 before KLU and the dropped `op` (below). One
 extracted run now costs 5.3 core-seconds (ota_ac) and 5.7 (ota_swing) at ss_1v62_m40, plain `ngspice -b` on
@@ -344,9 +353,10 @@ section.
 | noise at 3 corners | 3 x (412.5 ns (start-up and 32 frames) x 1.039 s/ns + 5.3 s) | 21.7 |
 | DRC, LVS, extraction | fc_ota's 5.5 s, 0.1 s and 8.2 s of wall time (file times of the sign-off run of commit 518aa00) x 2.7 (40 000 / 14 600 um2), estimated | 0.6 |
 | faults: cmfb_sense_short (layout and LVS) | fc_ota's guard_ring_gap fault, 3 s of wall time, x 2.7 with LVS, estimated | 1 |
-| fc_ota's own sign-off | the Time section | 10.3 |
-| total | | 645.6 |
+| fc_ota's own sign-off | the Time section, `make bench-signoff` on 2 idle cores | 9.5 |
+| total | | 644.8 |
 | budget | 60 minutes on 2 cores | 120 |
+| CI today, fc_ota alone | `.ci/run` on a clean clone of 7f662db, `taskset -c 0,1`, 17 min 33 s of wall time | 22.7 |
 
 hold_step is 258.2 ns (start-up, 4 full-scale frames, 4 final frames, a zero-input frame), cm_step 50 ns (start-up
 and input CM 0.9, 1.0 and 0.8 V) and track_step 62.5 ns (start-up and four frames, each full-scale step after the
