@@ -28,7 +28,7 @@ open parts stand in signoff/pending.
 | DR12 | The track switches are sized for half the real step | - | input plus top-plate switch tau <= 160 ps with the x-node, switch_track from the opposite full scale, hold_step's full-scale frames each with its own final frame, track_step at both input CM ends: step 4 (`unbuilt:boot_switch`, `unbuilt:hold_step`, `unbuilt:track_step`) |
 | DR13 | Measured costs break the run budget | fc_ota sign-off, Time: both benches' operating points by direct Newton, KLU, the whole sign-off in core-minutes against the plan's 10; the transient time step and the block's budget table in the same note | the block's transient timed with fc_ota's extracted netlist inside the schematic block: step 4 (`unbuilt:transient_time`) |
 | DR14 | Bootstrapped switches overstress at turn-on | - | the turn-on sequence, switch_track at 1.98 V with a picosecond step, the row device_stress: step 4 (`unbuilt:boot_switch`), and the stress check over hold_step and cm_step (`unbuilt:stress`) |
-| DR15 | Bench inductors act as current sources in transients | hold_tran, the step study's transient, has no inductor and leaves no test port to a bench source (it starts from the track's operating point; its cold start, {vdd} ramped from 0 V with `uic`, stays as an option) | test ports left open in hold_step and cm_step, inductors only in loop_gain's AC runs with each one's operating-point current printed: steps 4 and 5 (`unbuilt:hold_step`, `unbuilt:cm_step`, `unbuilt:loop_gain`) |
+| DR15 | Bench inductors act as current sources in transients | hold_tran, the step study's transient, has no inductor (it starts from the track's operating point; its cold start, {vdd} ramped from 0 V with `uic`, stays as an option) | test ports left open in hold_step and cm_step, inductors only in loop_gain's AC runs with each one's operating-point current printed: steps 4 and 5 (`unbuilt:hold_step`, `unbuilt:cm_step`, `unbuilt:loop_gain`) |
 
 ## Second review of the plan, cases 1 to 3
 
