@@ -76,3 +76,9 @@ def test_header_and_tail(tmp_path):
     head, tail = bench_cost.header_and_tail(deck)
     assert head == "* run\n.temp -40\n.include cells.spice\n"
     assert tail == ".param spare=0\n.end\n"
+
+
+def test_error_line_stops_a_run_that_printed_its_figures():
+    ngspice.check(LOG, "run.sp")
+    with pytest.raises(DesignError, match="Timestep too small"):
+        ngspice.check(LOG + "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n", "run.sp")

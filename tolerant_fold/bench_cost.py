@@ -97,6 +97,7 @@ def run_step(run_dir, folder, step_ps, method, sizes_path, startup_ns=None, **se
     timed = run_timed(["ngspice", "-b", "run.sp"], cwd=folder, log=folder / "run.log")
     if timed.returncode:
         raise DesignError(f"ngspice exited {timed.returncode} in {folder}")
+    ngspice.check(timed.output, folder)
     found = ngspice.values(timed.output)
     sim_ns = figure(found, "sim_ns")
     return {"step_ps": step_ps, "method": method, "hold_vd": figure(found, "hold_vd"),
@@ -149,6 +150,7 @@ def signoff_benchmark(config, study_config, signoff="signoff", corner=CORNER):
     run_log = ROOT / "build/signoff" / f"{Path(study_config).stem}.sim.hold_tran/spec/hold_tran" / corner / "run.log"
     if not run_log.is_file():
         raise DesignError(f"{run_log} is missing after {signoff} sim")
+    ngspice.check(run_log.read_text(), run_log)
     sim_ns = figure(ngspice.values(run_log.read_text()), "sim_ns")
     return {"signoff_core_min": core_s / 60, "signoff_wall_min": wall_s / 60, "hold_core_s": hold.core_s,
             "hold_sim_ns": sim_ns, "hold_core_s_per_ns": per_ns(hold.core_s, sim_ns)}

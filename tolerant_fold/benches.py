@@ -15,7 +15,7 @@ def environment(template_dir=None):
 
 
 def render(bench, sizes_path, **settings):
-    """settings (step_ps, method, startup_track_ns) override a template's defaults, for studies."""
+    """settings (step_ps, method, reltol, cold, startup_track_ns) override a template's defaults, for studies."""
     sizes = read_sizes(sizes_path)
     try:
         template = environment().get_template(f"{bench}.sp.j2")

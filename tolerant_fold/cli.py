@@ -92,8 +92,7 @@ def cmd_table(args):
 
 def cmd_step_study(args):
     from . import bench_cost
-    settings = {name: value for name, value in (("fine_ps", args.fine_ps), ("fine_window_ns", args.fine_window_ns),
-                                                ("reltol", args.reltol)) if value is not None}
+    settings = {} if args.reltol is None else {"reltol": args.reltol}
     if args.cold:
         settings["cold"] = True
     reference_ps = args.reference or min(args.steps)
@@ -168,8 +167,6 @@ def parser():
     study.add_argument("--method", choices=["trap", "gear"], default="trap")
     study.add_argument("--jobs", type=int, default=2, help="runs at once, one ngspice thread each (default: 2)")
     study.add_argument("--startup-ns", type=float, default=None, help="start-up track (default: the bench's)")
-    study.add_argument("--fine-ps", type=float, default=None, help="breakpoints at this spacing near each track's end")
-    study.add_argument("--fine-window-ns", type=float, default=None, help="how long before ph1's fall they start")
     study.add_argument("--reference", type=float, default=None, help="reference step (default: the least)")
     study.add_argument("--reltol", type=float, default=None, help="the bench's reltol (default: the bench's)")
     study.add_argument("--reference-reltol", type=float, default=None,

@@ -48,12 +48,17 @@ def run(deck_text, folder, name="run", timeout_s=600):
         raise DesignError(f"ngspice ran over {timeout_s} s on {deck}") from None
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
-    errors = [line for line in text.split("\n") if ERROR.search(line)]
-    if errors:
-        raise DesignError(f"ngspice failed on {deck}: {errors[0].strip()[:200]}")
+    check(text, deck)
     if done.returncode:
         raise DesignError(f"ngspice exited {done.returncode} on {deck}; see {folder / (name + '.log')}")
     return text
+
+
+def check(text, where):
+    """Stop on the first error line of an ngspice log."""
+    errors = [line for line in text.split("\n") if ERROR.search(line)]
+    if errors:
+        raise DesignError(f"ngspice failed on {where}: {errors[0].strip()[:200]}")
 
 
 def values(text):

@@ -25,17 +25,6 @@
 {%- if loop.last %}{% set frames.final_ns = stop + gap_ns + hold %}{% endif %}
 {%- endfor %}
 
-{%- set fine_step = fine_ps | default(0) %}
-{%- set fine = namespace(times=[]) %}
-{%- if fine_step > 0 %}
-{%- for start, stop in frames.ph1 %}
-{%- set window = fine_window_ns | default(0.4) %}
-{%- for index in range(((window + edge) * 1000 / fine_step) | int + 1) %}
-{%- set fine.times = fine.times + [stop - window + index * fine_step / 1000] %}
-{%- endfor %}
-{%- endfor %}
-{%- endif %}
-
 {%- macro ns(time) %}{{ '%.6gn' % time }}{% endmacro %}
 
 {%- macro level(sign) %}{{ '{vfs}' if sign > 0 else '{-vfs}' }}{% endmacro %}
@@ -59,15 +48,6 @@ Vind vind 0 pwl(
 {%- for time, sign in frames.vind %}
 {%- if time <= 0 %}0 {{ level(sign) }}{% else %} {{ ns(time - edge / 2) }} {{ level(-sign) }} {{ ns(time + edge / 2) }} {{ level(sign) }}{% endif %}
 {%- endfor %})
-{%- if fine.times %}
-* Breakpoints every {{ fine_step }} ps over the end of each track, where the sampled charge moves with the step.
-Vfine fine 0 pwl(
-{%- for time in fine.times %}
-{%- if loop.index0 % 8 == 0 %}
-+{% endif %} {{ ns(time) }} {{ loop.index0 % 2 }}
-{%- endfor %})
-Rfine fine 0 1meg
-{%- endif %}
 Einp vinp 0 vol='vin_cm + v(vind)/2'
 Einn vinn 0 vol='vin_cm - v(vind)/2'
 {%- endmacro %}
