@@ -43,13 +43,14 @@ class Grid:
 # in L within one bin only, and each bin carries 3 to 7 lengths. W = 6 um sits mid-bin in the kit's 5 to 7 um
 # W bins (5 um is an edge) and near the design's finger widths (6 to 8.4 um in design/sizes.toml). VDS is dense
 # from 0.15 to 0.3 V, the saturation knee, where the sources and level shifts of the cascode biases work: on a
-# 0.15 V step there M3's gds came out 17 to 19 % off its ngspice figure.
+# 0.15 V step there M3's gds came out 17 to 19 % off its ngspice figure. VSB reaches 1.3 V for the switches: an
+# nfet passing the top of the input range (1.3 V) with its bulk at vss.
 DEFAULT = Grid(w_um=6.0, nf=1,
                l_um=(0.15, 0.16, 0.17, 0.18, 0.19, 0.2, 0.21, 0.22, 0.25, 0.3, 0.35, 0.42, 0.5, 0.6, 0.7, 0.8, 1.0,
                      1.25, 1.5, 2.0, 3.0, 4.0),
                vgs_step_v=0.025, vgs_max_v=1.8,
                vds_v=(0.05, 0.15, 0.2, 0.25, 0.3, 0.5, 0.75, 1.05, 1.4, 1.8),
-               vsb_v=(0.0, 0.3, 0.6, 0.9))
+               vsb_v=(0.0, 0.3, 0.6, 0.9, 1.3))
 
 
 def check(grid, where="grid"):

@@ -25,12 +25,15 @@ file and rename), so a crash leaves the old table or none. Options: `--grid TOML
 | L (um) | 0.15 0.16 0.17 0.18 0.19 0.2 0.21 0.22 0.25 0.3 0.35 0.42 0.5 0.6 0.7 0.8 1 1.25 1.5 2 3 4 | 22 |
 | \|VGS\| (V) | 0 to 1.8 in 25 mV | 73 |
 | \|VDS\| (V) | 0.05 0.15 0.2 0.25 0.3 0.5 0.75 1.05 1.4 1.8 | 10 |
-| \|VSB\| (V) | 0 0.3 0.6 0.9 | 4 |
+| \|VSB\| (V) | 0 0.3 0.6 0.9 1.3 | 5 |
 | W | 6 um, nf = 1, at every L | 1 |
 
 - **Skewed corners.** The kit's sf has the fast nfet and the slow pfet, beyond ff and ss in Vth (0.597 V and
   1.033 V at 27 C for a 5 x 0.5 um device, against ff's 0.611 V and ss's 0.996 V), and fs the reverse, so the
   skewed corners get tables of their own; the sizing plans its margins at all 21 corners of the specification.
+- **Bulk voltage.** VSB reaches 1.3 V, the top of the input range, for the switches' lines (an nfet passing
+  1.3 V with its bulk at vss). The fifth value leaves every OTA device's lookup where it was (their VSB lies
+  under 0.6 V, and pchip's slopes there use the points 0 to 0.9 V only): design/sizes.toml came out unchanged.
 - **Drain voltage.** VDS is dense from 0.15 to 0.3 V, the saturation knee: M3/M4 and the cascode biases' level
   shifts work there, and on the coarser grid M3's gds came out 17 to 19 % off its ngspice figure.
 - **Width.** The kit's models (continuous/models_fet.spice) bin W at 0.42, 0.55, 1, 3, 5, 7 and 1010 um and L at
@@ -171,7 +174,8 @@ ran on the machine (the load averages before each run come from the runs themsel
 | 3 | 4.45 | 53.12 | 248.1 |
 | **median** | | **49.66** | **248.1** |
 
-The median takes 4.1 core-minutes of CPU, under the plan's 6 for the tables; wall time times workers would be
+With the fifth VSB value the tables took 4.9 core-minutes (281.5 s of user and sys time on 4 cores of this machine,
+2026-12-25), under the plan's 6. Before it, the median took 4.1 core-minutes of CPU; wall time times workers would be
 6.6. The earlier grid (18 tables, 8 drain voltages) took a median of 18.56 s wall and 88.9 s of CPU on
 2026-12-24.
 
