@@ -6,14 +6,19 @@ from pathlib import Path
 
 from . import DesignError, ROOT, kit
 
-CELLS = ["fc_ota"]
+CELLS = ["fc_ota"]                            # laid out
+SCHEMATICS = ["fc_ota", "boot_switch"]
 
 
 def cmd_size(args):
-    from .sizing import gmid_size, write
+    from .sizing import gmid_size, switches, write
     kit.kit_dir(args.kit)
     targets = gmid_size.read_targets(args.targets)
     result = gmid_size.size(targets, args.tables or args.out / "gmid", args.kit)
+    tables = gmid_size.Tables(args.tables or args.out / "gmid", args.kit)
+    loads = {"vcmi_v": result["tail"]["vcmi_v"], "vout_max_v": targets["vout_max_v"],
+             "c_out_f": targets["cload_f"] + targets["c_out_extra_f"]}
+    result["switches"] = switches.size(switches.read_targets(args.targets), tables, loads)
     write.write_outputs(result, targets, args.sizes, args.doc)
     print(f"size: {args.sizes} and {args.doc} written ({len(result['devices'])} devices)")
 
@@ -21,7 +26,7 @@ def cmd_size(args):
 def cmd_netlist(args):
     from . import netlist
     kit.kit_dir(args.kit)
-    for cell in args.cells or CELLS:
+    for cell in args.cells or SCHEMATICS:
         print(f"netlist: {netlist.write(cell, args.sizes, args.out / 'netlist')}")
 
 

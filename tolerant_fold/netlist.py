@@ -9,6 +9,8 @@ from .files import write_atomic
 from .sizing.write import read_sizes
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+CAPS = {"mim": "sky130_fd_pr__cap_mim_m3_1"}
+RESISTORS = {"xhigh_po_0p35": "sky130_fd_pr__res_xhigh_po_0p35"}
 DIFFUSION_UM = 0.29  # source/drain extent used for the junction estimates of the schematic (as xschem's sky130 symbols)
 
 
@@ -23,14 +25,25 @@ def device_line(name, nodes, device):
             f"nrd={DIFFUSION_UM / w:.6g} nrs={DIFFUSION_UM / w:.6g} sa=0 sb=0 sd=0 mult=1 m=1")
 
 
+def cap_line(name, nodes, cap):
+    """A MIM capacitor, top plate (c0) first."""
+    return f"X{name} {nodes} {CAPS[cap['kind']]} w={cap['w_um']:.6g} l={cap['l_um']:.6g} mult={cap.get('mult', 1)}"
+
+
+def res_line(name, nodes, res):
+    """A poly resistor of the kit's fixed width; nodes are r0 r1 and the substrate."""
+    return f"X{name} {nodes} {RESISTORS[res['kind']]} l={res['l_um']:.6g} mult=1"
+
+
 def render(cell, sizes_path, template_dir=None):
     sizes = read_sizes(sizes_path)
-    devices = sizes["device"]
 
-    def device(name, nodes):
-        if name not in devices:
-            raise DesignError(f"{sizes_path}: no [device.{name}], which templates/cells/{cell}.spice.j2 uses")
-        return device_line(name, nodes, devices[name])
+    def element(table, line):
+        def write(name, nodes, instance=None):
+            if name not in sizes.get(table, {}):
+                raise DesignError(f"{sizes_path}: no [{table}.{name}], which templates/cells/{cell}.spice.j2 uses")
+            return line(instance or name, nodes, sizes[table][name])
+        return write
 
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(template_dir or ROOT / "templates/cells"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -38,7 +51,8 @@ def render(cell, sizes_path, template_dir=None):
         template = environment.get_template(f"{cell}.spice.j2")
     except jinja2.TemplateNotFound:
         raise DesignError(f"no template templates/cells/{cell}.spice.j2") from None
-    return template.render(device=device, ota=sizes["ota"])
+    return template.render(device=element("device", device_line), cap=element("cap", cap_line),
+                           res=element("res", res_line), ota=sizes["ota"], sizes=sizes)
 
 
 def write(cell, sizes_path, out_dir):

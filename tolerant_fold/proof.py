@@ -76,6 +76,8 @@ def read_predictions(path, corners=CORNERS):
     sizes = read_sizes(path)
     found = {}
     for name, device in sizes["device"].items():
+        if device.get("cell", "fc_ota") != "fc_ota":
+            continue
         where = f"device.{name}"
         note = device.get("predict_note", "")
         if not isinstance(note, str) or ("predict_note" in device and not note.strip()):

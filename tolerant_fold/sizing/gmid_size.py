@@ -32,6 +32,7 @@ class Device:
     worst: str = ""              # the table corner that set its ID/W
     note: str = ""               # why no prediction, where there is none
     predict: dict = dataclasses.field(default_factory=dict)
+    cell: str = "fc_ota"
 
     @property
     def w_um(self):

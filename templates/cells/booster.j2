@@ -1,0 +1,19 @@
+{#- Gate booster of a bootstrapped switch: `gate` rises to ref + VDD (less charge sharing) while ck is high and
+    is held at vss while ckb is high. size: device-name prefix in design/sizes.toml; name: instance prefix. -#}
+{% macro booster(size, name, ref, gate, ck, ckb) -%}
+* boost capacitor, top plate charged to vdd while off
+{{ cap(size ~ "CB", name ~ "t " ~ name ~ "b", instance=name ~ "CB") }}
+{{ device(size ~ "MC", name ~ "t " ~ gate ~ " vdd " ~ name ~ "t", instance=name ~ "MC") }}
+{{ device(size ~ "MB", name ~ "b " ~ name ~ "ckd vss vss", instance=name ~ "MB") }}
+* the bottom plate lets go late, after the gate has taken the top plate's charge
+{{ res(size ~ "RD", ckb ~ " " ~ name ~ "ckd vss", instance=name ~ "RD") }}
+* on: top plate onto the gate, bottom plate onto ref through a weak device (slow rise, DR14)
+{{ device(size ~ "MT", gate ~ " " ~ name ~ "x " ~ name ~ "t " ~ name ~ "t", instance=name ~ "MT") }}
+{{ device(size ~ "MI", name ~ "b " ~ gate ~ " " ~ ref ~ " vss", instance=name ~ "MI") }}
+{{ device(size ~ "MXP", name ~ "x " ~ ck ~ " vdd vdd", instance=name ~ "MXP") }}
+{{ device(size ~ "MXS", name ~ "x " ~ ck ~ " " ~ name ~ "b vss", instance=name ~ "MXS") }}
+{{ device(size ~ "MXB", name ~ "x " ~ gate ~ " " ~ name ~ "b vss", instance=name ~ "MXB") }}
+* off: gate to vss through a device whose gate sits at vdd, so neither sees the boosted gate whole
+{{ device(size ~ "MG2", gate ~ " vdd " ~ name ~ "n vss", instance=name ~ "MG2") }}
+{{ device(size ~ "MG1", name ~ "n " ~ ckb ~ " vss vss", instance=name ~ "MG1") }}
+{%- endmacro %}

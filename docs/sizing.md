@@ -121,6 +121,19 @@ with the engine's pair Avt: 5.84 mV um (nfet), 8.87 mV um (pfet).
 
 Planned nodes at tt: vdd 1.800 V, out 0.900 V, inp 1.090 V, vbn 0.699 V, vbp 0.684 V, vbpc 0.473 V, pshift 1.594 V, vbnc 1.083 V, nshift 0.267 V, fn 1.594 V, sn 0.271 V, tail 0.357 V, cmfb 0.761 V.
 
+## Switches
+
+Every figure is the tables' at the switch's worst signal level: Vth with body effect (bulk at vss) and Ron = VDS / ID at VDS = 50 mV, at ss, -40 C, 1.62 V, and Ron at tt, 27 C, 1.8 V. The last Ron column is a transmission gate of two devices of the same size with their gates at vdd and vss: in the middle of the range both are off at that corner, so every switch on a mid-rail node is bootstrapped.
+
+| Switch | Terminals | Kind | W/L (um) | Worst level (V) | Vgs (V) | Vth (V) | Vgs - Vth (V) | Ron ss (ohm) | Ron tt (ohm) | Transmission gate, same size: Ron ss (ohm) | Bound (ohm) | |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| input | vinp, vinn to the bottom plate | bootstrapped | 12.94/0.15 | 1.30 | 1.382 | 0.958 | 0.424 | 114 (sum 221) | 94 | 803 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
+| top plate | x-node to vcmi | bootstrapped | 12.94/0.15 | 1.09 | 1.399 | 0.940 | 0.459 | 107 (sum 221) | 91 | 5895 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
+| flip | bottom plate to fbp, fbn | bootstrapped | 12.94/0.15 | 1.20 | 1.390 | 0.950 | 0.440 | 111 | 93 | 1460 | 230: pole with Cs and the x-node at 20 x the loop UGF (DR11) | met |
+| output short | voutp to voutn | bootstrapped | 12.94/0.15 | 1.20 | 1.390 | 0.950 | 0.440 | 111 | 93 | 1460 | 401: outputs within 1 % by the end of ph1 | met |
+
+boot_switch: main switch 12.94/0.15 um (2 x 6.47), the least width that meets its bounds with the margin (12.95 um). Boost capacitor 14 x 14 um on cap_mim_m3_1 (392 fF) against 34.8 fF on the gate side, every part counted to ground, so the boosted Vgs is at least 1.382 V at a 1.3 V input and 1.62 V. A MIM capacitor, not a MOS one: its plates sit at vin and vin + VDD, where a gate over the substrate would see up to 3.3 V, and it can lie over the switch's devices.
+
 <!-- proof -->
 ## Operating-point proof
 
