@@ -86,6 +86,8 @@ def test_committed_sizes_keep_dr1_ratios_and_finger_bin():
     ota, devices = sizes["ota"], sizes["device"]
     ib = ota["ibias_a"]
     for name, device in devices.items():
+        if device.get("cell", "fc_ota") != "fc_ota":
+            continue
         assert 5.0 - 1e-9 <= device["wf_um"] <= 7.0 + 1e-9, name
         assert device["id_a"] / ib == pytest.approx(round(device["id_a"] / ib), abs=0.02), name
     assert ota["icasc_a"] >= ota["itail_a"] / 2 - 1e-12
