@@ -16,8 +16,8 @@ def cmd_size(args):
     targets = gmid_size.read_targets(args.targets)
     result = gmid_size.size(targets, args.tables or args.out / "gmid", args.kit)
     tables = gmid_size.Tables(args.tables or args.out / "gmid", args.kit)
-    loads = {"vcmi_v": result["tail"]["vcmi_v"], "vout_max_v": targets["vout_max_v"],
-             "c_out_f": targets["cload_f"] + targets["c_out_extra_f"]}
+    loads = {"vcmi_v": result["tail"]["vcmi_v"], "vout_max_v": targets["vout_max_v"], "cs_f": result["cs_f"],
+             "cx_f": result["cs_f"] / result["beta"] - result["cs_f"], "c_out_f": targets["cload_f"] + targets["c_out_extra_f"]}
     result["switches"] = switches.size(switches.read_targets(args.targets), tables, loads)
     write.write_outputs(result, targets, args.sizes, args.doc)
     print(f"size: {args.sizes} and {args.doc} written ({len(result['devices'])} devices)")

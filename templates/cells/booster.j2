@@ -4,16 +4,21 @@
 * boost capacitor, top plate charged to vdd while off
 {{ cap(size ~ "CB", name ~ "t " ~ name ~ "b", instance=name ~ "CB") }}
 {{ device(size ~ "MC", name ~ "t " ~ gate ~ " vdd " ~ name ~ "t", instance=name ~ "MC") }}
-{{ device(size ~ "MB", name ~ "b " ~ name ~ "ckd vss vss", instance=name ~ "MB") }}
-* the bottom plate lets go late, after the gate has taken the top plate's charge
+* bottom plate to vss: let go late (ckd), after the gate has taken the top plate's charge, and taken back at
+* once (ckb), so the boost collapses before the gate is pulled down
 {{ res(size ~ "RD", ckb ~ " " ~ name ~ "ckd vss", instance=name ~ "RD") }}
+{{ device(size ~ "MB", name ~ "b " ~ name ~ "ckd vss vss", instance=name ~ "MB") }}
+{{ device(size ~ "MBF", name ~ "b " ~ ckb ~ " vss vss", instance=name ~ "MBF") }}
 * on: top plate onto the gate, bottom plate onto ref through a weak device (slow rise, DR14)
 {{ device(size ~ "MT", gate ~ " " ~ name ~ "x " ~ name ~ "t " ~ name ~ "t", instance=name ~ "MT") }}
 {{ device(size ~ "MI", name ~ "b " ~ gate ~ " " ~ ref ~ " vss", instance=name ~ "MI") }}
 {{ device(size ~ "MXP", name ~ "x " ~ ck ~ " vdd vdd", instance=name ~ "MXP") }}
 {{ device(size ~ "MXS", name ~ "x " ~ ck ~ " " ~ name ~ "b vss", instance=name ~ "MXS") }}
 {{ device(size ~ "MXB", name ~ "x " ~ gate ~ " " ~ name ~ "b vss", instance=name ~ "MXB") }}
-* off: gate to vss through a device whose gate sits at vdd, so neither sees the boosted gate whole
+* off: gate to vss once ckd is up, through MG2 whose gate sits at vdd; MGP holds their middle node at vdd while
+* on, so MG2 never sees the boosted gate against a low node
 {{ device(size ~ "MG2", gate ~ " vdd " ~ name ~ "n vss", instance=name ~ "MG2") }}
-{{ device(size ~ "MG1", name ~ "n " ~ ckb ~ " vss vss", instance=name ~ "MG1") }}
+{{ device(size ~ "MGB", name ~ "n " ~ name ~ "ckd " ~ name ~ "m vss", instance=name ~ "MGB") }}
+{{ device(size ~ "MGA", name ~ "m " ~ ckb ~ " vss vss", instance=name ~ "MGA") }}
+{{ device(size ~ "MGP", name ~ "n " ~ name ~ "ckd vdd vdd", instance=name ~ "MGP") }}
 {%- endmacro %}

@@ -7,20 +7,23 @@ from ..files import number, read_toml
 from .gmid_size import FINGER_MAX_UM, FINGER_MIN_UM, Device
 
 VDS_V = 0.05                     # the tables' least drain voltage: Ron is VDS / ID there
-SS = ("ss", -40, 1.62)           # where every switch bound is judged
+SS = ("ss", -40, 1.62)           # the line's Vth and Ron
+HOT = ("ss", 85, 1.62)           # the switches' worst Ron: mobility falls faster than Vth with temperature
 TT = ("tt", 27, 1.8)
-BOOSTER = ("mi", "mb", "mc", "mt", "mxp", "mxs", "mxb", "mg")
-SWITCH_KEYS = ("w_um", "l_um", "level_v", "vgs_ss_v", "vth_ss_v", "ron_ss_ohm", "ron_tt_ohm", "tg_ron_ss_ohm",
-               "bound_ohm")
+BOOSTER = {"mi": "nfet", "mb": "nfet", "mbf": "nfet", "mc": "pfet", "mt": "pfet", "mxp": "pfet", "mxs": "nfet",
+           "mxb": "nfet", "mg2": "nfet", "mga": "nfet", "mgb": "nfet", "mgp": "pfet"}
+SWITCH_KEYS = ("w_um", "l_um", "level_v", "vgs_ss_v", "vth_ss_v", "ron_ss_ohm", "ron_hot_ohm", "ron_tt_ohm",
+               "tg_ron_ss_ohm", "bound_ohm")
 SWITCH_TEXT = ("terminals", "kind", "device", "bound")
 
 
 def read_targets(path):
     """[switch] and [boot] of design/targets.toml, every value a number above 0."""
     table = read_toml(path)
-    keys = ["switch." + k for k in ("vin_min_v", "vin_max_v", "boost_ratio", "ron_in_top_ohm", "ron_flip_ohm",
-                                    "ron_margin", "short_settle", "track_s", "c_par_extra_f", "mim_step_um")]
-    keys += ["boot.l_um", "boot.rd_l_um"] + [f"boot.{name}_w_um" for name in BOOSTER]
+    keys = ["switch." + k for k in ("vin_min_v", "vin_max_v", "boost_ratio", "ron_in_top_ohm", "tau_track_s",
+                                    "ron_flip_ohm", "ron_margin", "short_settle", "track_s", "c_par_extra_f",
+                                    "mim_step_um")]
+    keys += ["boot.l_um", "boot.rd_l_um", "boot.mxp_l_um"] + [f"boot.{name}_w_um" for name in BOOSTER]
     t = {key: number(table, key, path) for key in keys}
     if not 0 < t["switch.boost_ratio"] < 1 or not 0 < t["switch.short_settle"] < 1:
         raise DesignError(f"{path}: switch.boost_ratio and switch.short_settle must lie between 0 and 1")
@@ -64,11 +67,13 @@ def fingers(w_um):
 
 def line(tables, terminals, kind, device, w_um, l_um, level_v, vgs_ss_v, vgs_tt_v, bound_ohm, bound, shared=()):
     """One switch's figures at its worst signal level: Vth with body effect and Ron at ss, -40 C, 1.62 V; Ron at
-    tt; a transmission gate of the same size at ss, for comparison. shared: other switches in its bound."""
+    ss, 85 C and at tt; a transmission gate of the same size at ss, -40 C, for comparison. shared: other switches
+    in its bound."""
     nfet_ss, pfet_ss, nfet_tt = tables("nfet", "ss_m40"), tables("pfet", "ss_m40"), tables("nfet", "tt_27")
     vth = nfet_ss.value("vth_v", l_um, vgs_ss_v, VDS_V, level_v)
     return {"terminals": terminals, "kind": kind, "device": device, "w_um": w_um, "l_um": l_um, "level_v": level_v,
             "vgs_ss_v": vgs_ss_v, "vth_ss_v": vth, "ron_ss_ohm": ron_ohm(nfet_ss, w_um, l_um, vgs_ss_v, level_v),
+            "ron_hot_ohm": ron_ohm(tables("nfet", "ss_85"), w_um, l_um, vgs_ss_v, level_v),
             "ron_tt_ohm": ron_ohm(nfet_tt, w_um, l_um, vgs_tt_v, level_v),
             "tg_ron_ss_ohm": tg_ron_ohm(nfet_ss, pfet_ss, w_um, l_um, SS[2], level_v),
             "bound_ohm": bound_ohm, "bound": bound, "shared": list(shared)}
@@ -89,11 +94,16 @@ def size(t, tables, ota):
     ota: the OTA's sizing result (Cs, Cp) and its targets (vcmi, outputs, loads)."""
     vdd, ratio, l_um = SS[2], t["switch.boost_ratio"], t["boot.l_um"]
     vgs = ratio * vdd
-    vin_max, vcmi = t["switch.vin_max_v"], ota["vcmi_v"]
-    nfet = tables("nfet", "ss_m40")
-    ron_w = lambda level: ron_ohm(nfet, 1.0, l_um, vgs, level)  # noqa: E731  (ohm um)
+    vin_max, vcmi, cs, cx = t["switch.vin_max_v"], ota["vcmi_v"], ota["cs_f"], ota["cx_f"]
+
+    def ron_w(level):  # ohm um, the worse of ss at both temperature ends
+        return max(ron_ohm(tables("nfet", corner), 1.0, l_um, vgs, level) for corner in ("ss_m40", "ss_85"))
+
     short_bound = 2 * t["switch.track_s"] / -math.log(t["switch.short_settle"]) / ota["c_out_f"]
-    need_um = max((ron_w(vin_max) + ron_w(vcmi)) / t["switch.ron_in_top_ohm"],
+    # track: the sum of the loop's open-circuit time constants, Cs through both switches and the x-node through the
+    # top-plate one, bounds its slowest
+    tau_w = ron_w(vin_max) * cs + ron_w(vcmi) * (cs + cx)
+    need_um = max(tau_w / t["switch.tau_track_s"], (ron_w(vin_max) + ron_w(vcmi)) / t["switch.ron_in_top_ohm"],
                   ron_w(ota["vout_max_v"]) / t["switch.ron_flip_ohm"],
                   ron_w(ota["vout_max_v"]) / short_bound) * (1 + t["switch.ron_margin"])
     nf, wf = fingers(need_um)
@@ -106,14 +116,13 @@ def size(t, tables, ota):
     c_boost = 2e-15 * side * side
 
     def small(name, kind, width):
-        return Device(f"SW_{name}", kind, "boot_switch booster", l_um, width, 1, 0.0, note="switch device",
+        length = t["boot.mxp_l_um"] if name == "MXP" else l_um
+        return Device(f"SW_{name}", kind, "boot_switch booster", length, width, 1, 0.0, note="switch device",
                       cell="boot_switch")
 
     devices = [Device("SW_MS", "nfet", "boot_switch main switch", l_um, wf, nf, 0.0, note="switch device",
                       cell="boot_switch")]
-    devices += [small(name.upper(), "pfet" if name in ("mc", "mt", "mxp") else "nfet", t[f"boot.{name}_w_um"])
-                for name in BOOSTER if name != "mg"]
-    devices += [small("MG1", "nfet", t["boot.mg_w_um"]), small("MG2", "nfet", t["boot.mg_w_um"])]
+    devices += [small(name.upper(), kind, t[f"boot.{name}_w_um"]) for name, kind in BOOSTER.items()]
 
     def vgs_at(vdd_v, level_v):
         return boosted_vgs(c_boost, c_gate, vdd_v, level_v)
@@ -132,16 +141,19 @@ def size(t, tables, ota):
         "output_short": switch("voutp to voutn", ota["vout_max_v"], short_bound,
                                f"outputs within {t['switch.short_settle'] * 100:g} % by the end of ph1"),
     }
+    lines["output_short"]["load_f"] = ota["c_out_f"]
     return {"devices": devices, "caps": {"SW_CB": {"kind": "mim", "w_um": side, "l_um": side, "cell": "boot_switch"}},
             "res": {"SW_RD": {"kind": "xhigh_po_0p35", "l_um": t["boot.rd_l_um"], "cell": "boot_switch"}},
             "switches": lines, "c_gate_f": c_gate, "c_boost_f": c_boost, "boost_ss_v": vgs_at(vdd, vin_max),
-            "need_w_um": need_um}
+            "need_w_um": need_um, "tau_track_s": tau_w / w_main}
 
 
 def in_bound(lines, name):
-    """The Ron judged against a line's bound: its own, or the sum with the switches it shares the bound with."""
-    entry = lines[name]
-    return entry["ron_ss_ohm"] + sum(lines[other]["ron_ss_ohm"] for other in entry.get("shared", []))
+    """The Ron judged against a line's bound, the worse of ss at -40 and 85 C: its own, or the sum with the
+    switches it shares the bound with."""
+    def worst(entry):
+        return max(entry["ron_ss_ohm"], entry["ron_hot_ohm"])
+    return worst(lines[name]) + sum(worst(lines[other]) for other in lines[name].get("shared", []))
 
 
 def switch_table(sizes, path="design/sizes.toml"):
@@ -161,8 +173,8 @@ def switch_table(sizes, path="design/sizes.toml"):
             if other not in lines:
                 raise DesignError(f"{path}: switch.{name}.shared names {other}, which has no [switch.{other}]")
     rows = ["| Switch | Terminals | Kind | W/L (um) | Worst level (V) | Vgs (V) | Vth (V) | Vgs - Vth (V) | "
-            "Ron ss (ohm) | Ron tt (ohm) | Transmission gate, same size: Ron ss (ohm) | Bound (ohm) | |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            "Ron ss -40 C (ohm) | Ron ss 85 C (ohm) | Ron tt (ohm) | Transmission gate, same size, ss -40 C (ohm) | "
+            "Bound (ohm) | |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, e in lines.items():
         judged = in_bound(lines, name)
         held = "met" if judged <= e["bound_ohm"] else "**over**"
@@ -170,6 +182,7 @@ def switch_table(sizes, path="design/sizes.toml"):
         tg = "off" if e["tg_ron_ss_ohm"] > 1e6 else f"{e['tg_ron_ss_ohm']:.0f}"
         rows.append(f"| {name.replace('_', ' ')} | {e['terminals']} | {e['kind']} | {e['w_um']:g}/{e['l_um']:g} | "
                     f"{e['level_v']:.2f} | {e['vgs_ss_v']:.3f} | {e['vth_ss_v']:.3f} | "
-                    f"{e['vgs_ss_v'] - e['vth_ss_v']:.3f} | {e['ron_ss_ohm']:.0f}{shared} | {e['ron_tt_ohm']:.0f} | "
+                    f"{e['vgs_ss_v'] - e['vth_ss_v']:.3f} | {e['ron_ss_ohm']:.0f} | {e['ron_hot_ohm']:.0f}{shared} | "
+                    f"{e['ron_tt_ohm']:.0f} | "
                     f"{tg} | {e['bound_ohm']:.0f}: {e['bound']} | {held} |")
     return rows

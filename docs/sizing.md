@@ -125,14 +125,14 @@ Planned nodes at tt: vdd 1.800 V, out 0.900 V, inp 1.090 V, vbn 0.699 V, vbp 0.6
 
 Every figure is the tables' at the switch's worst signal level: Vth with body effect (bulk at vss) and Ron = VDS / ID at VDS = 50 mV, at ss, -40 C, 1.62 V, and Ron at tt, 27 C, 1.8 V. The last Ron column is a transmission gate of two devices of the same size with their gates at vdd and vss: in the middle of the range both are off at that corner, so every switch on a mid-rail node is bootstrapped.
 
-| Switch | Terminals | Kind | W/L (um) | Worst level (V) | Vgs (V) | Vth (V) | Vgs - Vth (V) | Ron ss (ohm) | Ron tt (ohm) | Transmission gate, same size: Ron ss (ohm) | Bound (ohm) | |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| input | vinp, vinn to the bottom plate | bootstrapped | 12.94/0.15 | 1.30 | 1.382 | 0.958 | 0.424 | 114 (sum 221) | 94 | 803 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
-| top plate | x-node to vcmi | bootstrapped | 12.94/0.15 | 1.09 | 1.399 | 0.940 | 0.459 | 107 (sum 221) | 91 | 5895 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
-| flip | bottom plate to fbp, fbn | bootstrapped | 12.94/0.15 | 1.20 | 1.390 | 0.950 | 0.440 | 111 | 93 | 1460 | 230: pole with Cs and the x-node at 20 x the loop UGF (DR11) | met |
-| output short | voutp to voutn | bootstrapped | 12.94/0.15 | 1.20 | 1.390 | 0.950 | 0.440 | 111 | 93 | 1460 | 401: outputs within 1 % by the end of ph1 | met |
+| Switch | Terminals | Kind | W/L (um) | Worst level (V) | Vgs (V) | Vth (V) | Vgs - Vth (V) | Ron ss -40 C (ohm) | Ron ss 85 C (ohm) | Ron tt (ohm) | Transmission gate, same size, ss -40 C (ohm) | Bound (ohm) | |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| input | vinp, vinn to the bottom plate | bootstrapped | 19.29/0.15 | 1.30 | 1.381 | 0.958 | 0.423 | 77 | 99 (sum 194) | 63 | 539 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
+| top plate | x-node to vcmi | bootstrapped | 19.29/0.15 | 1.09 | 1.398 | 0.940 | 0.458 | 72 | 94 (sum 194) | 61 | 3955 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
+| flip | bottom plate to fbp, fbn | bootstrapped | 19.29/0.15 | 1.20 | 1.389 | 0.950 | 0.439 | 74 | 97 | 62 | 979 | 230: pole with Cs and the x-node at 20 x the loop UGF (DR11) | met |
+| output short | voutp to voutn | bootstrapped | 19.29/0.15 | 1.20 | 1.389 | 0.950 | 0.439 | 74 | 97 | 62 | 979 | 401: outputs within 1 % by the end of ph1 | met |
 
-boot_switch: main switch 12.94/0.15 um (2 x 6.47), the least width that meets its bounds with the margin (12.95 um). Boost capacitor 14 x 14 um on cap_mim_m3_1 (392 fF) against 34.8 fF on the gate side, every part counted to ground, so the boosted Vgs is at least 1.382 V at a 1.3 V input and 1.62 V. A MIM capacitor, not a MOS one: its plates sit at vin and vin + VDD, where a gate over the substrate would see up to 3.3 V, and it can lie over the switch's devices.
+boot_switch: main switch 19.29/0.15 um (3 x 6.43), the least width that meets its bounds with the margin (19.30 um). Boost capacitor 16 x 16 um on cap_mim_m3_1 (512 fF) against 45.6 fF on the gate side, every part counted to ground, so the boosted Vgs is at least 1.381 V at a 1.3 V input and 1.62 V. A MIM capacitor, not a MOS one: its plates sit at vin and vin + VDD, where a gate over the substrate would see up to 3.3 V, and it can lie over the switch's devices.
 
 <!-- proof -->
 ## Operating-point proof
