@@ -1,0 +1,179 @@
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from tolerant_fold import DesignError, ROOT, benches, kit, netlist, ngspice
+from tolerant_fold.sizing import switches
+from tolerant_fold.sizing.gmid_size import Tables
+from tolerant_fold.sizing.write import read_sizes
+
+CASES = Path(__file__).parent / "cases/switch_model"
+SIZES = ROOT / "design/sizes.toml"
+
+
+def sizes_text():
+    return SIZES.read_text()
+
+
+# SWITCH TABLE
+
+def test_switch_table_has_a_line_per_switch():
+    rows = switches.switch_table(read_sizes(SIZES))
+    assert len(rows) == 2 + len(read_sizes(SIZES)["switch"])
+    assert all(row.endswith("| met |") for row in rows[2:])
+
+
+def test_switch_table_stops_on_a_missing_entry(tmp_path):
+    text = re.sub(r"(\[switch\.flip\][^\[]*?)ron_ss_ohm = [^\n]*\n", r"\1", sizes_text(), count=1, flags=re.S)
+    assert text != sizes_text()
+    with pytest.raises(DesignError, match="switch.flip.ron_ss_ohm is missing"):
+        switches.switch_table(tomllib.loads(text))
+
+
+def test_switch_table_stops_on_a_garbled_number(tmp_path):
+    text = re.sub(r"(\[switch\.input\][^\[]*?ron_hot_ohm = )[^\n]*", r'\1"9x1"', sizes_text(), count=1, flags=re.S)
+    with pytest.raises(DesignError, match="switch.input.ron_hot_ohm is missing or not a number"):
+        switches.switch_table(tomllib.loads(text))
+
+
+def test_switch_table_stops_on_a_device_it_does_not_know():
+    sizes = tomllib.loads(sizes_text())
+    sizes["switch"]["flip"]["device"] = "SW_NONE"
+    with pytest.raises(DesignError, match="SW_NONE"):
+        switches.switch_table(sizes)
+
+
+def line(ss, hot, bound, shared=()):
+    return {"terminals": "a to b", "kind": "bootstrapped", "device": "SW_MS", "w_um": 10.0, "l_um": 0.15,
+            "level_v": 1.0, "vgs_ss_v": 1.4, "vth_ss_v": 0.9, "ron_ss_ohm": ss, "ron_hot_ohm": hot,
+            "ron_tt_ohm": 50.0, "tg_ron_ss_ohm": 1e3, "bound_ohm": bound, "bound": "b", "shared": list(shared)}
+
+
+@pytest.mark.parametrize("ss, hot", [(100.0, 130.0), (130.0, 100.0)])
+def test_the_worse_temperature_is_judged_in_either_order(ss, hot):
+    sizes = {"device": {"SW_MS": {}}, "switch": {"one": line(ss, hot, 130.0)}}
+    assert switches.switch_table(sizes)[2].endswith("| met |")
+    sizes["switch"]["one"]["bound_ohm"] = 129.9
+    assert switches.switch_table(sizes)[2].endswith("| **over** |")
+
+
+def test_a_shared_bound_is_judged_on_the_sum():
+    sizes = {"device": {"SW_MS": {}}, "switch": {"a": line(100.0, 120.0, 200.0, ["b"]), "b": line(80.0, 79.0, 200.0, ["a"])}}
+    rows = switches.switch_table(sizes)
+    assert all(row.endswith("| met |") and "(sum 200)" in row for row in rows[2:])
+    sizes["switch"]["b"]["ron_ss_ohm"] = 80.1
+    assert all(row.endswith("| **over** |") for row in switches.switch_table(sizes)[2:])
+
+
+# BOOST
+
+def test_boost_capacitor_meets_its_ratio_and_no_less():
+    c_gate, vdd, level = 40e-15, 1.62, 1.3
+    c_boost = switches.boost_cap_f(c_gate, vdd, level, 0.85)
+    assert switches.boosted_vgs(c_boost, c_gate, vdd, level) == pytest.approx(0.85 * vdd, rel=1e-12)
+    assert switches.boosted_vgs(0.99 * c_boost, c_gate, vdd, level) < 0.85 * vdd
+    # by hand: 40 fF x (1.377 + 1.3) / 0.243 = 440.7 fF
+    assert c_boost == pytest.approx(40e-15 * (0.85 * 1.62 + 1.3) / (0.15 * 1.62), rel=1e-12)
+    assert 440e-15 < c_boost < 441e-15
+
+
+def test_committed_main_switch_keeps_the_finger_bin():
+    ms = read_sizes(SIZES)["device"]["SW_MS"]
+    assert 5.0 <= ms["wf_um"] <= 7.0 and ms["nf"] * ms["wf_um"] == pytest.approx(ms["w_um"])
+
+
+def test_targets_out_of_range_stop(tmp_path):
+    text = (ROOT / "design/targets.toml").read_text()
+    bad = tmp_path / "targets.toml"
+    bad.write_text(text.replace("boost_ratio = 0.85", "boost_ratio = 1.2"))
+    with pytest.raises(DesignError, match="boost_ratio"):
+        switches.read_targets(bad)
+    bad.write_text(text.replace("mi_w_um = 1.0", 'mi_w_um = "one"'))
+    with pytest.raises(DesignError, match="boot.mi_w_um is missing or not a number"):
+        switches.read_targets(bad)
+
+
+# RON FROM THE TABLES AGAINST NGSPICE
+
+def test_table_ron_against_an_ngspice_operating_point(tmp_path):
+    """One switch device at ss, -40 C, VGS 1.38 V, VSB 1.3 V, VDS 50 mV: the lookup's Ron within 3 %."""
+    w_um, nf, vgs, vsb = 19.29, 3, 1.38, 1.3
+    looked_up = switches.ron_ohm(Tables(ROOT / "build/gmid")("nfet", "ss_m40"), w_um, 0.15, vgs, vsb)
+    device = netlist.device_line("M", "d g s b", {"kind": "nfet", "w_um": w_um, "l_um": 0.15, "nf": nf})
+    deck = (f"* ron\n{ngspice.header('ss', -40, {})}Vs s 0 {vsb}\nVg g s {vgs}\nVd d s 0.05\nVb b 0 0\n{device}\n"
+            ".control\nop\nlet ron = 0.05/abs(i(vd))\nprint ron\n.endc\n.end\n")
+    simulated = ngspice.values(ngspice.run(deck, tmp_path))["ron"][0]
+    assert looked_up == pytest.approx(simulated, rel=0.03)
+
+
+# SWITCH_TRACK'S MEASURES ON A MODEL
+
+def model(name, **values):
+    return benches.environment().from_string((CASES / name).read_text()).render(**values)
+
+
+@pytest.mark.parametrize("vfrom, vto", [(0.6, 1.3), (1.2, 0.5)])
+def test_settling_and_vi_on_an_ideal_switch(tmp_path, vfrom, vto):
+    r, c = 150.0, 0.5e-12
+    found = ngspice.values(ngspice.run(model("model.sp.j2", r=r, c=c, vfrom=vfrom, vto=vto), tmp_path))
+    assert found["tau_ps"][0] == pytest.approx(r * c * 1e12, rel=0.02)
+    assert found["ron_model"][0] == pytest.approx(r, rel=0.01)
+
+
+def test_a_switch_that_never_settles_voids_the_figure(tmp_path):
+    deck = model("model.sp.j2", r=1e6, c=0.5e-12, vfrom=0.6, vto=1.3)
+    with pytest.raises(DesignError, match="t2_model|t20_model"):
+        ngspice.values(ngspice.run(deck, tmp_path))
+
+
+CELL = ".subckt one d g s\nXm d g s 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends one\n"
+
+
+@pytest.mark.parametrize("d, g, s, worst", [(1.1, 0.4, 0.2, 1.1), (0.3, 1.7, 0.2, 1.7), (0.2, 0.3, 1.45, 1.45)])
+def test_stress_measure_takes_the_worst_pair(tmp_path, d, g, s, worst):
+    terms = benches.stress_terms(CELL, "one", "xone", ["d", "g", "s"])
+    assert terms == [("m", ["v(g) - v(s)", "v(g) - v(d)", "v(d) - v(s)"])]
+    deck = model("stress.sp.j2", d=d, g=g, s=s, terms=terms)
+    deck = f"* stress\n{ngspice.header('tt', 27, {})}" + deck.split("\n", 1)[1]
+    found = ngspice.values(ngspice.run(deck, tmp_path))
+    assert found["worst_v"][0] == pytest.approx(worst, abs=1e-3)
+
+
+def test_stress_terms_name_inner_nodes_and_ground():
+    text = ".subckt sw vdd vss in out\nXMA out t in vss sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends sw\n"
+    assert benches.stress_terms(text, "sw", "xa", ["vdd", "0", "a", "b"]) == [
+        ("ma", ["v(xa.t) - v(a)", "v(xa.t) - v(b)", "v(b) - v(a)"])]
+    with pytest.raises(DesignError, match="2 nodes for the 4 ports"):
+        benches.stress_terms(text, "sw", "xa", ["vdd", "0"])
+    with pytest.raises(DesignError, match="no transistors"):
+        benches.stress_terms(text, "other", "xa", ["a"])
+
+
+# THE BENCH ON THE SCHEMATIC
+
+def test_bench_ron_against_a_hand_v_over_i(tmp_path):
+    """switch_track at tt on the schematic: the flip switch's Ron printed by the bench against V/I worked out
+    here from the same run's vectors at the same two times, within 5 %."""
+    deck = benches.render("switch_track", SIZES)
+    deck = deck.replace("print track_err_mv", "wrdata hand v(fbu) v(pfu) i(vmflipu)\nprint track_err_mv")
+    cell = netlist.render("boot_switch", SIZES)
+    text = f"* switch_track\n{ngspice.header('tt', 27, {'vdd': 1.8, 'cload': 1e-12})}{cell}\n" + deck.split("\n", 1)[1]
+    found = ngspice.values(ngspice.run(text, tmp_path))
+    rows = [list(map(float, line.split())) for line in (tmp_path / "hand").read_text().split("\n") if line.strip()]
+
+    def at(t_ns):
+        return min(rows, key=lambda row: abs(row[0] - t_ns * 1e-9))
+
+    before, after = at(5.15), at(5.8)
+    hand = abs(((after[1] - after[3]) - (before[1] - before[3])) / (after[5] - before[5]))
+    assert found["ron_flip_ohm"][0] == pytest.approx(hand, rel=0.05)
+    assert 20 < hand < 200
+
+
+def test_switch_configuration_keeps_the_specification_corners():
+    own = tomllib.loads((ROOT / "signoff/switches.toml").read_text())["corner"]
+    locked = tomllib.loads((ROOT / "signoff/sample_hold.limits.toml").read_text())["corner"]
+    assert own == locked
