@@ -1,6 +1,7 @@
 # tolerant-fold: every target is a verb of the command `tolerant-fold` (python3 -m tolerant_fold).
 # `make` builds every netlist, bench and layout from source on the kit under $PDK_ROOT (default sky130A);
-# `make test` runs the tests and the sign-off, and prints signoff/pending.
+# `make test` runs the tests and both sign-offs (fc_ota, and the switches on their schematics), and prints
+# signoff/pending.
 
 PYTHON ?= python3
 TF = $(PYTHON) -m tolerant_fold
@@ -31,7 +32,7 @@ prove: build/netlist/fc_ota.spice
 	$(TF) prove
 
 netlist: build/netlist/fc_ota.spice
-build/netlist/fc_ota.spice: design/sizes.toml templates/cells/fc_ota.spice.j2 tolerant_fold/netlist.py
+build/netlist/fc_ota.spice: design/sizes.toml $(wildcard templates/cells/*.j2) tolerant_fold/netlist.py
 	$(TF) netlist
 
 benches: build/benches/ota_ac.sp
@@ -55,6 +56,7 @@ pytest:
 
 signoff: all
 	$(SIGNOFF) run signoff/fc_ota.toml
+	$(SIGNOFF) run signoff/switches.toml
 
 # a benchmark, not a test: fc_ota's whole sign-off in core-minutes and wall time, then hold_tran's core-seconds per
 # simulated ns at ss_1v62_m40
