@@ -208,24 +208,28 @@ def sizing_md(result, t):
 
 
 def switch_section(result, sizes):
-    from .switches import SS, switch_table
+    from .switches import HOT, SS, switch_table
     sw = result["switches"]
     ms = next(d for d in sw["devices"] if d.name == "SW_MS")
     cb = sw["caps"]["SW_CB"]
     return [
         "## Switches", "",
-        f"Every figure is the tables' at the switch's worst signal level: Vth with body effect (bulk at vss) and Ron = "
-        f"VDS / ID at VDS = 50 mV, at {SS[0]}, {SS[1]} C, {SS[2]:g} V, and Ron at tt, 27 C, 1.8 V. The last Ron column "
-        "is a transmission gate of two devices of the same size with their gates at vdd and vss: in the middle of the "
-        "range both are off at that corner, so every switch on a mid-rail node is bootstrapped.", "",
+        "Every switch on the signal path is the charge-pumped NMOS switch of cell boot_switch. The reference paper "
+        "(Design of 8 Bit 80 MHz Sample and Hold for SAR ADC, section III) names its switches S11, S12 and S2 and "
+        "shows no switch circuit, so the classic bootstrap of the plan is drawn. Each line gives the tables' "
+        f"figures at the switch's worst signal level: Vth with body effect (bulk at vss) at {SS[0]}, {SS[1]} C, "
+        f"{SS[2]:g} V, Ron = VDS / ID at VDS = 50 mV there and at {HOT[0]}, {HOT[1]} C, where mobility makes it "
+        "worse, and Ron at tt, 27 C, 1.8 V. A bound is judged on the worse of the two ss columns. The transmission "
+        "gate column is two devices of the same size with their gates at vdd and vss: in the middle of the range "
+        "both are off at ss, -40 C, so every switch on a mid-rail node is bootstrapped.", "",
         *switch_table(sizes), "",
         f"boot_switch: main switch {ms.w_um:g}/{ms.l_um:g} um ({ms.nf} x {ms.wf_um:g}), the least width that meets "
-        f"its bounds with the margin ({sw['need_w_um']:.2f} um). Boost capacitor {cb['w_um']:g} x "
-        f"{cb['l_um']:g} um on cap_mim_m3_1 ({sw['c_boost_f'] * 1e15:.0f} fF) against {sw['c_gate_f'] * 1e15:.1f} fF "
-        f"on the gate side, every part counted to ground, so the boosted Vgs is at least "
-        f"{sw['boost_ss_v']:.3f} V at a 1.3 V input and {SS[2]:g} V. A MIM capacitor, not a MOS one: its plates sit "
-        "at vin and vin + VDD, where a gate over the substrate would see up to 3.3 V, and it can lie over the "
-        "switch's devices.", "",
+        f"its bounds with the margin ({sw['need_w_um']:.2f} um); the track loop's open-circuit time constants add up "
+        f"to {sw['tau_track_s'] * 1e12:.0f} ps at ss. Boost capacitor {cb['w_um']:g} x {cb['l_um']:g} um on "
+        f"cap_mim_m3_1 ({sw['c_boost_f'] * 1e15:.0f} fF) against {sw['c_gate_f'] * 1e15:.1f} fF on the gate side, "
+        f"every part counted to ground, so the boosted Vgs is at least {sw['boost_ss_v']:.3f} V at a 1.3 V input "
+        f"and {SS[2]:g} V. A MIM capacitor, not a MOS one: its plates sit at vin and vin + VDD, where a gate over "
+        "the substrate would see up to 3.3 V, and it can lie over the switch's devices.", "",
     ]
 
 

@@ -123,7 +123,7 @@ Planned nodes at tt: vdd 1.800 V, out 0.900 V, inp 1.090 V, vbn 0.699 V, vbp 0.6
 
 ## Switches
 
-Every figure is the tables' at the switch's worst signal level: Vth with body effect (bulk at vss) and Ron = VDS / ID at VDS = 50 mV, at ss, -40 C, 1.62 V, and Ron at tt, 27 C, 1.8 V. The last Ron column is a transmission gate of two devices of the same size with their gates at vdd and vss: in the middle of the range both are off at that corner, so every switch on a mid-rail node is bootstrapped.
+Every switch on the signal path is the charge-pumped NMOS switch of cell boot_switch. The reference paper (Design of 8 Bit 80 MHz Sample and Hold for SAR ADC, section III) names its switches S11, S12 and S2 and shows no switch circuit, so the classic bootstrap of the plan is drawn. Each line gives the tables' figures at the switch's worst signal level: Vth with body effect (bulk at vss) at ss, -40 C, 1.62 V, Ron = VDS / ID at VDS = 50 mV there and at ss, 85 C, where mobility makes it worse, and Ron at tt, 27 C, 1.8 V. A bound is judged on the worse of the two ss columns. The transmission gate column is two devices of the same size with their gates at vdd and vss: in the middle of the range both are off at ss, -40 C, so every switch on a mid-rail node is bootstrapped.
 
 | Switch | Terminals | Kind | W/L (um) | Worst level (V) | Vgs (V) | Vth (V) | Vgs - Vth (V) | Ron ss -40 C (ohm) | Ron ss 85 C (ohm) | Ron tt (ohm) | Transmission gate, same size, ss -40 C (ohm) | Bound (ohm) | |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -132,7 +132,7 @@ Every figure is the tables' at the switch's worst signal level: Vth with body ef
 | flip | bottom plate to fbp, fbn | bootstrapped | 19.29/0.15 | 1.20 | 1.389 | 0.950 | 0.439 | 74 | 97 | 62 | 979 | 230: pole with Cs and the x-node at 20 x the loop UGF (DR11) | met |
 | output short | voutp to voutn | bootstrapped | 19.29/0.15 | 1.20 | 1.389 | 0.950 | 0.439 | 74 | 97 | 62 | 979 | 401: outputs within 1 % by the end of ph1 | met |
 
-boot_switch: main switch 19.29/0.15 um (3 x 6.43), the least width that meets its bounds with the margin (19.30 um). Boost capacitor 16 x 16 um on cap_mim_m3_1 (512 fF) against 45.6 fF on the gate side, every part counted to ground, so the boosted Vgs is at least 1.381 V at a 1.3 V input and 1.62 V. A MIM capacitor, not a MOS one: its plates sit at vin and vin + VDD, where a gate over the substrate would see up to 3.3 V, and it can lie over the switch's devices.
+boot_switch: main switch 19.29/0.15 um (3 x 6.43), the least width that meets its bounds with the margin (19.30 um); the track loop's open-circuit time constants add up to 139 ps at ss. Boost capacitor 16 x 16 um on cap_mim_m3_1 (512 fF) against 45.6 fF on the gate side, every part counted to ground, so the boosted Vgs is at least 1.381 V at a 1.3 V input and 1.62 V. A MIM capacitor, not a MOS one: its plates sit at vin and vin + VDD, where a gate over the substrate would see up to 3.3 V, and it can lie over the switch's devices.
 
 <!-- proof -->
 ## Operating-point proof
