@@ -7,18 +7,20 @@ from pathlib import Path
 from . import DesignError, ROOT, kit
 
 CELLS = ["fc_ota"]                            # laid out
-SCHEMATICS = ["fc_ota", "boot_switch"]
+SCHEMATICS = ["fc_ota", "boot_switch", "sc_cmfb"]
 
 
 def cmd_size(args):
-    from .sizing import gmid_size, switches, write
+    from .sizing import cmfb, gmid_size, switches, write
     kit.kit_dir(args.kit)
     targets = gmid_size.read_targets(args.targets)
     result = gmid_size.size(targets, args.tables or args.out / "gmid", args.kit)
     tables = gmid_size.Tables(args.tables or args.out / "gmid", args.kit)
     loads = {"vcmi_v": result["tail"]["vcmi_v"], "vout_max_v": targets["vout_max_v"],
-             "c_out_f": targets["cload_f"] + targets["c_out_extra_f"]}
+             "vout_min_v": targets["vout_min_v"], "c_out_f": targets["cload_f"] + targets["c_out_extra_f"],
+             "c_out_extra_f": targets["c_out_extra_f"]}
     result["switches"] = switches.size(switches.read_targets(args.targets), tables, loads)
+    result["cmfb"] = cmfb.size(cmfb.read_targets(args.targets), tables, result, loads)
     write.write_outputs(result, targets, args.sizes, args.doc)
     print(f"size: {args.sizes} and {args.doc} written ({len(result['devices'])} devices)")
 

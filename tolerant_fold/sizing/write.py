@@ -226,6 +226,35 @@ def switch_section(result, sizes):
         f"{sw['boost_ss_v']:.3f} V at a 1.3 V input and {SS[2]:g} V. A MIM capacitor, not a MOS one: its plates sit "
         "at vin and vin + VDD, where a gate over the substrate would see up to 3.3 V, and it can lie over the "
         "switch's devices.", "",
+    ] + (cmfb_section(result) if "cmfb" in result else [])
+
+
+def cmfb_section(result):
+    cm = result["cmfb"]
+    devices = {d.name: d for d in cm["devices"]}
+    mr, ms = devices["CM_MR"], devices["CM_MS"]
+    sink = next(d for d in result["devices"] if d.name == "M9")
+    low, high = cm["vb_cm_range_ss_v"]
+    rows = [f"| {row['process']} | {row['vdd_v']:g} | {row['vb_star_v']:.4f} | {row['vb_cm_v']:.4f} | "
+            f"{row['error_v'] * 1e3:+.1f} |" for row in cm["replica_errors"]]
+    stress = ", ".join(f"{kind} {volts:.2f} V" for kind, volts in cm["stress_v"].items())
+    return [
+        f"sc_cmfb: C1 = {cm['c1_f'] * 1e15:.0f} fF and C2 = {cm['c2_f'] * 1e15:.0f} fF a side, whole units of "
+        f"{result['cmfb']['caps']['CM_C1']['w_um']:g} x {result['cmfb']['caps']['CM_C1']['l_um']:g} um. Each hold "
+        f"leaves C1 / (C1 + C2) of a CM error, so a 0.2 V error falls to {cm['residual_v'] * 1e3:.1f} mV in two "
+        f"holds. Each output carries {cm['load_f'] * 1e15:.0f} fF in hold beside cload (C1, C2, junctions, the "
+        f"output-referenced booster). The cmfb node holds {cm['c_cmfb_f'] * 1e12:.2f} pF, mostly the gates of M9 "
+        "and M10, which the rst switch's bound counts.", "",
+        f"vb_cm comes from a diode copy of M9 ({mr.w_um:g}/{mr.l_um:g} um, {mr.nf} x {mr.wf_um:g}) fed with "
+        f"{ms.id_a * 1e6:.0f} uA through an nfet and a pfet mirror. The diode sits at VDS = VGS where M9 sits near "
+        f"{sink.predict['tt']['vds_v']:.2f} V, so its width is set for M9's predicted VGS at tt, 27 C, 1.8 V; an "
+        "error of vb_cm moves the output CM by as much, in the other sense. Predicted from the tables against M9's "
+        "VGS at 27 C:", "",
+        "| Process | VDD (V) | M9 VGS (V) | vb_cm (V) | Error (mV) |", "|---|---|---|---|---|", *rows, "",
+        f"Every CMFB booster aims at a lower boost than boot_switch's, so that a gate at vcm plus the boost stays "
+        f"under the stress limit over a switch at vb_cm (as low as {cm['vb_cm_low_max_v']:.3f} V at 1.98 V) or "
+        f"closing across 0.3 V. Largest predicted gate over a terminal at 1.98 V: {stress}. At 1.62 V vb_cm lies "
+        f"between {low:.3f} and {high:.3f} V.", "",
     ]
 
 
