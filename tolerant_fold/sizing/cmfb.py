@@ -12,7 +12,7 @@ MIM_F_UM2 = 2e-15                # cap_mim_m3_1, nominal
 PASSES = 20                      # fixed-point passes of the replica feed
 KEYS = ("unit_side_um", "vcm_v", "step_v", "frames", "cm_limit_v", "recovery_share", "settle", "rst_s",
         "boost_ratio", "stress_v", "stress_margin_v", "junction_f_um", "replica_multiple", "mirror_l_um",
-        "mirror_w_um")
+        "mirror_w_um", "decoupling_side_um")
 COUNTS = ("c1_units", "c2_units", "frames", "replica_multiple")
 SUPPLIES = {"ss": 1.62, "tt": 1.8, "ff": 1.98}
 PREFIX = {"track": "CMT_", "hold": "CMH_", "out": "CMA_", "rst": "CMR_"}
@@ -197,9 +197,11 @@ def size(t, tables, ota, loads):
     load_on = {"track": (2 * widths["SA"] + 2 * widths["SB"], vcm), "hold": (2 * widths["SB"], vcm),
                "out": (widths["SA"], loads["vout_max_v"]), "rst": (widths["SR"], vcm)}
     caps = {"CM_C1": {"kind": "mim", "w_um": t["cmfb.unit_side_um"], "l_um": t["cmfb.unit_side_um"],
-                      "mult": int(t["cmfb.c1_units"]), "cell": "sc_cmfb"},
+                      "units": int(t["cmfb.c1_units"]), "cell": "sc_cmfb"},
             "CM_C2": {"kind": "mim", "w_um": t["cmfb.unit_side_um"], "l_um": t["cmfb.unit_side_um"],
-                      "mult": int(t["cmfb.c2_units"]), "cell": "sc_cmfb"}}
+                      "units": int(t["cmfb.c2_units"]), "cell": "sc_cmfb"},
+            "CM_CD": {"kind": "mim", "w_um": t["cmfb.decoupling_side_um"], "l_um": t["cmfb.decoupling_side_um"],
+                      "cell": "sc_cmfb"}}
     res, boost = {}, {}
     for kind, (width, level) in load_on.items():
         c_gate = switches.gate_load_f(tables, t, width, level, vgs_aim)

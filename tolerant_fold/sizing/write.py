@@ -246,7 +246,8 @@ def cmfb_section(result):
         f"output-referenced booster). The cmfb node holds {cm['c_cmfb_f'] * 1e12:.2f} pF, mostly the gates of M9 "
         "and M10, which the rst switch's bound counts.", "",
         f"vb_cm comes from a diode copy of M9 ({mr.w_um:g}/{mr.l_um:g} um, {mr.nf} x {mr.wf_um:g}) fed with "
-        f"{ms.id_a * 1e6:.0f} uA through an nfet and a pfet mirror. The diode sits at VDS = VGS where M9 sits near "
+        f"{ms.id_a * 1e6:.0f} uA through an nfet and a pfet mirror, and decoupled by "
+        f"{cm['caps']['CM_CD']['w_um']:g} x {cm['caps']['CM_CD']['l_um']:g} um of MIM. The diode sits at VDS = VGS where M9 sits near "
         f"{sink.predict['tt']['vds_v']:.2f} V, so its width is set for M9's predicted VGS at tt, 27 C, 1.8 V; an "
         "error of vb_cm moves the output CM by as much, in the other sense. Predicted from the tables against M9's "
         "VGS at 27 C:", "",

@@ -131,17 +131,17 @@ Every figure is the tables' at the switch's worst signal level: Vth with body ef
 | top plate | x-node to vcmi | bootstrapped | 12.94/0.15 | 1.09 | 1.399 | 0.940 | 0.459 | 107 (sum 221) | 91 | 5895 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
 | flip | bottom plate to fbp, fbn | bootstrapped | 12.94/0.15 | 1.20 | 1.390 | 0.950 | 0.440 | 111 | 93 | 1460 | 230: pole with Cs and the x-node at 20 x the loop UGF (DR11) | met |
 | output short | voutp to voutn | bootstrapped | 12.94/0.15 | 1.20 | 1.390 | 0.950 | 0.440 | 111 | 93 | 1460 | 401: outputs within 1 % by the end of ph1 | met |
-| cmfb track a | C2 plate A to vcm | bootstrapped | 5/0.15 | 0.90 | 1.226 | 0.921 | 0.305 | 386 (sum 682) | 281 | 523620 | 1737: C2 refreshed to 1 % in ph1 | met |
-| cmfb track b | C2 plate B to vb_cm | bootstrapped | 5/0.15 | 0.80 | 1.329 | 0.910 | 0.418 | 297 (sum 682) | 247 | 32762 | 1737: C2 refreshed to 1 % in ph1 | met |
-| cmfb hold a | C2 plate A to outp, outn | bootstrapped | 5/0.15 | 1.20 | 1.234 | 0.950 | 0.284 | 410 (sum 708) | 288 | 3778 | 1737: C2 shared with C1 to 1 % in ph1's length | met |
-| cmfb hold b | C2 plate B to cmfb | bootstrapped | 5/0.15 | 0.80 | 1.326 | 0.910 | 0.416 | 298 (sum 708) | 248 | 32762 | 1737: C2 shared with C1 to 1 % in ph1's length | met |
-| cmfb rst | cmfb to vb_cm | bootstrapped | 5/0.15 | 0.80 | 1.340 | 0.910 | 0.429 | 291 | 245 | 32762 | 490: cmfb node to 1 % in 6.2 ns | met |
+| cmfb track a | C2 plate A to vcm | bootstrapped | 5/0.15 | 0.90 | 1.226 | 0.921 | 0.305 | 386 (sum 682) | 281 | 523620 | 1357: C2 refreshed to 1 % in ph1 | met |
+| cmfb track b | C2 plate B to vb_cm | bootstrapped | 5/0.15 | 0.80 | 1.329 | 0.910 | 0.418 | 297 (sum 682) | 247 | 32762 | 1357: C2 refreshed to 1 % in ph1 | met |
+| cmfb hold a | C2 plate A to outp, outn | bootstrapped | 5/0.15 | 1.20 | 1.234 | 0.950 | 0.284 | 410 (sum 708) | 288 | 3778 | 1357: C2 shared with C1 to 1 % in ph1's length | met |
+| cmfb hold b | C2 plate B to cmfb | bootstrapped | 5/0.15 | 0.80 | 1.326 | 0.910 | 0.416 | 298 (sum 708) | 248 | 32762 | 1357: C2 shared with C1 to 1 % in ph1's length | met |
+| cmfb rst | cmfb to vb_cm | bootstrapped | 5/0.15 | 0.80 | 1.340 | 0.910 | 0.429 | 291 | 245 | 32762 | 482: cmfb node to 1 % in 6.2 ns | met |
 
 boot_switch: main switch 12.94/0.15 um (2 x 6.47), the least width that meets its bounds with the margin (12.95 um). Boost capacitor 14 x 14 um on cap_mim_m3_1 (392 fF) against 34.8 fF on the gate side, every part counted to ground, so the boosted Vgs is at least 1.382 V at a 1.3 V input and 1.62 V. A MIM capacitor, not a MOS one: its plates sit at vin and vin + VDD, where a gate over the substrate would see up to 3.3 V, and it can lie over the switch's devices.
 
-sc_cmfb: C1 = 50 fF and C2 = 150 fF a side, whole units of 5 x 5 um. Each hold leaves C1 / (C1 + C2) of a CM error, so a 0.2 V error falls to 12.5 mV in two holds. Each output carries 226 fF in hold beside cload (C1, C2, junctions, the output-referenced booster). The cmfb node holds 2.75 pF, mostly the gates of M9 and M10, which the rst switch's bound counts.
+sc_cmfb: C1 = 32 fF and C2 = 192 fF a side, whole units of 4 x 4 um. Each hold leaves C1 / (C1 + C2) of a CM error, so a 0.2 V error falls to 4.1 mV in two holds. Each output carries 250 fF in hold beside cload (C1, C2, junctions, the output-referenced booster). The cmfb node holds 2.79 pF, mostly the gates of M9 and M10, which the rst switch's bound counts.
 
-vb_cm comes from a diode copy of M9 (21.16/2 um, 4 x 5.29) fed with 60 uA through an nfet and a pfet mirror. The diode sits at VDS = VGS where M9 sits near 0.27 V, so its width is set for M9's predicted VGS at tt, 27 C, 1.8 V; an error of vb_cm moves the output CM by as much, in the other sense. Predicted from the tables against M9's VGS at 27 C:
+vb_cm comes from a diode copy of M9 (21.16/2 um, 4 x 5.29) fed with 60 uA through an nfet and a pfet mirror, and decoupled by 32 x 32 um of MIM. The diode sits at VDS = VGS where M9 sits near 0.27 V, so its width is set for M9's predicted VGS at tt, 27 C, 1.8 V; an error of vb_cm moves the output CM by as much, in the other sense. Predicted from the tables against M9's VGS at 27 C:
 
 | Process | VDD (V) | M9 VGS (V) | vb_cm (V) | Error (mV) |
 |---|---|---|---|---|
