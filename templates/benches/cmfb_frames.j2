@@ -60,15 +60,18 @@ let cm_err_{{ name }}_2f_mv = 1e3*abs(cm_{{ name }}_2f - {{ vocm }})
 let settled_{{ name }}_mv = 1e3*abs(cm_{{ name }}_settled - {{ vocm }})
 {%- endfor %}
 {%- set names = spans.reads | map("first") | list %}
-* the worst of two figures a and b is (a + b + |a - b|)/2
-let cm_err_settled_mv = settled_{{ names[0] }}_mv
+* The worst of a and b is (a + b + |a - b|)/2. Every step takes a new name: a `let` whose right side is
+* undefined keeps the old value, and a failed FIND must leave no figure behind.
+let settled_0_mv = settled_{{ names[0] }}_mv
 {%- for name in names[1:] %}
-let cm_err_settled_mv = (cm_err_settled_mv + settled_{{ name }}_mv + abs(cm_err_settled_mv - settled_{{ name }}_mv))/2
+let settled_{{ loop.index }}_mv = (settled_{{ loop.index0 }}_mv + settled_{{ name }}_mv + abs(settled_{{ loop.index0 }}_mv - settled_{{ name }}_mv))/2
 {%- endfor %}
-let cm_err_mv = cm_err_settled_mv
+let cm_err_settled_mv = settled_{{ names | length - 1 }}_mv
+let worst_0_mv = cm_err_settled_mv
 {%- for name in names %}
-let cm_err_mv = (cm_err_mv + cm_err_{{ name }}_2f_mv + abs(cm_err_mv - cm_err_{{ name }}_2f_mv))/2
+let worst_{{ loop.index }}_mv = (worst_{{ loop.index0 }}_mv + cm_err_{{ name }}_2f_mv + abs(worst_{{ loop.index0 }}_mv - cm_err_{{ name }}_2f_mv))/2
 {%- endfor %}
+let cm_err_mv = worst_{{ names | length }}_mv
 print cm_err_mv
 {%- for name in names %}
 print cm_err_{{ name }}_2f_mv

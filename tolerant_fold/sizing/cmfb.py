@@ -52,7 +52,7 @@ def check_recovery(t):
 def check_load(parts, budget_f):
     """Each output's load in hold beside cload against the OTA's allowance (loop.c_out_extra_f)."""
     total = sum(parts.values())
-    if total > budget_f:
+    if total > budget_f * (1 + 1e-9):         # exactly at the allowance passes, whatever the sum's rounding
         listed = ", ".join(f"{name} {value * 1e15:.1f} fF" for name, value in parts.items())
         raise DesignError(f"cmfb: {total * 1e15:.1f} fF on each output in hold ({listed}) is over the OTA's "
                           f"{budget_f * 1e15:.0f} fF allowance (loop.c_out_extra_f)")
