@@ -176,7 +176,7 @@ def size(t, tables, ota, loads):
     pair_bound = t["switch.track_s"] / -math.log(t["cmfb.settle"]) / c2
     rst_bound = t["cmfb.rst_s"] / -math.log(t["cmfb.settle"]) / c_cmfb
 
-    # switch widths at the aimed boost; each path takes half its pair's bound
+    # switch widths at the aimed boost, each path of a pair at half its bound
     vgs_aim = ratio * vdd_ss
     need = {
         "SA": max(least_width_um(tables, l_um, vgs_aim, vcm, pair_bound / 2),
@@ -193,7 +193,7 @@ def size(t, tables, ota, loads):
         devices.append(Device(f"CM_{key}", "nfet", "sc_cmfb switch", l_um, round(wf, 2), nf, 0.0,
                               note="switch device", cell="sc_cmfb"))
 
-    # boosters: each drives its own switches' gates
+    # boosters
     load_on = {"track": (2 * widths["SA"] + 2 * widths["SB"], vcm), "hold": (2 * widths["SB"], vcm),
                "out": (widths["SA"], loads["vout_max_v"]), "rst": (widths["SR"], vcm)}
     caps = {"CM_C1": {"kind": "mim", "w_um": t["cmfb.unit_side_um"], "l_um": t["cmfb.unit_side_um"],
@@ -212,7 +212,7 @@ def size(t, tables, ota, loads):
         boost[kind] = {"c_gate_f": c_gate, "c_boost_f": c_boost,
                        "vgs": lambda vdd, lv, cb=c_boost, cg=c_gate: switches.boosted_vgs(cb, cg, vdd, lv)}
 
-    # stress at the highest supply: a gate at vcm + boost over vb_cm, and a plate closing 0.3 V away
+    # Stress at the highest supply. A gate at vcm + boost sits over vb_cm, and a plate can close 0.3 V away.
     swing = loads["vout_max_v"] - vcm
     stress = {
         "track": boost["track"]["vgs"](vdd_max, vcm) + max(vcm - vb_low_max, swing),
@@ -231,7 +231,7 @@ def size(t, tables, ota, loads):
                        "booster": boost["out"]["c_gate_f"] * boost["out"]["c_boost_f"]
                        / (boost["out"]["c_gate_f"] + boost["out"]["c_boost_f"])}, loads["c_out_extra_f"])
 
-    def switch(terminals, key, kind, level_v, vgs_ss, vgs_tt, bound_ohm, bound, shared=()):
+    def switch(terminals, key, level_v, vgs_ss, vgs_tt, bound_ohm, bound, shared=()):
         return switches.line(tables, terminals, "bootstrapped", f"CM_{key}", widths[key], l_um, level_v, vgs_ss,
                              vgs_tt, bound_ohm, bound, shared)
 
@@ -242,15 +242,15 @@ def size(t, tables, ota, loads):
                                                                                   loads["vout_max_v"])
     lift = vcm - vb_high_ss
     lines = {
-        "cmfb_track_a": switch("C2 plate A to vcm", "SA", "track", vcm, *vgs["track"], pair_bound, pair_text,
+        "cmfb_track_a": switch("C2 plate A to vcm", "SA", vcm, *vgs["track"], pair_bound, pair_text,
                                ["cmfb_track_b"]),
-        "cmfb_track_b": switch("C2 plate B to vb_cm", "SB", "track", vb_high_ss, vgs["track"][0] + lift,
+        "cmfb_track_b": switch("C2 plate B to vb_cm", "SB", vb_high_ss, vgs["track"][0] + lift,
                                vgs["track"][1] + lift, pair_bound, pair_text, ["cmfb_track_a"]),
-        "cmfb_hold_a": switch("C2 plate A to outp, outn", "SA", "out", loads["vout_max_v"], *out_ss, pair_bound,
+        "cmfb_hold_a": switch("C2 plate A to outp, outn", "SA", loads["vout_max_v"], *out_ss, pair_bound,
                               share_text, ["cmfb_hold_b"]),
-        "cmfb_hold_b": switch("C2 plate B to cmfb", "SB", "hold", vb_high_ss, vgs["hold"][0] + lift,
+        "cmfb_hold_b": switch("C2 plate B to cmfb", "SB", vb_high_ss, vgs["hold"][0] + lift,
                               vgs["hold"][1] + lift, pair_bound, share_text, ["cmfb_hold_a"]),
-        "cmfb_rst": switch("cmfb to vb_cm", "SR", "rst", vb_high_ss, vgs["rst"][0] + lift, vgs["rst"][1] + lift,
+        "cmfb_rst": switch("cmfb to vb_cm", "SR", vb_high_ss, vgs["rst"][0] + lift, vgs["rst"][1] + lift,
                            rst_bound, f"cmfb node to {t['cmfb.settle'] * 100:g} % in {t['cmfb.rst_s'] * 1e9:g} ns"),
     }
     return {"devices": devices, "caps": caps, "res": res, "switches": lines,
