@@ -70,6 +70,6 @@ def test_failed_measure_voids_the_figure(tmp_path):
 def test_bench_prints_each_figure_once():
     deck = benches.render("cmfb_step", ROOT / "design/sizes.toml")
     prints = [line.split()[1] for line in deck.split("\n") if line.startswith("print ")]
-    assert prints == ["cm_err_mv", "cm_err_low_2f_mv", "cm_err_high_2f_mv", "cm_err_settled_mv"]
+    assert prints == ["cm_err_mv", "cm_err_low_2f_mv", "cm_err_high_2f_mv", "cm_err_settled_mv", "device_stress_v"]
     assert " when" not in deck.lower() and "\nL" not in deck
     assert "Vdd vdd 0 pwl(0 0 {tramp} {vdd})" in deck

@@ -26,8 +26,9 @@ def device_line(name, nodes, device):
 
 
 def cap_line(name, nodes, cap):
-    """A MIM capacitor, top plate (c0) first."""
-    return f"X{name} {nodes} {CAPS[cap['kind']]} w={cap['w_um']:.6g} l={cap['l_um']:.6g} mult={cap.get('mult', 1)}"
+    """A MIM capacitor, top plate (c0) first. The kit's model ignores mult (it scales only the mismatch), so a
+    capacitor of several units is drawn as several instances."""
+    return f"X{name} {nodes} {CAPS[cap['kind']]} w={cap['w_um']:.6g} l={cap['l_um']:.6g} mult=1"
 
 
 def res_line(name, nodes, res):

@@ -48,8 +48,8 @@ Vlevel level 0 pwl(0 {{ spans.steps[0][1] }}
 {%- endmacro %}
 
 {#- A failed FIND leaves its vector undefined, so the lines that use it stop the run and no figure prints. -#}
-{%- macro measures(step_ps, method, vocm=0.9) -%}
-save v(outp) v(outn)
+{%- macro measures(step_ps, method, vocm=0.9, saved=()) -%}
+save v(outp) v(outn){% for node in saved %} {{ node }}{% endfor %}
 option method={{ method }}
 tran {{ step_ps }}p {{ hold.ns(end_ns) }} 0 {{ step_ps }}p uic
 let out_cm = (v(outp) + v(outn))/2

@@ -26,6 +26,8 @@ def read_sizes(path):
     for name, cap in table.get("cap", {}).items():
         if cap.get("kind") != "mim":
             raise DesignError(f"{path}: cap.{name}.kind must be mim")
+        if cap.get("mult", 1) != 1:
+            raise DesignError(f"{path}: cap.{name}.mult: cap_mim_m3_1 ignores mult; draw each unit as an instance")
         for key in ("w_um", "l_um"):
             number(table, f"cap.{name}.{key}", path)
     for name, res in table.get("res", {}).items():

@@ -2,13 +2,15 @@
 
 tolerant-fold sizes a switched-capacitor front end on SKY130 from gm/ID equations to an extracted,
 signed-off layout: Jinja2 renders SPICE decks, batch ngspice runs them, Python writes Magic Tcl. Its first
-design is the fully differential sample-and-hold of an 8-bit SAR front end; its first cell, built now, is
-`fc_ota`, the folded-cascode OTA (NMOS input pair, PMOS cascodes, one master bias current).
+design is the fully differential sample-and-hold of an 8-bit SAR front end. Its cells built so far are `fc_ota`,
+the folded-cascode OTA (NMOS input pair, PMOS cascodes, one master bias current), laid out and signed off, and,
+on their schematics, `boot_switch`, the bootstrapped NMOS switch, and `sc_cmfb`, the switched-capacitor CMFB.
 
 ## Two commands
 
     make         # every netlist, bench and layout built from source, on the kit sky130A under $PDK_ROOT
-    make test    # the tests, the own checks and `signoff run signoff/fc_ota.toml`; prints signoff/pending
+    make test    # the tests, the own checks, `signoff run` on signoff/fc_ota.toml and signoff/switches.toml;
+                 # prints signoff/pending
 
 `.ci/run` installs what these need (Debian and Python packages) and runs `make test`.
 
@@ -22,7 +24,7 @@ failing item stands in `signoff/pending` with its reason; that list is printed b
 | Verb | Reads | Writes |
 |---|---|---|
 | tables | templates/gmid/*.sp.j2, the kit's models | build/gmid/{nfet,pfet}_{tt,ss,ff,sf,fs}_{m40,27,85}.csv, build/gmid/mismatch.toml |
-| size | design/targets.toml, build/gmid, signoff/fc_ota.limits.toml (corners) | design/sizes.toml, docs/sizing.md (generated, committed): the OTA sized from the gm/ID tables, with each device's predicted ID, gm, gds and its least Vds - Vdsat at both full-scale outputs over the corners |
+| size | design/targets.toml, build/gmid, signoff/fc_ota.limits.toml (corners) | design/sizes.toml, docs/sizing.md (generated, committed): the OTA sized from the gm/ID tables, with each device's predicted ID, gm, gds and its least Vds - Vdsat at both full-scale outputs over the corners; boot_switch and sc_cmfb, with a line per switch |
 | prove | design/sizes.toml | build/gmid/proof.csv and the proof section of docs/sizing.md: simulated against predicted at tt, ss, ff, 15 % bar |
 | netlist | templates/cells/*.spice.j2, design/sizes.toml | build/netlist/CELL.spice |
 | benches | templates/benches/*.sp.j2, design/sizes.toml | build/benches/BENCH.sp |
@@ -54,7 +56,8 @@ All four Python libraries the plan names are served here; none is replaced.
     design/      targets.toml (from the specification), sizes.toml (generated)
     templates/   cells/ benches/ gmid/ (Jinja2 SPICE)
     tolerant_fold/  the package: gmid/, sizing/, layout/, checks/, cli.py, netlist.py, benches.py, ngspice.py, kit.py
-    signoff/     fc_ota.toml, fc_ota_study.toml (benches run one corner at a time), the locked *.limits.toml, pending
+    signoff/     fc_ota.toml, switches.toml (the switches' and the CMFB's own rows, on their schematics),
+                 fc_ota_study.toml (benches run one corner at a time), the locked *.limits.toml, pending
     tests/       test_*.py, cases/ (own inputs), faults/ (planted test bugs)
     docs/        sizing.md, gmid.md, layout.md, review.md, signoff.md, runs/ (spec/values.csv of named sign-off runs)
 
