@@ -404,3 +404,72 @@ doubled the extracted resistors (9012 to 18 402) instead of reducing them, becau
 supply's nodes nearly all to all. The wide fingers wait for the block's benches, whose cost per simulated ns
 they cut, with the NMOS lengths chosen for the full-scale gain.
 
+## Switches and SC CMFB on their schematics
+
+The switches and the SC CMFB are judged before the block exists by a configuration of their own,
+signoff/switches.toml: cells boot_switch and sc_cmfb (and fc_ota, which cmfb_step needs) on their schematics,
+benches switch_track and cmfb_step, and rows of the project's own at the specification's 21 corners. The
+configuration includes no locked file, so its corner list is a copy of the specification's, held equal by
+tests/test_switches.py. `make signoff` runs it after fc_ota's, and so does CI.
+
+| Row | Figure | Bound | Reason |
+|---|---|---|---|
+| switch_tau_track | switch_track.tau_track_ps | <= 160 ps | input plus top-plate switch with the x-node (DR12) |
+| switch_ron_in_top | switch_track.ron_in_top_ohm | <= 260 ohm | the same, as Ron (DR12) |
+| switch_ron_flip | switch_track.ron_flip_ohm | <= 230 ohm | the flip switch's pole at 20 x the loop's UGF (DR11) |
+| switch_ron_short | switch_track.ron_short_ohm | <= 400 ohm | outputs within 1 % of a 1.2 V step by the end of ph1 |
+| device_stress | switch_track.device_stress_v | <= 1.98 V | no boot_switch device above the highest supply (DR14) |
+| cmfb_cm_error | cmfb_step.cm_err_mv | <= 30 mV | output CM back from 0.7 and 1.1 V within two holds, and settled |
+| cmfb_device_stress | cmfb_step.device_stress_v | <= 1.98 V | no sc_cmfb device above the highest supply, start-up included |
+
+switch_track closes every boot_switch use at once, each across its worst difference into its load, with a 1 ps
+step: the input switch from 0.6 to 1.3 V and from 1.2 to 0.5 V into Cs with the x-node held by the top-plate
+switch, the flip switch from 0.5 V onto 1.2 V and from 1.3 V onto 0.6 V into Cs in series with the x-node, and
+the output short across 0.6 and 1.2 V with 1.3 pF on each side, both ways round. The switches stay closed for
+2 ns, longer than ph1, so that a 100 uA step of bench current at 5.2 ns gives each Ron as V/I at 5.8 ns. The
+time constant of the track comes from the error's fall from 20 to 2 mV; tau / C read from the flip switch's
+settling (ron_flip_settle_ohm) lies well above V/I at the fast corners, where the gate is still rising while
+the plate settles. The CMFB's switches are judged by the sizing's lines and by cmfb_cm_error, not by a bench
+of their own.
+
+The run: `signoff run signoff/switches.toml` (signoff 1.6c) on commit 65d5404, 2026-12-25, after `make all`,
+6 cores: 144 s for the spec check and 13.1 core-minutes in all (docs/runs/switches_65d5404.csv). Verdict:
+**SIGNOFF OPEN**. Every row waits for the layouts (`switches:spec:ROW`), and three are missed on the
+schematic and stand in signoff/pending with their figures:
+
+- device_stress: 2.09 V at the 1.98 V corners. Nodes that a booster holds at a rail are kicked past it by up
+  to 0.11 V for under 30 ps at the clock edges (x above vdd as ck rises, the bottom plate and the gate below
+  vss). At 1.62 V the worst is 1.74 V. The boosted overstress of DR14, 2.1 to 2.7 V while the plate settles,
+  is gone: the bottom plate rises through a weak MI over some 250 ps, so the far terminal follows the gate, and
+  at turn-off the boost collapses before the gate is pulled down.
+- cmfb_device_stress: 2.43 V in cmfb_step's start-up, while vb_cm and cmfb rise from 0 V under gates boosted
+  from vcm.
+- cmfb_cm_error: 42.1 mV at sf_1v98_85, where the output CM comes back from 0.7 V only to 0.858 V in two
+  holds. It is not traced yet.
+
+| Corner | switch_tau_track | switch_ron_in_top | switch_ron_flip | switch_ron_short | device_stress | cmfb_cm_error | cmfb_device_stress |
+|---|---|---|---|---|---|---|---|
+| tt | 73.22 | 113.51 | 56.69 | 55.29 | 1.90 | 4.13 | 2.24 |
+| tt_1v62_m40 | 67.79 | 104.76 | 52.27 | 50.44 | 1.73 | 13.82 | 2.12 |
+| tt_1v62_85 | 96.13 | 148.95 | 74.31 | 72.01 | 1.72 | 9.62 | 2.10 |
+| tt_1v98_m40 | 55.08 | 85.58 | 42.77 | 41.75 | 2.08 | 10.54 | 2.39 |
+| tt_1v98_85 | 76.43 | 118.62 | 59.26 | 58.14 | 2.08 | 18.07 | 2.38 |
+| ss_1v62_m40 | 81.76 | 126.29 | 63.00 | 60.35 | 1.74 | 15.76 | 2.16 |
+| ss_1v62_85 | 108.67 | 168.38 | 83.96 | 80.83 | 1.72 | 8.27 | 2.13 |
+| ss_1v98_m40 | 60.92 | 94.36 | 47.15 | 46.01 | 2.09 | 6.32 | 2.43 |
+| ss_1v98_85 | 82.81 | 128.26 | 64.08 | 62.67 | 2.08 | 24.11 | 2.41 |
+| ff_1v62_m40 | 53.39 | 82.00 | 40.89 | 39.85 | 1.73 | 14.14 | 2.08 |
+| ff_1v62_85 | 91.89 | 142.87 | 71.27 | 69.54 | 1.71 | 11.80 | 2.08 |
+| ff_1v98_m40 | 42.87 | 66.20 | 33.07 | 32.51 | 2.08 | 12.89 | 2.35 |
+| ff_1v98_85 | 75.86 | 118.25 | 59.08 | 58.16 | 2.09 | 4.97 | 2.35 |
+| sf_1v62_m40 | 64.69 | 99.74 | 49.79 | 48.20 | 1.73 | 10.10 | 2.16 |
+| sf_1v62_85 | 90.68 | 140.59 | 70.17 | 68.20 | 1.72 | 4.88 | 2.14 |
+| sf_1v98_m40 | 52.74 | 82.00 | 40.99 | 40.07 | 2.08 | 12.31 | 2.42 |
+| sf_1v98_85 | 73.01 | 113.41 | 56.67 | 55.67 | 2.07 | 42.10 | 2.42 |
+| fs_1v62_m40 | 72.78 | 112.52 | 56.11 | 53.87 | 1.73 | 19.36 | 2.07 |
+| fs_1v62_85 | 103.46 | 160.23 | 79.86 | 77.07 | 1.73 | 18.54 | 2.06 |
+| fs_1v98_m40 | 57.90 | 89.90 | 44.92 | 43.76 | 2.08 | 4.63 | 2.36 |
+| fs_1v98_85 | 80.54 | 124.87 | 62.36 | 61.08 | 2.09 | 6.24 | 2.36 |
+
+Ron is worst at ss, 85 C, 1.62 V, not at -40 C: mobility falls faster than Vth. The sizing therefore takes the
+worse of the two ss tables (fc_ota sizing, Switches).
