@@ -445,7 +445,17 @@ schematic and stand in signoff/pending with their figures:
 - cmfb_device_stress: 2.43 V in cmfb_step's start-up, while vb_cm and cmfb rise from 0 V under gates boosted
   from vcm.
 - cmfb_cm_error: 42.1 mV at sf_1v98_85, where the output CM comes back from 0.7 V only to 0.858 V in two
-  holds. It is not traced yet.
+  holds and settles at 0.887 V. The waveforms there show a slow CM loop: the cmfb node holds 2.79 pF (the gates
+  of M9 and M10) against C1 + C2 = 224 fF a side, so in hold only some 14 % of an output CM step reaches cmfb
+  and the CM settles with a time constant near 4 ns, and in track, with C1 alone, 2 %; each track gives back
+  some 80 mV of what the hold won. A second unit of C1 (64 fF, within the OTA's 0.3 pF output allowance) made
+  it worse, 57.4 mV (`signoff sim`, same corner). A faster CM loop needs more C1 and C2 than the allowance,
+  so a re-sized OTA, or only part of M9 and M10 under the CMFB; both change fc_ota and wait for the block.
+
+Other figures of the same run, from its run logs: the boosted Vgs at the end of the on phase is 1.44 to 1.46 V
+at the 1.62 V corners (0.89 to 0.90 of VDD) and 1.76 to 1.81 V at the 1.98 V corners; 0.5 ns after the close it
+is still rising at the slow hot corner (1.21 V at ss_1v62_85). The track's error at ph1e's fall, 1.1 ns after
+the close, is at most 1.65 mV (ss_1v62_85), so the slow rise that keeps Vgd down fits in the track.
 
 | Corner | switch_tau_track | switch_ron_in_top | switch_ron_flip | switch_ron_short | device_stress | cmfb_cm_error | cmfb_device_stress |
 |---|---|---|---|---|---|---|---|
