@@ -28,7 +28,8 @@ In the CI run the faulted design's two fs runs at -40 C failed gmin stepping and
 
 CI itself (`.ci/run` on a clean clone of commit 7f662db, empty HOME, `taskset -c 0,1`, the machine otherwise
 idle but for one helper's runs) took 17 min 33 s of wall time and 22.7 core-minutes, against 47 min 2 s and 60.5
-core-minutes on commit 39ed48e.
+core-minutes on commit 39ed48e. With the switches' configuration added (commit 374fdaa, the same set-up, other
+runs on other cores) it took 22 min 27 s and 33.4 core-minutes, 423 s of it the switches' spec check.
 
 The run on commit 518aa00 took 50.0 core-minutes, and 114.9 before KLU and the dropped `op` (below). One
 extracted run now costs 5.3 core-seconds (ota_ac) and 5.7 (ota_swing) at ss_1v62_m40, plain `ngspice -b` on
