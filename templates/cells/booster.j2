@@ -12,13 +12,16 @@
 * on: top plate onto the gate, bottom plate onto ref through a weak device (slow rise, DR14)
 {{ device(size ~ "MT", gate ~ " " ~ name ~ "x " ~ name ~ "t " ~ name ~ "t", instance=name ~ "MT") }}
 {{ device(size ~ "MI", name ~ "b " ~ gate ~ " " ~ ref ~ " vss", instance=name ~ "MI") }}
-{{ device(size ~ "MXP", name ~ "x " ~ ck ~ " vdd vdd", instance=name ~ "MXP") }}
+* at turn-off x comes up only once the bottom plate has pulled the boost down through MT
+{{ res(size ~ "RX", ck ~ " " ~ name ~ "ckx vss", instance=name ~ "RX") }}
+{{ device(size ~ "MXP", name ~ "x " ~ name ~ "ckx vdd vdd", instance=name ~ "MXP") }}
 {{ device(size ~ "MXS", name ~ "x " ~ ck ~ " " ~ name ~ "b vss", instance=name ~ "MXS") }}
 {{ device(size ~ "MXB", name ~ "x " ~ gate ~ " " ~ name ~ "b vss", instance=name ~ "MXB") }}
-* off: gate to vss once ckd is up, through MG2 whose gate sits at vdd; MGP holds their middle node at vdd while
-* on, so MG2 never sees the boosted gate against a low node
+* off: gate to vss through MG2, whose gate sits at vdd, once ckg is up and the boost has collapsed; MGP holds
+* their middle node at vdd while on, so MG2 never sees the boosted gate against a low node
+{{ res(size ~ "RG", ckb ~ " " ~ name ~ "ckg vss", instance=name ~ "RG") }}
 {{ device(size ~ "MG2", gate ~ " vdd " ~ name ~ "n vss", instance=name ~ "MG2") }}
-{{ device(size ~ "MGB", name ~ "n " ~ name ~ "ckd " ~ name ~ "m vss", instance=name ~ "MGB") }}
+{{ device(size ~ "MGB", name ~ "n " ~ name ~ "ckg " ~ name ~ "m vss", instance=name ~ "MGB") }}
 {{ device(size ~ "MGA", name ~ "m " ~ ckb ~ " vss vss", instance=name ~ "MGA") }}
-{{ device(size ~ "MGP", name ~ "n " ~ name ~ "ckd vdd vdd", instance=name ~ "MGP") }}
+{{ device(size ~ "MGP", name ~ "n " ~ name ~ "ckg vdd vdd", instance=name ~ "MGP") }}
 {%- endmacro %}

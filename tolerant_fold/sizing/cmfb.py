@@ -148,7 +148,8 @@ def booster_parts(t, prefix, c_boost_f):
     side = math.sqrt(c_boost_f / MIM_F_UM2)
     side = math.ceil(side / t["switch.mim_step_um"]) * t["switch.mim_step_um"]
     cap = {"kind": "mim", "w_um": side, "l_um": side, "cell": "sc_cmfb"}
-    res = {"kind": "xhigh_po_0p35", "l_um": t["boot.rd_l_um"], "cell": "sc_cmfb"}
+    res = {name: {"kind": "xhigh_po_0p35", "l_um": t[f"boot.{name.lower()}_l_um"], "cell": "sc_cmfb"}
+           for name in ("RD", "RG", "RX")}
     return parts, cap, res, MIM_F_UM2 * side * side
 
 
@@ -206,7 +207,8 @@ def size(t, tables, ota, loads):
         parts, cap, resistor, c_boost = booster_parts(t, PREFIX[kind], switches.boost_cap_f(c_gate, vdd_ss, level,
                                                                                               ratio))
         devices += parts
-        caps[f"{PREFIX[kind]}CB"], res[f"{PREFIX[kind]}RD"] = cap, resistor
+        caps[f"{PREFIX[kind]}CB"] = cap
+        res |= {f"{PREFIX[kind]}{name}": entry for name, entry in resistor.items()}
         boost[kind] = {"c_gate_f": c_gate, "c_boost_f": c_boost,
                        "vgs": lambda vdd, lv, cb=c_boost, cg=c_gate: switches.boosted_vgs(cb, cg, vdd, lv)}
 

@@ -23,7 +23,7 @@ def read_targets(path):
     keys = ["switch." + k for k in ("vin_min_v", "vin_max_v", "boost_ratio", "ron_in_top_ohm", "tau_track_s",
                                     "ron_flip_ohm", "ron_margin", "short_settle", "track_s", "c_par_extra_f",
                                     "mim_step_um")]
-    keys += ["boot.l_um", "boot.rd_l_um", "boot.mxp_l_um"] + [f"boot.{name}_w_um" for name in BOOSTER]
+    keys += ["boot.l_um", "boot.rd_l_um", "boot.rg_l_um", "boot.rx_l_um", "boot.mxp_l_um"] + [f"boot.{name}_w_um" for name in BOOSTER]
     t = {key: number(table, key, path) for key in keys}
     if not 0 < t["switch.boost_ratio"] < 1 or not 0 < t["switch.short_settle"] < 1:
         raise DesignError(f"{path}: switch.boost_ratio and switch.short_settle must lie between 0 and 1")
@@ -143,7 +143,9 @@ def size(t, tables, ota):
     }
     lines["output_short"]["load_f"] = ota["c_out_f"]
     return {"devices": devices, "caps": {"SW_CB": {"kind": "mim", "w_um": side, "l_um": side, "cell": "boot_switch"}},
-            "res": {"SW_RD": {"kind": "xhigh_po_0p35", "l_um": t["boot.rd_l_um"], "cell": "boot_switch"}},
+            "res": {"SW_RD": {"kind": "xhigh_po_0p35", "l_um": t["boot.rd_l_um"], "cell": "boot_switch"},
+                    "SW_RG": {"kind": "xhigh_po_0p35", "l_um": t["boot.rg_l_um"], "cell": "boot_switch"},
+                    "SW_RX": {"kind": "xhigh_po_0p35", "l_um": t["boot.rx_l_um"], "cell": "boot_switch"}},
             "switches": lines, "c_gate_f": c_gate, "c_boost_f": c_boost, "boost_ss_v": vgs_at(vdd, vin_max),
             "need_w_um": need_um, "tau_track_s": tau_w / w_main}
 

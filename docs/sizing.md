@@ -127,19 +127,19 @@ Every switch on the signal path is the charge-pumped NMOS switch of cell boot_sw
 
 | Switch | Terminals | Kind | W/L (um) | Worst level (V) | Vgs (V) | Vth (V) | Vgs - Vth (V) | Ron ss -40 C (ohm) | Ron ss 85 C (ohm) | Ron tt (ohm) | Transmission gate, same size, ss -40 C (ohm) | Bound (ohm) | |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| input | vinp, vinn to the bottom plate | bootstrapped | 19.29/0.15 | 1.30 | 1.381 | 0.958 | 0.423 | 77 | 99 (sum 194) | 63 | 539 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
-| top plate | x-node to vcmi | bootstrapped | 19.29/0.15 | 1.09 | 1.398 | 0.940 | 0.458 | 72 | 94 (sum 194) | 61 | 3955 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
-| flip | bottom plate to fbp, fbn | bootstrapped | 19.29/0.15 | 1.20 | 1.389 | 0.950 | 0.439 | 74 | 97 | 62 | 979 | 230: pole with Cs and the x-node at 20 x the loop UGF (DR11) | met |
-| output short | voutp to voutn | bootstrapped | 19.29/0.15 | 1.20 | 1.389 | 0.950 | 0.439 | 74 | 97 | 62 | 979 | 401: outputs within 1 % by the end of ph1 | met |
-| cmfb track a | C2 plate A to vcm | bootstrapped | 5/0.15 | 0.90 | 1.215 | 0.921 | 0.294 | 398 | 486 (sum 877) | 286 | 523620 | 1357: C2 refreshed to 1 % in ph1 | met |
-| cmfb track b | C2 plate B to vb_cm | bootstrapped | 5/0.15 | 0.80 | 1.318 | 0.910 | 0.407 | 303 | 390 (sum 877) | 250 | 32762 | 1357: C2 refreshed to 1 % in ph1 | met |
-| cmfb hold a | C2 plate A to outp, outn | bootstrapped | 5/0.15 | 1.20 | 1.251 | 0.950 | 0.302 | 389 | 480 (sum 854) | 281 | 3778 | 1357: C2 shared with C1 to 1 % in ph1's length | met |
-| cmfb hold b | C2 plate B to cmfb | bootstrapped | 5/0.15 | 0.80 | 1.346 | 0.910 | 0.436 | 287 | 374 (sum 854) | 243 | 32762 | 1357: C2 shared with C1 to 1 % in ph1's length | met |
-| cmfb rst | cmfb to vb_cm | bootstrapped | 5/0.15 | 0.80 | 1.319 | 0.910 | 0.409 | 302 | 390 | 250 | 32762 | 482: cmfb node to 1 % in 6.2 ns | met |
+| input | vinp, vinn to the bottom plate | bootstrapped | 19.29/0.15 | 1.30 | 1.388 | 0.958 | 0.430 | 76 | 98 (sum 192) | 63 | 539 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
+| top plate | x-node to vcmi | bootstrapped | 19.29/0.15 | 1.09 | 1.405 | 0.940 | 0.465 | 71 | 93 (sum 192) | 61 | 3955 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
+| flip | bottom plate to fbp, fbn | bootstrapped | 19.29/0.15 | 1.20 | 1.396 | 0.950 | 0.446 | 73 | 96 | 62 | 979 | 230: pole with Cs and the x-node at 20 x the loop UGF (DR11) | met |
+| output short | voutp to voutn | bootstrapped | 19.29/0.15 | 1.20 | 1.396 | 0.950 | 0.446 | 73 | 96 | 62 | 979 | 401: outputs within 1 % by the end of ph1 | met |
+| cmfb track a | C2 plate A to vcm | bootstrapped | 5/0.15 | 0.90 | 1.226 | 0.921 | 0.305 | 386 | 475 (sum 858) | 281 | 523620 | 1357: C2 refreshed to 1 % in ph1 | met |
+| cmfb track b | C2 plate B to vb_cm | bootstrapped | 5/0.15 | 0.80 | 1.329 | 0.910 | 0.418 | 297 | 384 (sum 858) | 247 | 32762 | 1357: C2 refreshed to 1 % in ph1 | met |
+| cmfb hold a | C2 plate A to outp, outn | bootstrapped | 5/0.15 | 1.20 | 1.234 | 0.950 | 0.284 | 410 | 499 (sum 885) | 288 | 3778 | 1357: C2 shared with C1 to 1 % in ph1's length | met |
+| cmfb hold b | C2 plate B to cmfb | bootstrapped | 5/0.15 | 0.80 | 1.326 | 0.910 | 0.416 | 298 | 385 (sum 885) | 248 | 32762 | 1357: C2 shared with C1 to 1 % in ph1's length | met |
+| cmfb rst | cmfb to vb_cm | bootstrapped | 5/0.15 | 0.80 | 1.340 | 0.910 | 0.429 | 291 | 377 | 245 | 32762 | 482: cmfb node to 1 % in 6.2 ns | met |
 
-boot_switch: main switch 19.29/0.15 um (3 x 6.43), the least width that meets its bounds with the margin (19.30 um); the track loop's open-circuit time constants add up to 139 ps at ss. Boost capacitor 16 x 16 um on cap_mim_m3_1 (512 fF) against 45.6 fF on the gate side, every part counted to ground, so the boosted Vgs is at least 1.381 V at a 1.3 V input and 1.62 V. A MIM capacitor, not a MOS one: its plates sit at vin and vin + VDD, where a gate over the substrate would see up to 3.3 V, and it can lie over the switch's devices.
+boot_switch: main switch 19.29/0.15 um (3 x 6.43), the least width that meets its bounds with the margin (19.30 um); the track loop's open-circuit time constants add up to 139 ps at ss. Boost capacitor 16 x 16 um on cap_mim_m3_1 (512 fF) against 44.1 fF on the gate side, every part counted to ground, so the boosted Vgs is at least 1.388 V at a 1.3 V input and 1.62 V. A MIM capacitor, not a MOS one: its plates sit at vin and vin + VDD, where a gate over the substrate would see up to 3.3 V, and it can lie over the switch's devices.
 
-sc_cmfb: C1 = 32 fF and C2 = 192 fF a side, whole units of 4 x 4 um. Each hold leaves C1 / (C1 + C2) of a CM error, so a 0.2 V error falls to 4.1 mV in two holds. Each output carries 251 fF in hold beside cload (C1, C2, junctions, the output-referenced booster). The cmfb node holds 2.79 pF, mostly the gates of M9 and M10, which the rst switch's bound counts.
+sc_cmfb: C1 = 32 fF and C2 = 192 fF a side, whole units of 4 x 4 um. Each hold leaves C1 / (C1 + C2) of a CM error, so a 0.2 V error falls to 4.1 mV in two holds. Each output carries 250 fF in hold beside cload (C1, C2, junctions, the output-referenced booster). The cmfb node holds 2.79 pF, mostly the gates of M9 and M10, which the rst switch's bound counts.
 
 vb_cm comes from a diode copy of M9 (21.16/2 um, 4 x 5.29) fed with 60 uA through an nfet and a pfet mirror, and decoupled by 32 x 32 um of MIM. The diode sits at VDS = VGS where M9 sits near 0.27 V, so its width is set for M9's predicted VGS at tt, 27 C, 1.8 V; an error of vb_cm moves the output CM by as much, in the other sense. Predicted from the tables against M9's VGS at 27 C:
 
@@ -155,7 +155,7 @@ vb_cm comes from a diode copy of M9 (21.16/2 um, 4 x 5.29) fed with 60 uA throug
 | ff | 1.8 | 0.7445 | 0.7455 | +1.0 |
 | ff | 1.98 | 0.7445 | 0.7471 | +2.6 |
 
-Every CMFB booster aims at a lower boost than boot_switch's, so that a gate at vcm plus the boost stays under the stress limit over a switch at vb_cm (as low as 0.731 V at 1.98 V) or closing across 0.3 V. Largest predicted gate over a terminal at 1.98 V: track 1.82 V, hold 1.72 V, out 1.86 V, rst 1.69 V. At 1.62 V vb_cm lies between 0.727 and 0.797 V.
+Every CMFB booster aims at a lower boost than boot_switch's, so that a gate at vcm plus the boost stays under the stress limit over a switch at vb_cm (as low as 0.731 V at 1.98 V) or closing across 0.3 V. Largest predicted gate over a terminal at 1.98 V: track 1.83 V, hold 1.70 V, out 1.84 V, rst 1.71 V. At 1.62 V vb_cm lies between 0.727 and 0.797 V.
 
 <!-- proof -->
 ## Operating-point proof
