@@ -27,7 +27,7 @@ open parts stand in signoff/pending.
 | DR11 | The flip switch's Ron spends more phase margin than the OTA has | the flip switch's line in the switch table (fc_ota sizing, Switches) and the row switch_ron_flip <= 230 ohm at 21 corners on the schematic (fc_ota sign-off, Switches and SC CMFB on their schematics) | the 8-code sweep with real switches and loop_gain through the flip switches' gate ports: steps 4 and 5 (`unbuilt:trim_sweep`, `unbuilt:loop_gain`) |
 | DR12 | The track switches are sized for half the real step | switch_track closes the input switch across 0.7 V (0.6 to 1.3 V and 1.2 to 0.5 V) into Cs and the x-node: rows switch_tau_track <= 160 ps and switch_ron_in_top <= 260 ohm at 21 corners on the schematic | hold_step's full-scale frames each with its own final frame, track_step at both input CM ends: step 4 (`unbuilt:hold_step`, `unbuilt:track_step`) |
 | DR13 | Measured costs break the run budget | fc_ota sign-off, Time: both benches' operating points by direct Newton, KLU, the whole sign-off in core-minutes against the plan's 10; the transient time step and the block's budget table in the same note | the block's transient timed with fc_ota's extracted netlist inside the schematic block: step 4 (`unbuilt:transient_time`) |
-| DR14 | Bootstrapped switches overstress at turn-on | the booster's slow bottom-plate rise (the far terminal follows the gate) and its turn-off order; switch_track at 1 ps steps, rows device_stress and cmfb_device_stress: 1.74 V at 1.62 V, but 2.09 V at the 1.98 V corners from clock-edge kicks and 2.39 V in sc_cmfb's start-up (`switches:spec:device_stress/schematic`, `switches:spec:cmfb_device_stress/schematic`) | the stress check over hold_step and cm_step (`unbuilt:stress`) |
+| DR14 | Bootstrapped switches overstress at turn-on | the booster's slow bottom-plate rise (the far terminal follows the gate) and its turn-off order; switch_track at 1 ps steps, rows device_stress and cmfb_device_stress: 1.86 V at most at 1.62 V, but 2.11 V at the 1.98 V corners from kicks at the edges and 2.46 V in sc_cmfb's start-up (`switches:spec:device_stress/schematic`, `switches:spec:cmfb_device_stress/schematic`) | the stress check over hold_step and cm_step (`unbuilt:stress`) |
 | DR15 | Bench inductors act as current sources in transients | hold_tran, the step study's transient, has no inductor (it starts from the track's operating point; its cold start, {vdd} ramped from 0 V with `uic`, stays as an option) | test ports left open in hold_step and cm_step, inductors only in loop_gain's AC runs with each one's operating-point current printed: steps 4 and 5 (`unbuilt:hold_step`, `unbuilt:cm_step`, `unbuilt:loop_gain`) |
 
 ## Second review of the plan, cases 1 to 3

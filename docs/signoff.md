@@ -433,54 +433,57 @@ settling (ron_flip_settle_ohm) lies well above V/I at the fast corners, where th
 the plate settles. The CMFB's switches are judged by the sizing's lines and by cmfb_cm_error, not by a bench
 of their own.
 
-The run: `signoff run signoff/switches.toml` (signoff 1.6c) on commit 65d5404, 2026-12-25, after `make all`,
-6 cores: 144 s for the spec check and 13.1 core-minutes in all (docs/runs/switches_65d5404.csv). Verdict:
-**SIGNOFF OPEN**. Every row waits for the layouts (`switches:spec:ROW`), and three are missed on the
-schematic and stand in signoff/pending with their figures:
+The run: `signoff run signoff/switches.toml` (signoff 1.6c) on commit c8e9d62, 2026-12-25, after `make all`,
+6 cores: 186 s for the spec check and 17.1 core-minutes in all (docs/runs/switches_c8e9d62.csv). Verdict:
+**SIGNOFF OPEN**. Every row waits for the layouts (`switches:spec:ROW`), and two are missed on the schematic
+and stand in signoff/pending with their figures:
 
-- device_stress: 2.09 V at the 1.98 V corners. Nodes that a booster holds at a rail are kicked past it by up
-  to 0.11 V for under 30 ps at the clock edges (x above vdd as ck rises, the bottom plate and the gate below
-  vss). At 1.62 V the worst is 1.74 V. The boosted overstress of DR14, 2.1 to 2.7 V while the plate settles,
-  is gone: the bottom plate rises through a weak MI over some 250 ps, so the far terminal follows the gate, and
-  at turn-off the boost collapses before the gate is pulled down.
-- cmfb_device_stress: 2.43 V in cmfb_step's start-up, while vb_cm and cmfb rise from 0 V under gates boosted
+- device_stress: 2.09 to 2.11 V at the 1.98 V corners, 1.86 V at most at 1.62 V. Booster nodes held at a rail
+  are kicked past it at the edges by up to 0.13 V (x above vdd as ck rises, the middle node of the gate's
+  pull-down above vdd as the gate boosts, the bottom plate and the gate below vss). The boosted overstress of
+  DR14, 2.1 to 2.7 V while the plate settles, is gone: the bottom plate rises through a weak MI over some
+  250 ps, so the far terminal follows the gate, and at turn-off the bottom plate is pulled down at once, the
+  gate comes down with it through MT, and only then do MT open (RX) and MG2 pull the gate to vss (RG).
+- cmfb_device_stress: 2.46 V in cmfb_step's start-up, while vb_cm and cmfb rise from 0 V under gates boosted
   from vcm.
-- cmfb_cm_error: 42.1 mV at sf_1v98_85, where the output CM comes back from 0.7 V only to 0.858 V in two
-  holds and settles at 0.887 V. The waveforms there show a slow CM loop: the cmfb node holds 2.79 pF (the gates
-  of M9 and M10) against C1 + C2 = 224 fF a side, so in hold only some 14 % of an output CM step reaches cmfb
-  and the CM settles with a time constant near 4 ns, and in track, with C1 alone, 2 %; each track gives back
-  some 80 mV of what the hold won. A second unit of C1 (64 fF, within the OTA's 0.3 pF output allowance) made
-  it worse, 57.4 mV (`signoff sim`, same corner). A faster CM loop needs more C1 and C2 than the allowance,
-  so a re-sized OTA, or only part of M9 and M10 under the CMFB; both change fc_ota and wait for the block.
 
-Other figures of the same run, from its run logs: the boosted Vgs at the end of the on phase is 1.44 to 1.46 V
-at the 1.62 V corners (0.89 to 0.90 of VDD) and 1.76 to 1.81 V at the 1.98 V corners; 0.5 ns after the close it
-is still rising at the slow hot corner (1.21 V at ss_1v62_85). The track's error at ph1e's fall, 1.1 ns after
-the close, is at most 1.65 mV (ss_1v62_85), so the slow rise that keeps Vgd down fits in the track.
+cmfb_cm_error is met at every corner, 20.5 mV at most (fs_1v62_85). On commit 65d5404, where the gate's
+pull-down waited on the bottom plate's delay (11 kOhm into MB, MGB and MGP together), it read 42.1 mV at
+sf_1v98_85, and with only the delay resistor changed at that corner (`tolerant-fold`'s netlist edited, nominal R
+and C) it went to 167 mV at 34 kOhm and 5.4 mV at 6 kOhm. We take that for the CMFB's switches opening late,
+still on when the next phase's switches close, so that C2 touches both sides; switch_track now prints each
+switch's opening time (switch_off_ps).
+
+Other figures of the same run, from its run logs: the boosted Vgs at the end of the on phase is 1.45 to 1.47 V
+at the 1.62 V corners (0.89 to 0.91 of VDD) and 1.78 to 1.82 V at the 1.98 V corners. The track's error at
+ph1e's fall, 1.1 ns after the close, is at most 1.02 mV (ss_1v62_85), so the slow rise that keeps Vgd down fits
+in the track. A switch takes 165 to 266 ps from its clock's fall (50 %) until its gate is within 0.4 V of its
+output, longer than the 100 ps gaps between ph1 and ph2; the next phase's switches take some tens of ps more to
+close, and sample_hold's benches will show whether the two overlap.
 
 | Corner | switch_tau_track | switch_ron_in_top | switch_ron_flip | switch_ron_short | device_stress | cmfb_cm_error | cmfb_device_stress |
 |---|---|---|---|---|---|---|---|
-| tt | 73.22 | 113.51 | 56.69 | 55.29 | 1.90 | 4.13 | 2.24 |
-| tt_1v62_m40 | 67.79 | 104.76 | 52.27 | 50.44 | 1.73 | 13.82 | 2.12 |
-| tt_1v62_85 | 96.13 | 148.95 | 74.31 | 72.01 | 1.72 | 9.62 | 2.10 |
-| tt_1v98_m40 | 55.08 | 85.58 | 42.77 | 41.75 | 2.08 | 10.54 | 2.39 |
-| tt_1v98_85 | 76.43 | 118.62 | 59.26 | 58.14 | 2.08 | 18.07 | 2.38 |
-| ss_1v62_m40 | 81.76 | 126.29 | 63.00 | 60.35 | 1.74 | 15.76 | 2.16 |
-| ss_1v62_85 | 108.67 | 168.38 | 83.96 | 80.83 | 1.72 | 8.27 | 2.13 |
-| ss_1v98_m40 | 60.92 | 94.36 | 47.15 | 46.01 | 2.09 | 6.32 | 2.43 |
-| ss_1v98_85 | 82.81 | 128.26 | 64.08 | 62.67 | 2.08 | 24.11 | 2.41 |
-| ff_1v62_m40 | 53.39 | 82.00 | 40.89 | 39.85 | 1.73 | 14.14 | 2.08 |
-| ff_1v62_85 | 91.89 | 142.87 | 71.27 | 69.54 | 1.71 | 11.80 | 2.08 |
-| ff_1v98_m40 | 42.87 | 66.20 | 33.07 | 32.51 | 2.08 | 12.89 | 2.35 |
-| ff_1v98_85 | 75.86 | 118.25 | 59.08 | 58.16 | 2.09 | 4.97 | 2.35 |
-| sf_1v62_m40 | 64.69 | 99.74 | 49.79 | 48.20 | 1.73 | 10.10 | 2.16 |
-| sf_1v62_85 | 90.68 | 140.59 | 70.17 | 68.20 | 1.72 | 4.88 | 2.14 |
-| sf_1v98_m40 | 52.74 | 82.00 | 40.99 | 40.07 | 2.08 | 12.31 | 2.42 |
-| sf_1v98_85 | 73.01 | 113.41 | 56.67 | 55.67 | 2.07 | 42.10 | 2.42 |
-| fs_1v62_m40 | 72.78 | 112.52 | 56.11 | 53.87 | 1.73 | 19.36 | 2.07 |
-| fs_1v62_85 | 103.46 | 160.23 | 79.86 | 77.07 | 1.73 | 18.54 | 2.06 |
-| fs_1v98_m40 | 57.90 | 89.90 | 44.92 | 43.76 | 2.08 | 4.63 | 2.36 |
-| fs_1v98_85 | 80.54 | 124.87 | 62.36 | 61.08 | 2.09 | 6.24 | 2.36 |
+| tt | 72.68 | 112.73 | 56.30 | 54.97 | 1.91 | 10.60 | 2.29 |
+| tt_1v62_m40 | 67.10 | 103.79 | 51.79 | 50.02 | 1.83 | 13.11 | 2.16 |
+| tt_1v62_85 | 95.05 | 147.35 | 73.51 | 71.31 | 1.79 | 14.62 | 2.14 |
+| tt_1v98_m40 | 54.90 | 85.28 | 42.62 | 41.64 | 2.09 | 6.18 | 2.43 |
+| tt_1v98_85 | 76.01 | 117.96 | 58.93 | 57.87 | 2.09 | 5.87 | 2.42 |
+| ss_1v62_m40 | 80.79 | 124.84 | 62.28 | 59.72 | 1.84 | 15.30 | 2.20 |
+| ss_1v62_85 | 107.38 | 166.30 | 82.96 | 79.93 | 1.80 | 12.34 | 2.17 |
+| ss_1v98_m40 | 60.63 | 93.87 | 46.90 | 45.81 | 2.09 | 8.94 | 2.46 |
+| ss_1v98_85 | 82.33 | 127.44 | 63.67 | 62.33 | 2.09 | 3.28 | 2.46 |
+| ff_1v62_m40 | 52.77 | 81.17 | 40.48 | 39.48 | 1.83 | 14.24 | 2.12 |
+| ff_1v62_85 | 90.88 | 141.39 | 70.54 | 68.89 | 1.79 | 16.57 | 2.12 |
+| ff_1v98_m40 | 42.69 | 65.90 | 32.92 | 32.39 | 2.09 | 5.41 | 2.38 |
+| ff_1v98_85 | 75.48 | 117.70 | 58.81 | 57.93 | 2.10 | 8.53 | 2.40 |
+| sf_1v62_m40 | 64.14 | 98.98 | 49.42 | 47.88 | 1.78 | 13.08 | 2.19 |
+| sf_1v62_85 | 89.91 | 139.39 | 69.58 | 67.69 | 1.73 | 9.08 | 2.17 |
+| sf_1v98_m40 | 52.64 | 81.76 | 40.87 | 39.99 | 2.09 | 5.89 | 2.46 |
+| sf_1v98_85 | 72.71 | 112.90 | 56.42 | 55.47 | 2.09 | 2.62 | 2.45 |
+| fs_1v62_m40 | 71.79 | 111.08 | 55.40 | 53.24 | 1.86 | 18.28 | 2.12 |
+| fs_1v62_85 | 101.92 | 157.91 | 78.72 | 76.05 | 1.84 | 20.47 | 2.11 |
+| fs_1v98_m40 | 57.58 | 89.44 | 44.69 | 43.58 | 2.09 | 9.56 | 2.39 |
+| fs_1v98_85 | 79.90 | 123.94 | 61.90 | 60.68 | 2.11 | 12.35 | 2.39 |
 
 Ron is worst at ss, 85 C, 1.62 V, not at -40 C: mobility falls faster than Vth. The sizing therefore takes the
 worse of the two ss tables (fc_ota sizing, Switches).
