@@ -8,7 +8,7 @@ from . import switches
 from .gmid_size import FINGER_MAX_UM, FINGER_MIN_UM, Device
 from .margins import diode_vgs, on_grid, vgs_for
 
-MIM_F_UM2 = 2e-15                # cap_mim_m3_1, nominal
+MIM_F_UM2 = switches.MIM_F_UM2
 PASSES = 20                      # fixed-point passes of the replica feed
 KEYS = ("unit_side_um", "vcm_v", "step_v", "frames", "cm_limit_v", "recovery_share", "settle", "rst_s",
         "boost_ratio", "stress_v", "stress_margin_v", "junction_f_um", "replica_multiple", "mirror_l_um",
@@ -140,17 +140,11 @@ def least_width_um(tables, l_um, vgs_v, level_v, bound_ohm):
 
 
 def booster_parts(t, prefix, c_boost_f):
-    """A booster's devices (boot_switch's sizes) and boost capacitor under its own prefix."""
-    l_um = t["boot.l_um"]
-    parts = [Device(f"{prefix}{name.upper()}", kind, "sc_cmfb booster", t["boot.mxp_l_um"] if name == "mxp" else l_um,
-                    t[f"boot.{name}_w_um"], 1, 0.0, note="switch device", cell="sc_cmfb")
-             for name, kind in switches.BOOSTER.items()]
-    side = math.sqrt(c_boost_f / MIM_F_UM2)
-    side = math.ceil(side / t["switch.mim_step_um"]) * t["switch.mim_step_um"]
+    """A booster's devices (boot_switch's sizes), boost capacitor and resistors under its own prefix."""
+    parts = switches.booster_devices(t, prefix, "sc_cmfb", "sc_cmfb booster")
+    side = switches.mim_side_um(c_boost_f, t["switch.mim_step_um"])
     cap = {"kind": "mim", "w_um": side, "l_um": side, "cell": "sc_cmfb"}
-    res = {name: {"kind": "xhigh_po_0p35", "l_um": t[f"boot.{name.lower()}_l_um"], "cell": "sc_cmfb"}
-           for name in ("RD", "RG", "RX")}
-    return parts, cap, res, MIM_F_UM2 * side * side
+    return parts, cap, switches.booster_resistors(t, prefix, "sc_cmfb"), MIM_F_UM2 * side * side
 
 
 def size(t, tables, ota, loads):
@@ -208,7 +202,7 @@ def size(t, tables, ota, loads):
                                                                                               ratio))
         devices += parts
         caps[f"{PREFIX[kind]}CB"] = cap
-        res |= {f"{PREFIX[kind]}{name}": entry for name, entry in resistor.items()}
+        res |= resistor
         boost[kind] = {"c_gate_f": c_gate, "c_boost_f": c_boost,
                        "vgs": lambda vdd, lv, cb=c_boost, cg=c_gate: switches.boosted_vgs(cb, cg, vdd, lv)}
 

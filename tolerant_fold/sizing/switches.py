@@ -4,9 +4,10 @@ import math
 
 from .. import DesignError
 from ..files import number, read_toml
-from .gmid_size import FINGER_MAX_UM, FINGER_MIN_UM, Device
+from .gmid_size import Device, fingers
 
 VDS_V = 0.05                     # the tables' least drain voltage: Ron is VDS / ID there
+MIM_F_UM2 = 2e-15                # cap_mim_m3_1, nominal
 SS = ("ss", -40, 1.62)           # the line's Vth and Ron
 HOT = ("ss", 85, 1.62)           # the switches' worst Ron: mobility falls faster than Vth with temperature
 TT = ("tt", 27, 1.8)
@@ -59,10 +60,20 @@ def boost_cap_f(c_gate_f, vdd_v, level_v, ratio):
     return c_gate_f * (ratio * vdd_v + level_v) / ((1 - ratio) * vdd_v)
 
 
-def fingers(w_um):
-    """Fingers of 5 to 7 um, the tables' W bin; a width under one finger is raised to it."""
-    nf = max(1, math.ceil(w_um / FINGER_MAX_UM - 1e-9))
-    return nf, max(w_um / nf, FINGER_MIN_UM)
+def mim_side_um(c_f, step_um):
+    """Side of a square cap_mim_m3_1 of at least c_f, rounded up to step_um."""
+    return math.ceil(math.sqrt(c_f / MIM_F_UM2) / step_um) * step_um
+
+
+def booster_devices(t, prefix, cell, role):
+    """A booster's transistors, boot_switch's sizes, under a device-name prefix."""
+    return [Device(f"{prefix}{name.upper()}", kind, role, t["boot.mxp_l_um"] if name == "mxp" else t["boot.l_um"],
+                   t[f"boot.{name}_w_um"], 1, 0.0, note="switch device", cell=cell) for name, kind in BOOSTER.items()]
+
+
+def booster_resistors(t, prefix, cell):
+    return {f"{prefix}{name}": {"kind": "xhigh_po_0p35", "l_um": t[f"boot.{name.lower()}_l_um"], "cell": cell}
+            for name in ("RD", "RG", "RX")}
 
 
 def line(tables, terminals, kind, device, w_um, l_um, level_v, vgs_ss_v, vgs_tt_v, bound_ohm, bound, shared=()):
@@ -107,22 +118,15 @@ def size(t, tables, ota):
                   ron_w(ota["vout_max_v"]) / t["switch.ron_flip_ohm"],
                   ron_w(ota["vout_max_v"]) / short_bound) * (1 + t["switch.ron_margin"])
     nf, wf = fingers(need_um)
-    wf = round(wf, 2)
     w_main = round(wf * nf, 4)
 
     c_gate = gate_load_f(tables, t, w_main, vin_max, vgs)
-    side = math.sqrt(boost_cap_f(c_gate, vdd, vin_max, ratio) / 2e-15)   # cap_mim_m3_1: 2 fF/um2
-    side = math.ceil(side / t["switch.mim_step_um"]) * t["switch.mim_step_um"]
-    c_boost = 2e-15 * side * side
-
-    def small(name, kind, width):
-        length = t["boot.mxp_l_um"] if name == "MXP" else l_um
-        return Device(f"SW_{name}", kind, "boot_switch booster", length, width, 1, 0.0, note="switch device",
-                      cell="boot_switch")
+    side = mim_side_um(boost_cap_f(c_gate, vdd, vin_max, ratio), t["switch.mim_step_um"])
+    c_boost = MIM_F_UM2 * side * side
 
     devices = [Device("SW_MS", "nfet", "boot_switch main switch", l_um, wf, nf, 0.0, note="switch device",
                       cell="boot_switch")]
-    devices += [small(name.upper(), kind, t[f"boot.{name}_w_um"]) for name, kind in BOOSTER.items()]
+    devices += booster_devices(t, "SW_", "boot_switch", "boot_switch booster")
 
     def vgs_at(vdd_v, level_v):
         return boosted_vgs(c_boost, c_gate, vdd_v, level_v)
@@ -143,9 +147,7 @@ def size(t, tables, ota):
     }
     lines["output_short"]["load_f"] = ota["c_out_f"]
     return {"devices": devices, "caps": {"SW_CB": {"kind": "mim", "w_um": side, "l_um": side, "cell": "boot_switch"}},
-            "res": {"SW_RD": {"kind": "xhigh_po_0p35", "l_um": t["boot.rd_l_um"], "cell": "boot_switch"},
-                    "SW_RG": {"kind": "xhigh_po_0p35", "l_um": t["boot.rg_l_um"], "cell": "boot_switch"},
-                    "SW_RX": {"kind": "xhigh_po_0p35", "l_um": t["boot.rx_l_um"], "cell": "boot_switch"}},
+            "res": booster_resistors(t, "SW_", "boot_switch"),
             "switches": lines, "c_gate_f": c_gate, "c_boost_f": c_boost, "boost_ss_v": vgs_at(vdd, vin_max),
             "need_w_um": need_um, "tau_track_s": tau_w / w_main}
 
