@@ -177,3 +177,10 @@ def test_switch_configuration_keeps_the_specification_corners():
     own = tomllib.loads((ROOT / "signoff/switches.toml").read_text())["corner"]
     locked = tomllib.loads((ROOT / "signoff/sample_hold.limits.toml").read_text())["corner"]
     assert own == locked
+
+
+def test_a_capacitor_of_no_whole_units_stops(tmp_path):
+    bad = tmp_path / "sizes.toml"
+    bad.write_text(re.sub(r"(\[cap\.CM_C2\][^\[]*?units = )\d+", r"\g<1>2.5", sizes_text(), count=1, flags=re.S))
+    with pytest.raises(DesignError, match="cap.CM_C2.units must be a whole number"):
+        read_sizes(bad)

@@ -5,7 +5,7 @@ import math
 from .. import DesignError
 from ..files import number, read_toml
 from . import switches
-from .gmid_size import FINGER_MAX_UM, FINGER_MIN_UM, Device
+from .gmid_size import FINGER_MAX_UM, FINGER_MIN_UM, Device, fingers
 from .margins import diode_vgs, on_grid, vgs_for
 
 MIM_F_UM2 = switches.MIM_F_UM2
@@ -181,9 +181,9 @@ def size(t, tables, ota, loads):
     widths = {}
     devices = list(feed_devices.values())
     for key, w in need.items():
-        nf, wf = switches.fingers(w)
-        widths[key] = round(round(wf, 2) * nf, 4)
-        devices.append(Device(f"CM_{key}", "nfet", "sc_cmfb switch", l_um, round(wf, 2), nf, 0.0,
+        nf, wf = fingers(w)
+        widths[key] = round(wf * nf, 4)
+        devices.append(Device(f"CM_{key}", "nfet", "sc_cmfb switch", l_um, wf, nf, 0.0,
                               note="switch device", cell="sc_cmfb"))
 
     # boosters

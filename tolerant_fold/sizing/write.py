@@ -26,6 +26,9 @@ def read_sizes(path):
     for name, cap in table.get("cap", {}).items():
         if cap.get("kind") != "mim":
             raise DesignError(f"{path}: cap.{name}.kind must be mim")
+        units = cap.get("units", 1)
+        if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+            raise DesignError(f"{path}: cap.{name}.units must be a whole number, 1 or more")
         if cap.get("mult", 1) != 1:
             raise DesignError(f"{path}: cap.{name}.mult: cap_mim_m3_1 ignores mult; draw each unit as an instance")
         for key in ("w_um", "l_um"):
