@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import DesignError, ROOT, netlist
+from . import DesignError, ROOT, frames, netlist
 from .files import write_atomic
 from .sizing.write import read_sizes
 
@@ -12,8 +12,10 @@ TRANSISTORS = tuple(netlist.MODELS.values())
 
 
 def environment(template_dir=None):
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(template_dir or ROOT / "templates/benches"),
-                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(template_dir or ROOT / "templates/benches"),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    env.globals |= {"frames": frames, "schedule": frames.schedule}
+    return env
 
 
 def transistors(cell_text, cell):

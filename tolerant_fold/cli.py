@@ -7,11 +7,11 @@ from pathlib import Path
 from . import DesignError, ROOT, kit
 
 CELLS = ["fc_ota"]                            # laid out
-SCHEMATICS = ["fc_ota", "boot_switch", "sc_cmfb"]
+SCHEMATICS = ["fc_ota", "boot_switch", "sc_cmfb", "sample_hold"]
 
 
 def cmd_size(args):
-    from .sizing import cmfb, gmid_size, switches, write
+    from .sizing import block, cmfb, gmid_size, switches, write
     kit.kit_dir(args.kit)
     targets = gmid_size.read_targets(args.targets)
     result = gmid_size.size(targets, args.tables or args.out / "gmid", args.kit)
@@ -22,6 +22,7 @@ def cmd_size(args):
              "c_out_f": targets["cload_f"] + targets["c_out_extra_f"], "c_out_extra_f": targets["c_out_extra_f"]}
     result["switches"] = switches.size(switches.read_targets(args.targets), tables, loads)
     result["cmfb"] = cmfb.size(cmfb.read_targets(args.targets), tables, result, loads)
+    result["block"] = block.size(block.read_targets(args.targets), result, result["cmfb"])
     write.write_outputs(result, targets, args.sizes, args.doc)
     print(f"size: {args.sizes} and {args.doc} written ({len(result['devices'])} devices)")
 

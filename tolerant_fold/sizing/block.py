@@ -1,0 +1,52 @@
+"""sample_hold's own parts: the sampling capacitors, the clock inverters and the CMFB's master-current mirror."""
+
+import math
+
+from .. import DesignError
+from ..files import number, read_toml
+from .gmid_size import Device
+
+MIM_AREA_F_UM2 = 2.0e-15         # cap_mim_m3_1 at the typical corner (the kit's camimc)
+MIM_EDGE_F_UM = 0.19e-15         # and its perimeter term (cpmimc)
+KEYS = ("clock_l_um", "clock_n_w_um", "clock_p_w_um", "mim_step_um")
+
+
+def read_targets(path):
+    """[block] of design/targets.toml, every value a number above 0."""
+    table = read_toml(path)
+    return {key: number(table, f"block.{key}", path) for key in KEYS}
+
+
+def mim_f(side_um):
+    """A square cap_mim_m3_1's capacitance at the typical corner, area and perimeter."""
+    return MIM_AREA_F_UM2 * side_um ** 2 + MIM_EDGE_F_UM * 4 * side_um
+
+
+def cs_side_um(cs_f, step_um):
+    """The square on the step whose typical capacitance lies nearest cs_f."""
+    low = math.floor(math.sqrt(cs_f / MIM_AREA_F_UM2) / step_um) * step_um
+    candidates = [side for side in (low - step_um, low, low + step_um) if side > 0]
+    return min(candidates, key=lambda side: abs(mim_f(side) - cs_f))
+
+
+def size(t, ota, cmfb):
+    """ota: the OTA's sizing result (Cs, the master current, MB0); cmfb: sc_cmfb's (its feed devices)."""
+    side = cs_side_um(ota["cs_f"], t["mim_step_um"])
+    if abs(mim_f(side) - ota["cs_f"]) > 0.05 * ota["cs_f"]:
+        raise DesignError(f"block: no square on a {t['mim_step_um']:g} um step comes within 5 % of Cs "
+                          f"{ota['cs_f'] * 1e15:.0f} fF; change block.mim_step_um")
+    master = next(d for d in ota["devices"] if d.name == "MB0")
+    feed = next(d for d in cmfb["devices"] if d.name == "CM_MP")
+    ib = ota["ibias_a"]
+
+    # sc_cmfb's master current: a copy of fc_ota's master diode, turned round by a pfet mirror
+    devices = [Device("SH_MN", "nfet", "sc_cmfb master current, mirror of MB0", master.l_um, master.wf_um,
+                      master.nf, ib, cell="sample_hold"),
+               Device("SH_MP", "pfet", "sc_cmfb master current, pfet diode", feed.l_um, feed.wf_um, feed.nf, ib,
+                      cell="sample_hold"),
+               Device("SH_MS", "pfet", "sc_cmfb master current, pfet source", feed.l_um, feed.wf_um, feed.nf, ib,
+                      cell="sample_hold")]
+    devices += [Device(f"SH_INV{kind[0].upper()}", kind, "clock inverter", t["clock_l_um"], t[f"clock_{kind[0]}_w_um"],
+                       1, 0.0, note="clock inverter", cell="sample_hold") for kind in ("nfet", "pfet")]
+    caps = {"SH_CS": {"kind": "mim", "w_um": side, "l_um": side, "cell": "sample_hold"}}
+    return {"devices": devices, "caps": caps, "cs_f": mim_f(side), "cs_side_um": side}
