@@ -31,6 +31,11 @@ class Frame:
         return self.hold_start + self.hold_ns
 
     @property
+    def final_ns(self):
+        """The hold's end, read just before ph2 starts to fall, as read_ns is read with ph2 high."""
+        return self.hold_end - EDGE_NS / 2
+
+    @property
     def read_ns(self):
         """HOLD_NS into the hold: the value that the hold's own end, when stretched, is the final of."""
         return self.hold_start + HOLD_NS

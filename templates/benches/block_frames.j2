@@ -42,15 +42,16 @@ let {{ out }} = {{ out }}_{{ names | length - 1 }}
 {%- endmacro %}
 
 {#- hold_step: each full-scale frame read HOLD_NS into its hold against the end of the same hold (its final), the
-    full-scale check against the zero-input frame's held output, and the supply current over that frame. -#}
+    full-scale check against the zero-input frame's held output, and the supply current over that frame. Every
+    hold is read with ph2 still high, so that the edge moves none of the reads. -#}
 {%- macro hold_measures(plan, full_scale, zero) -%}
 let outd = v(outp) - v(outn)
 {%- set z = plan.frame(zero) %}
-meas tran vd_{{ z.name }} find outd at={{ ns(z.hold_end) }}
+meas tran vd_{{ z.name }} find outd at={{ ns(z.final_ns) }}
 {%- for name in full_scale %}
 {%- set f = plan.frame(name) %}
 meas tran vd_{{ f.name }} find outd at={{ ns(f.read_ns) }}
-meas tran final_{{ f.name }} find outd at={{ ns(f.hold_end) }}
+meas tran final_{{ f.name }} find outd at={{ ns(f.final_ns) }}
 let settle_{{ f.name }}_mv = 1e3*abs(vd_{{ f.name }} - final_{{ f.name }})
 let fs_{{ f.name }}_mv = 1e3*abs(final_{{ f.name }} - ({{ '%.6g' % f.vind }}) - vd_{{ z.name }})
 {%- endfor %}

@@ -23,9 +23,12 @@ def mim_f(side_um):
 
 
 def cs_side_um(cs_f, step_um):
-    """The square on the step whose typical capacitance lies nearest cs_f."""
-    low = math.floor(math.sqrt(cs_f / MIM_AREA_F_UM2) / step_um) * step_um
-    candidates = [side for side in (low - step_um, low, low + step_um) if side > 0]
+    """The square on the step whose typical capacitance lies nearest cs_f. The perimeter term puts it below the
+    area's own side, by some 0.2 um at 0.5 pF, so every side within a micron of that is tried."""
+    centre = math.sqrt(cs_f / MIM_AREA_F_UM2)
+    count = math.ceil(1.0 / step_um)
+    base = math.floor(centre / step_um)
+    candidates = [n * step_um for n in range(max(1, base - count), base + count + 2)]
     return min(candidates, key=lambda side: abs(mim_f(side) - cs_f))
 
 
