@@ -1,7 +1,7 @@
 # tolerant-fold: every target is a verb of the command `tolerant-fold` (python3 -m tolerant_fold).
 # `make` builds every netlist, bench and layout from source on the kit under $PDK_ROOT (default sky130A);
-# `make test` runs the tests and both sign-offs (fc_ota, and the switches on their schematics), and prints
-# signoff/pending.
+# `make test` runs the tests and the sign-offs (fc_ota; the switches and sample_hold on their schematics), and
+# prints signoff/pending.
 
 PYTHON ?= python3
 TF = $(PYTHON) -m tolerant_fold
@@ -36,7 +36,7 @@ build/netlist/fc_ota.spice: design/sizes.toml $(wildcard templates/cells/*.j2) t
 	$(TF) netlist
 
 benches: build/benches/ota_ac.sp
-build/benches/ota_ac.sp: design/sizes.toml $(wildcard templates/benches/*.j2) tolerant_fold/benches.py
+build/benches/ota_ac.sp: design/sizes.toml $(wildcard templates/benches/*.j2) tolerant_fold/benches.py tolerant_fold/frames.py
 	$(TF) benches
 
 layout: build/gds/fc_ota.gds
@@ -57,6 +57,7 @@ pytest:
 signoff: all
 	$(SIGNOFF) run signoff/fc_ota.toml
 	$(SIGNOFF) run signoff/switches.toml
+	$(SIGNOFF) run signoff/sample_hold.toml
 
 # a benchmark, not a test: fc_ota's whole sign-off in core-minutes and wall time, then hold_tran's core-seconds per
 # simulated ns at ss_1v62_m40

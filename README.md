@@ -4,13 +4,14 @@ tolerant-fold sizes a switched-capacitor front end on SKY130 from gm/ID equation
 signed-off layout: Jinja2 renders SPICE decks, batch ngspice runs them, Python writes Magic Tcl. Its first
 design is the fully differential sample-and-hold of an 8-bit SAR front end. Its cells built so far are `fc_ota`,
 the folded-cascode OTA (NMOS input pair, PMOS cascodes, one master bias current), laid out and signed off, and,
-on their schematics, `boot_switch`, the bootstrapped NMOS switch, and `sc_cmfb`, the switched-capacitor CMFB.
+on their schematics, `boot_switch`, the bootstrapped NMOS switch, `sc_cmfb`, the switched-capacitor CMFB, and
+`sample_hold`, the whole flip-around block built from them with its sampling capacitors.
 
 ## Two commands
 
     make         # every netlist, bench and layout built from source, on the kit sky130A under $PDK_ROOT
-    make test    # the tests, the own checks, `signoff run` on signoff/fc_ota.toml and signoff/switches.toml;
-                 # prints signoff/pending
+    make test    # the tests, the own checks, `signoff run` on signoff/fc_ota.toml, signoff/switches.toml and
+                 # signoff/sample_hold.toml; prints signoff/pending
 
 `.ci/run` installs what these need (Debian and Python packages) and runs `make test`.
 
@@ -24,7 +25,7 @@ failing item stands in `signoff/pending` with its reason; that list is printed b
 | Verb | Reads | Writes |
 |---|---|---|
 | tables | templates/gmid/*.sp.j2, the kit's models | build/gmid/{nfet,pfet}_{tt,ss,ff,sf,fs}_{m40,27,85}.csv, build/gmid/mismatch.toml |
-| size | design/targets.toml, build/gmid, signoff/fc_ota.limits.toml (corners) | design/sizes.toml, docs/sizing.md (generated, committed): the OTA sized from the gm/ID tables, with each device's predicted ID, gm, gds and its least Vds - Vdsat at both full-scale outputs over the corners; boot_switch and sc_cmfb, with a line per switch |
+| size | design/targets.toml, build/gmid, signoff/fc_ota.limits.toml (corners) | design/sizes.toml, docs/sizing.md (generated, committed): the OTA sized from the gm/ID tables, with each device's predicted ID, gm, gds and its least Vds - Vdsat at both full-scale outputs over the corners; boot_switch and sc_cmfb, with a line per switch; sample_hold's Cs, clock inverters and CMFB master mirror |
 | prove | design/sizes.toml | build/gmid/proof.csv and the proof section of docs/sizing.md: simulated against predicted at tt, ss, ff, 15 % bar |
 | netlist | templates/cells/*.spice.j2, design/sizes.toml | build/netlist/CELL.spice |
 | benches | templates/benches/*.sp.j2, design/sizes.toml | build/benches/BENCH.sp |
@@ -55,9 +56,11 @@ All four Python libraries the plan names are served here; none is replaced.
 
     design/      targets.toml (from the specification), sizes.toml (generated)
     templates/   cells/ benches/ gmid/ (Jinja2 SPICE)
-    tolerant_fold/  the package: gmid/, sizing/, layout/, checks/, cli.py, netlist.py, benches.py, ngspice.py, kit.py
+    tolerant_fold/  the package: gmid/, sizing/, layout/, checks/, cli.py, netlist.py, benches.py, frames.py (the
+                 block benches' frame timing), ngspice.py, kit.py
     signoff/     fc_ota.toml, switches.toml (the switches' and the CMFB's own rows, on their schematics),
-                 fc_ota_study.toml (benches run one corner at a time), the locked *.limits.toml, pending
+                 sample_hold.toml (the block's rows, on its schematic until it is laid out), fc_ota_study.toml
+                 and sample_hold_study.toml (benches run one corner at a time), the locked *.limits.toml, pending
     tests/       test_*.py, cases/ (own inputs), faults/ (planted test bugs)
     docs/        sizing.md, gmid.md, layout.md, review.md, signoff.md, runs/ (spec/values.csv of named sign-off runs)
 
