@@ -487,3 +487,88 @@ close, and sample_hold's benches will show whether the two overlap.
 
 Ron is worst at ss, 85 C, 1.62 V, not at -40 C: mobility falls faster than Vth. The sizing therefore takes the
 worse of the two ss tables (fc_ota sizing, Switches).
+
+## sample_hold on its schematic
+
+sample_hold is the whole flip-around block built from its cells: Cs (15.5 x 15.5 um of cap_mim_m3_1 a side, top
+plate on the x-node), seven boot_switch instances (input, top-plate, flip and output short), sc_cmfb and fc_ota,
+one inverter a clock for the boosters' complements, and a pfet mirror that gives sc_cmfb a copy of the master
+current. Until cgm_bias exists the master current comes in at port ibias (20 uA from the bench), and trim0 to trim2
+reach nothing. The test ports xp, xn, cmfb and the flip switches' gates gflipp, gflipn are left open in both benches.
+signoff/sample_hold.toml judges the specification's rows on the schematic (ROW/schematic) until the block is laid
+out, with the project's own row full_scale_check beside them.
+
+| Bench | Frames after the set-up frame | Prints |
+|---|---|---|
+| hold_step | +-0.6 V at input CM 1.0 and 0.8 V, each after the opposite full scale, with a 1.2 ns and then a 2.4 ns track, each hold 44.4 ns long; then two zero-input frames (420 ns in all) | settle_err_mv, full_scale_err_mv, idd_ma, trim_code |
+| cm_step | zero differential input at input CM 0.9, 1.0 and 0.8 V, two frames each (99 ns) | cm_err_mv |
+
+Both runs start from the set-up track's operating point, rst high for its first 6.2 ns, and read nothing in the
+set-up frame. settle_err_mv is the worst difference between the output 11.1 ns into a full-scale hold and at the
+end of the same hold, the frame's own final (a 22.2 ns hold would not do: at fs_1v98_85 the output still moves by
+0.6 mV between 22.2 and 44.4 ns). full_scale_err_mv is the worst |final vout_d - vin_d - vout_d at zero input| over
+the eight full-scale frames, the zero-input output read in the second of two zero-input frames so that no
+full-scale history is left in it (after a full-scale frame it read -0.8 mV at ss_1v62_85). idd_ma is the supply
+current, the bench's master current included, averaged over the last 12.5 ns frame. Every read is taken with ph2
+high: read at ph2's 50 % fall, the end of a hold had already moved by some 0.45 mV at ss_1v62_m40 as the clock's
+edge reached the flip switches' boosters, and settle_err_mv read 0.48 mV there against 0.03 mV now. The measures
+are tested on first-order models (tests/test_hold_step.py).
+
+The run: `signoff run signoff/sample_hold.toml -j 5` (signoff 1.6c) on commit 3e53546, 2026-12-25, after `make
+all`: 188 s for the spec check and 15.3 core-minutes in all (docs/runs/sample_hold_3e53546.csv). Verdict:
+**SIGNOFF OPEN**. Every row waits for the layout or for its bench (loop_gain, offset), and three rows are missed on
+the schematic; each stands in signoff/pending with its figure.
+
+| Corner | hold_settling (mV) | hold_cm (mV) | supply_current (mA) | full_scale_check (mV) |
+|---|---|---|---|---|
+| tt | 0.32 | 25.72 | 1.30 | 1.35 |
+| tt_1v62_m40 | 0.03 | 7.24 | 1.22 | 1.33 |
+| tt_1v62_85 | 0.93 | 24.63 | 1.28 | 2.35 |
+| tt_1v98_m40 | 0.07 | 24.46 | 1.32 | 0.95 |
+| tt_1v98_85 | 2.89 | 35.93 | 1.36 | 1.57 |
+| ss_1v62_m40 | 0.03 | 8.71 | 1.22 | 1.48 |
+| ss_1v62_85 | 0.81 | 24.14 | 1.27 | 3.19 |
+| ss_1v98_m40 | 0.04 | 26.70 | 1.31 | 1.03 |
+| ss_1v98_85 | 2.29 | 36.72 | 1.35 | 1.89 |
+| ff_1v62_m40 | 0.03 | 9.58 | 1.23 | 1.23 |
+| ff_1v62_85 | 0.99 | 27.11 | 1.28 | 2.13 |
+| ff_1v98_m40 | 0.11 | 25.04 | 1.32 | 0.89 |
+| ff_1v98_85 | 3.51 | 38.15 | 1.37 | 1.45 |
+| sf_1v62_m40 | 0.03 | 4.82 | 1.22 | 1.24 |
+| sf_1v62_85 | 0.27 | 19.17 | 1.28 | 2.12 |
+| sf_1v98_m40 | 0.02 | 21.43 | 1.32 | 0.92 |
+| sf_1v98_85 | 1.79 | 32.90 | 1.36 | 1.64 |
+| fs_1v62_m40 | 0.05 | 25.38 | 1.22 | 1.56 |
+| fs_1v62_85 | 2.17 | 34.56 | 1.28 | 2.71 |
+| fs_1v98_m40 | 0.16 | 38.56 | 1.31 | 1.00 |
+| fs_1v98_85 | 4.30 | 52.20 | 1.35 | 1.50 |
+
+The trim code prints 4 at every corner: it is fixed until cgm_bias and `tolerant-fold trim` exist.
+
+- hold_settling misses at the 1.98 V, 85 C corners (tt, ff, fs). The CM loop is slow (DR24): each hold starts
+  with the output CM 90 to 320 mV low, and in the first full-scale frame after the set-up frame the output CM still
+  reads 0.834 V 11.1 ns into the hold at fs_1v98_85, where the differential output lies 4.3 mV off its final. The
+  later frames read 0.1 to 0.7 mV there (a run of the same deck with the output CM read at the start, 11.1 ns into
+  and at the end of each hold, not committed).
+- hold_cm misses at seven corners, 52.2 mV at fs_1v98_85, in the first hold after the set-up frame, as the CM loop
+  brings the outputs back from rst; at fs_1v98_85 the later holds read 20 mV or less.
+- full_scale_check misses at ss, fs and tt, 1.62 V, 85 C. At ss_1v62_85 a -0.6 V input is held 3.0 mV short after
+  the 1.2 ns track and 1.4 mV short after the 2.4 ns one, so some 1.6 mV is the track's residue on the x-node
+  (DR16) and the rest the OTA's gain at full-scale output with the output CM held low (DR21, DR25).
+- supply_current is met: 1.22 to 1.37 mA against 2.0 mA, with the interim master current.
+
+### Time step
+
+Both benches run at a 50 ps maximum step, trap and reltol 1e-4 with abstol 1e-10 (tolerant-fold: architecture,
+section 5, Convergence). Against 20 ps, with signoff's header at each corner (plain `ngspice -b` on copies of the
+run folders of the run above, the deck rendered with `step_ps=20`, one run a core):
+
+| Corner | settle_err_mv, 20 / 50 ps | full_scale_err_mv, 20 / 50 ps | cm_err_mv, 20 / 50 ps | hold_step core-s, 20 / 50 ps |
+|---|---|---|---|---|
+| ss_1v62_m40 | 0.0341 / 0.0340 | 1.4933 / 1.4842 | 8.7387 / 8.7069 | 63 / 41 |
+| ss_1v62_85 | 0.8132 / 0.8135 | 3.2269 / 3.1893 | | 76 / 38 |
+| fs_1v98_85 | 4.3059 / 4.3043 | 1.5753 / 1.4968 | 52.2376 / 52.1987 | 67 / |
+
+The settling error, the plan's test for a 50 ps step, moves by 0.002 mV at most; the held values move by up to
+0.08 mV, 3 % of the full-scale bar. The 50 ps core-seconds of ss_1v62_m40 and ss_1v62_85 come from the same
+comparison made on the earlier reading points (commit ca54e99), which cost the same.
