@@ -509,7 +509,8 @@ end of the same hold, the frame's own final (a 22.2 ns hold would not do: at fs_
 0.6 mV between 22.2 and 44.4 ns). full_scale_err_mv is the worst |final vout_d - vin_d - vout_d at zero input| over
 the eight full-scale frames, the zero-input output read in the second of two zero-input frames so that no
 full-scale history is left in it (after a full-scale frame it read -0.8 mV at ss_1v62_85). idd_ma is the supply
-current, the bench's master current included, averaged over the last 12.5 ns frame. Every read is taken with ph2
+current, the bench's master current included, averaged over the last 12.5 ns frame; the charge that the bench's
+clock sources give the boosters' ck pins and the inverters' gates is not in it. Every read is taken with ph2
 high: read at ph2's 50 % fall, the end of a hold had already moved by some 0.45 mV at ss_1v62_m40 as the clock's
 edge reached the flip switches' boosters, and settle_err_mv read 0.48 mV there against 0.03 mV now. The measures
 are tested on first-order models (tests/test_hold_step.py).
