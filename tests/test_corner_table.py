@@ -62,3 +62,12 @@ def test_change_table_stops_on_a_corner_or_row_in_one_run_only(tmp_path):
         corner_table.change_table_md(before, {"tt": {"gain": 66.0}}, ["gain"])
     with pytest.raises(DesignError, match="corner tt has no figure for pm"):
         corner_table.change_table_md({"tt": {"gain": 66.0}}, {"tt": {"gain": 66.0, "pm": 65.0}}, ["pm"])
+
+
+def test_statistic_over_samples_has_no_line_and_a_corner_still_needs_every_row(tmp_path):
+    text = ("gain,tt,66.5,dB,schematic\ngain,ss,61.2,dB,schematic\n"
+            'offset,"tt, 3sigma of 40 samples",-4.4,mV,schematic\noffset,"tt, 3sigma of 40 samples",4.3,mV,schematic\n')
+    values = corner_table.read_values(write(tmp_path, text))
+    assert corner_table.corner_table_md(values, ["gain"]).splitlines()[2:] == ["| tt | 66.50 |", "| ss | 61.20 |"]
+    with pytest.raises(DesignError, match="corner tt has no figure for offset"):
+        corner_table.corner_table_md(values, ["gain", "offset"])

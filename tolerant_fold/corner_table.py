@@ -3,11 +3,13 @@
 docs notes copy their corner tables from this, so that no figure is retyped."""
 
 import csv
+import re
 from pathlib import Path
 
 from . import DesignError
 
 COLUMNS = ("row", "where", "value", "unit", "netlist")
+STATISTIC = re.compile(r"\S+, \S+ of \d+ samples")
 
 
 def read_values(path):
@@ -33,9 +35,12 @@ def read_values(path):
 
 
 def corner_table_md(values, rows, digits=2):
-    """Markdown: a line a corner, a column a row; every corner must have every row."""
+    """Markdown: a line a corner, a column a row; every corner must have every row. A statistic over samples
+    ('tt, 3sigma of 40 samples') is not a corner and has no line."""
     lines = ["| Corner | " + " | ".join(rows) + " |", "|---|" + "---|" * len(rows)]
     for corner, figures in values.items():
+        if STATISTIC.fullmatch(corner):
+            continue
         missing = [row for row in rows if row not in figures]
         if missing:
             raise DesignError(f"corner {corner} has no figure for {', '.join(missing)}")

@@ -15,17 +15,18 @@ pwl(0 {{ '%.6g' % points[0][1] }}
 {%- for time, level in points[1:] %} {{ ns(time - edge / 2) }} {{ '%.6g' % points[loop.index0][1] }} {{ ns(time + edge / 2) }} {{ '%.6g' % level }}{% endfor %})
 {%- endmacro %}
 
-{#- The clocks are 0 to 1 V logic levels; the cell's clock ports take them scaled by v(vdd). -#}
-{%- macro sources(plan, edge) -%}
+{#- The clocks are 0 to 1 V logic levels; the cell's clock ports take them scaled by v(vdd). dc: each clock's level
+    in an operating point outside the transient (op, ac), where a bench holds a phase static. -#}
+{%- macro sources(plan, edge, dc=None) -%}
 * CLOCKS AND INPUT
 {%- for clock in ("ph1", "ph1e", "ph2", "rst") %}
-V{{ clock }} {{ clock }} 0 {{ pwl(plan.spans(clock), edge) }}
+V{{ clock }} {{ clock }} 0 {{ 'dc %g ' % dc[clock] if dc }}{{ pwl(plan.spans(clock), edge) }}
 E{{ clock }} ck_{{ clock }} 0 vol='v(vdd)*v({{ clock }})'
 {%- endfor %}
 {%- set vind, vincm = [], [] %}
 {%- for time, difference, common in plan.inputs() %}{% set _ = vind.append((time, difference)) %}{% set _ = vincm.append((time, common)) %}{% endfor %}
-Vind vind 0 {{ steps(vind, edge) }}
-Vincm vincm 0 {{ steps(vincm, edge) }}
+Vind vind 0 {{ 'dc %g ' % vind[0][1] if dc }}{{ steps(vind, edge) }}
+Vincm vincm 0 {{ 'dc %g ' % vincm[0][1] if dc }}{{ steps(vincm, edge) }}
 Einp vinp 0 vol='v(vincm) + v(vind)/2'
 Einn vinn 0 vol='v(vincm) - v(vind)/2'
 {%- endmacro %}
