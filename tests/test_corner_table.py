@@ -71,3 +71,11 @@ def test_statistic_over_samples_has_no_line_and_a_corner_still_needs_every_row(t
     assert corner_table.corner_table_md(values, ["gain"]).splitlines()[2:] == ["| tt | 66.50 |", "| ss | 61.20 |"]
     with pytest.raises(DesignError, match="corner tt has no figure for offset"):
         corner_table.corner_table_md(values, ["gain", "offset"])
+
+
+def test_change_table_leaves_statistics_out_of_the_corners(tmp_path):
+    before = {"tt": {"gain": 66.0}}
+    after = {"tt": {"gain": 66.2}, "tt, 3sigma of 40 samples": {"offset": 4.3}}
+    assert "| tt | 66.00 | 66.20 | +0.20 |" in corner_table.change_table_md(before, after, ["gain"], digits=2)
+    with pytest.raises(DesignError, match="differ in corners: ss"):
+        corner_table.change_table_md({"tt": {"gain": 66.0}, "ss": {"gain": 61.0}}, after, ["gain"])

@@ -11,7 +11,7 @@ from conftest import ROOT
 CASES = Path(__file__).parent / "cases"
 SIZES = ROOT / "design/sizes.toml"
 LOOP = {"a": 1000, "c1": 1.59155e-9, "c2": 2e-12, "ro": 100, "cs": 0.5e-12, "cx": 0.5e-12, "gflip": 2.5e-3,
-        "vtflip": 0.5, "gate_p": 2.5, "gate_n": 2.5}
+        "vtflip": 0.5, "gate_p": 2.5, "gate_n": 2.5, "gate_cmh": 2.4, "gate_cmap": 2.2, "gate_cman": 2.1}
 LBIG = 1e9
 
 
@@ -85,15 +85,14 @@ def test_swapped_probe_sense_reads_another_margin(tmp_path):
     assert "pm_deg" not in found or abs(found["pm_deg"][0] - pm_deg) > 5
 
 
-def test_each_flip_gate_takes_its_own_hold_voltage(tmp_path):
+def test_each_hold_gate_takes_its_own_hold_voltage(tmp_path):
     params = LOOP | {"gate_p": 2.5, "gate_n": 2.3}
     found = ngspice.values(model_run("loop_gain", "loop_gain_model", params, tmp_path))
-    assert found["gate_p_v"] == [pytest.approx(2.5, abs=1e-3)]
-    assert found["gate_n_v"] == [pytest.approx(2.3, abs=1e-3)]
-    assert found["gate_dc_p_v"] == [pytest.approx(2.5, abs=1e-3)]
-    assert found["gate_dc_n_v"] == [pytest.approx(2.3, abs=1e-3)]
-    # 1 MOhm inside the model: a gate held at the other side's voltage would draw 200 nA
-    assert abs(found["i_lgp_na"][0]) < 2 and abs(found["i_lgn_na"][0]) < 2
+    for name, level in (("p", 2.5), ("n", 2.3), ("cmh", 2.4), ("cmap", 2.2), ("cman", 2.1)):
+        assert found[f"gate_{name}_v"] == [pytest.approx(level, abs=1e-3)]
+        assert found[f"gate_dc_{name}_v"] == [pytest.approx(level, abs=1e-3)]
+        # 1 MOhm inside the model: a gate held at another gate's voltage would draw 100 nA or more
+        assert abs(found[f"i_lg{name}_na"][0]) < 2
 
 
 def drop_gate_bias(body):

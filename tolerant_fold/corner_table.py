@@ -34,13 +34,15 @@ def read_values(path):
     return found
 
 
+def corners(values):
+    """values without its statistics over samples ('tt, 3sigma of 40 samples'), which are not corners."""
+    return {where: figures for where, figures in values.items() if not STATISTIC.fullmatch(where)}
+
+
 def corner_table_md(values, rows, digits=2):
-    """Markdown: a line a corner, a column a row; every corner must have every row. A statistic over samples
-    ('tt, 3sigma of 40 samples') is not a corner and has no line."""
+    """Markdown: a line a corner, a column a row; every corner must have every row."""
     lines = ["| Corner | " + " | ".join(rows) + " |", "|---|" + "---|" * len(rows)]
-    for corner, figures in values.items():
-        if STATISTIC.fullmatch(corner):
-            continue
+    for corner, figures in corners(values).items():
         missing = [row for row in rows if row not in figures]
         if missing:
             raise DesignError(f"corner {corner} has no figure for {', '.join(missing)}")
@@ -50,6 +52,7 @@ def corner_table_md(values, rows, digits=2):
 
 def change_table_md(before, after, rows, digits=3):
     """Markdown: a line a corner, each row's figure before, after and after - before, then the largest change."""
+    before, after = corners(before), corners(after)
     if set(before) != set(after):
         raise DesignError(f"the runs differ in corners: {', '.join(sorted(set(before) ^ set(after)))}")
     head = [f"{row} {part}" for row in rows for part in ("before", "after", "change")]

@@ -1,6 +1,6 @@
 * loop_gain_model: a two-pole differential stage with flip-around feedback in place of sample_hold
 .subckt sample_hold vdd vss vinp vinn voutp voutn fbp fbn vcm vcmi ph1 ph1e ph2 rst trim0 trim1 trim2 xp xn cmfb
-+ gflipp gflipn ibias
++ gflipp gflipn gcmh gcmap gcman ibias
 * STAGE, XP INVERTING
 Ep1 ap 0 vol='-a/2*(v(xp) - v(xn))'
 Rp1 ap bp 1k
@@ -40,4 +40,12 @@ Egp gsp 0 vol='v(ph2) > 0.5*v(vdd) ? gate_p : 0'
 Rgp gsp gflipp 1meg
 Egn gsn 0 vol='v(ph2) > 0.5*v(vdd) ? gate_n : 0'
 Rgn gsn gflipn 1meg
+
+* SC_CMFB'S HOLD GATES, HIGH IN HOLD; no part of the loop
+Egh gsh 0 vol='v(ph2) > 0.5*v(vdd) ? gate_cmh : 0'
+Rgh gsh gcmh 1meg
+Egap gsap 0 vol='v(ph2) > 0.5*v(vdd) ? gate_cmap : 0'
+Rgap gsap gcmap 1meg
+Egan gsan 0 vol='v(ph2) > 0.5*v(vdd) ? gate_cman : 0'
+Rgan gsan gcman 1meg
 .ends sample_hold

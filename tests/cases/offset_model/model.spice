@@ -1,6 +1,6 @@
 * offset_model: a first-order hold with an injected output offset in place of sample_hold
 .subckt sample_hold vdd vss vinp vinn voutp voutn fbp fbn vcm vcmi ph1 ph1e ph2 rst trim0 trim1 trim2 xp xn cmfb
-+ gflipp gflipn ibias
++ gflipp gflipn gcmh gcmap gcman ibias
 Rbias ibias vss 10k
 * HOLD
 * od relaxes towards the input plus vos through tau_ns while ph2 is high and is shorted while ph1 is high

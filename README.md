@@ -60,7 +60,7 @@ All four Python libraries the plan names are served here; none is replaced.
                  block benches' frame timing), ngspice.py, kit.py
     signoff/     fc_ota.toml, switches.toml (the switches' and the CMFB's own rows, on their schematics),
                  sample_hold.toml (the block's rows, on its schematic until it is laid out), fc_ota_study.toml
-                 and sample_hold_study.toml (benches run one corner at a time), the locked *.limits.toml, pending
+                 (hold_tran, run one corner at a time), the locked *.limits.toml, pending
     tests/       test_*.py, cases/ (own inputs), faults/ (planted test bugs)
     docs/        sizing.md, gmid.md, layout.md, review.md, signoff.md, runs/ (spec/values.csv of named sign-off runs)
 
