@@ -338,36 +338,34 @@ reference, at 1.04 core-s per simulated ns of fc_ota alone. hold_tran's default 
 
 ## Run budget of sample_hold
 
-Core-minutes at 20 ps, trap and reltol 1e-4, from the cost of fc_ota's extracted transient above (1.039 core-s
-per ns, operating point and reading the deck included). The block adds switches, CMFB and bias to that netlist,
-so each transient line is a lower bound. Bench lengths follow the plan's bench table with its one-frame start-up
-from the operating point: a frame is 12.5 ns (11.1 + 0.1 + 1.2 + 0.1), a final frame 45.8 ns (1.2 + 0.2 + 4 x
-11.1). The AC runs (loop_gain, and noise's .noise) take the 5.3 core-s of one extracted ota_ac run in the Time
-section.
+Core-minutes of the block's sign-off once it is extracted, from the block's own timed transient (sample_hold on
+its schematic, Transient time, extracted): 2.58 core-s per simulated ns at a 50 ps step after a 30 core-s
+operating point, with fc_ota extracted and the switches and the CMFB still on their schematics, so each line is
+a lower bound. Bench lengths are those built (hold_step 419.9 ns, cm_step 98.7 ns, loop_gain's and offset's
+transients 36.2 ns each) and the plan's bench table for those not built yet (track_step 62.5 ns, noise 412.5
+ns). The AC runs take some 1 core-s each, the 154-point sweep of an extracted ota_ac run (Time section).
 
 | Item | Arithmetic | Core-min |
 |---|---|---|
-| search transients, 3 a bench, 4 benches, 21 corners | 252 runs x 37.5 ns (start-up, +FS, -FS) x 1.039 s/ns | 163.6 |
-| benches at 21 corners: hold_step, cm_step, track_step | 21 x (258.2 + 50 + 62.5) ns x 1.039 s/ns | 134.8 |
-| loop_gain at 21 corners (AC) | 21 x 5.3 s | 1.9 |
-| offset, 40 samples at 3 corners, each with its search | 120 x 3 runs x 50 ns (start-up, +FS, -FS, zero input) x 1.039 s/ns | 311.7 |
-| noise at 3 corners | 3 x (412.5 ns (start-up and 32 frames) x 1.039 s/ns + 5.3 s) | 21.7 |
+| hold_step at 21 corners | 21 x (30 s + 419.9 ns x 2.58 s/ns) | 389.7 |
+| cm_step at 21 corners | 21 x (30 s + 98.7 ns x 2.58 s/ns) | 99.6 |
+| track_step at 21 corners (not built) | 21 x (30 s + 62.5 ns x 2.58 s/ns) | 66.9 |
+| offset, 40 samples at 3 corners | 120 x (30 s + 36.2 ns x 2.58 s/ns) | 246.8 |
+| loop_gain at 21 corners | 21 x (30 s + 36.2 ns x 2.58 s/ns + 2 AC runs of 1 s) | 43.9 |
+| noise at 3 corners (not built) | 3 x (30 s + 412.5 ns x 2.58 s/ns + 5 s) | 55.0 |
 | DRC, LVS, extraction | fc_ota's 5.5 s, 0.1 s and 8.2 s of wall time (file times of the sign-off run of commit 518aa00) x 2.7 (40 000 / 14 600 um2), estimated | 0.6 |
 | faults: cmfb_sense_short (layout and LVS) | fc_ota's guard_ring_gap fault, 3 s of wall time, x 2.7 with LVS, estimated | 1 |
 | fc_ota's own sign-off | the Time section, `make bench-signoff` on 2 idle cores | 9.5 |
-| total | | 644.8 |
+| the switches' configuration | Switches and SC CMFB on their schematics, the run on c8e9d62 | 17.1 |
+| total | | 930.1 |
 | budget | 60 minutes on 2 cores | 120 |
-| CI today, fc_ota alone | `.ci/run` on a clean clone of 7f662db, `taskset -c 0,1`, 17 min 33 s of wall time | 22.7 |
 
-hold_step is 258.2 ns (start-up, 4 full-scale frames, 4 final frames, a zero-input frame), cm_step 50 ns (start-up
-and input CM 0.9, 1.0 and 0.8 V) and track_step 62.5 ns (start-up and four frames, each full-scale step after the
-opposite one). Counted this way, the hold_step run at the chosen code repeats its search, which DR13 forbids, so
-that line holds some 21 x 258.2 ns too many if the search's runs are made full length.
-
-The budget is missed more than five times over, and the offset's 360 transients are half of it. Before the
-block's benches are written, the cost per simulated ns must fall (the extracted netlist's node count, below) and
-the offset must be read inside the search's transients at its three corners, as the plan's budget assumes. The
-row `budget:sample_hold_signoff` of signoff/pending holds the figure.
+On the schematic the same benches cost 27 to 34 times less (sample_hold's loop gain and offset, Cost).
+The budget is missed almost eight times over; hold_step and the offset's 120 transients are two thirds of it.
+The plan's 120 core-minutes assume 0.4 core-s per ns. Before the block is laid out the cost per simulated ns
+must fall at its cause, the extracted netlist's node count (below) and the Newton iterations a time point in the
+settled holds, and hold_step's 420 ns (eight 44.4 ns finals) must be shortened where a figure allows it. The row
+`budget:sample_hold_signoff` of signoff/pending holds the figure.
 
 ## Fewer nodes
 
@@ -494,7 +492,8 @@ sample_hold is the whole flip-around block built from its cells: Cs (15.5 x 15.5
 plate on the x-node), seven boot_switch instances (input, top-plate, flip and output short), sc_cmfb and fc_ota,
 one inverter a clock for the boosters' complements, and a pfet mirror that gives sc_cmfb a copy of the master
 current. Until cgm_bias exists the master current comes in at port ibias (20 uA from the bench), and trim0 to trim2
-reach nothing. The test ports xp, xn, cmfb and the flip switches' gates gflipp, gflipn are left open in both benches.
+reach nothing. The test ports xp, xn, cmfb and the gates of the switches that are on in hold (gflipp, gflipn of the flip
+switches, gcmh, gcmap, gcman of sc_cmfb's) are left open in every transient bench.
 signoff/sample_hold.toml judges the specification's rows on the schematic (ROW/schematic) until the block is laid
 out, with the project's own row full_scale_check beside them.
 
@@ -573,3 +572,132 @@ run folders of the run above, the deck rendered with `step_ps=20`, one run a cor
 The settling error, the plan's test for a 50 ps step, moves by 0.002 mV at most; the held values move by up to
 0.08 mV, 3 % of the full-scale bar. The 50 ps core-seconds of ss_1v62_m40 and ss_1v62_85 come from the same
 comparison made on the earlier reading points (commit ca54e99), which cost the same.
+
+### Transient time, extracted (DR13)
+
+hold_step at ss_1v62_m40 with fc_ota's extracted netlist in the block, before bench lengths are fixed. The deck
+and header are those of `signoff sim signoff/sample_hold.toml hold_step --corner ss_1v62_m40 --schematic` on
+commit 0a9ad48; in a copy of its cells.spice the schematic fc_ota is replaced by the netlist of `signoff extract
+signoff/fc_ota.toml fc_ota` (13 585 lines: 493 devices, 12 693 resistors), and the switches and sc_cmfb stay on
+their schematics. `signoff sim` itself simulates a schematic parent on its cells' schematics, so the substitution
+is made by hand. Plain `ngspice -b` with signoff's start-up file (one thread, ngbehavior=hsa), trap, reltol 1e-4,
+abstol 1e-10, ngspice's default sparse solver, a 50 ps maximum step, on a machine with up to five other runs:
+
+| Netlist | Simulated | Core-s | Core-s per ns |
+|---|---|---|---|
+| every cell on its schematic | 420 ns | 33.2 | 0.079 |
+| fc_ota extracted | 420 ns | 1129.6 | 2.69 |
+| fc_ota extracted, the same deck cut at 13 ns | 13 ns | 65.4 | |
+| fc_ota extracted, cut at 35 ns | 35 ns | 136.7 | |
+
+The operating point takes some 30 core-s of the extracted runs, and past the first 35 ns each ns costs 2.58
+core-s ((1129.6 - 136.7) / 385). The 35 ns run took 985 time points and 3041 Newton iterations; the time an
+iteration grew from some 23 ms to 43 ms along it. With `.option klu` the operating point failed gmin stepping
+and fell to source stepping, and the run was stopped unfinished after 45 core-minutes, against the sparse run's 18.8.
+
+The extracted run's figures, not a sign-off: settle_err_mv 0.096 (0.034 on the schematic), full_scale_err_mv 2.92
+(1.48), idd_ma 1.093 (1.221). The zero-input output reads 2.19 mV where the schematic reads -0.0003 mV: a
+systematic offset of the extracted fc_ota, which full_scale_err_mv carries with the sign of each step (-1.25 mV at
++0.6 V, +2.92 mV at -0.6 V, input CM 1.0 V), and which the offset row will carry once the block is extracted.
+
+Against the plan's 0.4 core-s per ns this is 6.5 times over, and the budget table (Run budget of sample_hold)
+is rebuilt on it.
+
+## sample_hold's loop gain and offset
+
+Two more benches of signoff/sample_hold.toml judge the rows ota_dc_gain, phase_margin and offset_3sigma on the
+block's schematic (ROW/schematic) until it is laid out.
+
+| Bench | Run | Prints |
+|---|---|---|
+| loop_gain | a 36.2 ns transient (the set-up frame and one zero-input frame at input CM 0.9 V) that reads the hold's gate voltages; then, with ph2 static high, an operating point and two AC runs, 100 Hz to 5 GHz | ota_gain_db, pm_deg, ugf_mhz; the gate voltages read; the operating point's output CM and DM, each inductor's current and each gate's voltage |
+| offset | a set-up frame and one zero-input frame (36.2 ns), both at zero input, input CM 0.9 V; the signed vout_d at the end of the hold | vos_mv |
+
+loop_gain cuts the loop at the flip switches' outer ends: Tian probes in antiphase (Vtp from voutp to fbp, Vtn
+from voutn to fbn, and current probes into voutp and voutn) give T for pm_deg and ugf_mhz, and A =
+(v(outp) - v(outn)) / (v(xp) - v(xn)) at 1 kHz gives ota_gain_db. xp and xn take vcmi through 1 GH inductors from a
+DC-only differential loop, and cmfb its level through a 1 GH inductor from a DC-only CM loop. No operating point
+holds a boosted gate above vdd, so every switch that is on in hold has its gate as a test port (gflipp, gflipn of
+the flip switches; gcmh, gcmap, gcman of sc_cmfb's hold switches), biased through a 1 GH inductor at the voltage
+that the bench's own transient reads at the end of the zero-input hold. During that transient every inductor hangs
+from 1 TOhm, so that none carries a current into it; then `alter` sets the resistors to 1 mOhm and the gate
+sources to the voltages read. tests/test_loop_gain.py runs the rendered bench around a two-pole model
+(tests/cases/loop_gain_model): gain, unity-gain frequency and margin within 0.05 dB, 1 % and 0.5 deg of the loop by
+hand (60.00 dB, 43.8 MHz, 58.56 deg); with the probes' sense swapped it reads no margin within 5 deg of that; each
+gate takes its own level; with the gate bias dropped the loop opens; a transient that ends before the read fails.
+The offset bench is tested on a first-order model with +-4 mV injected (within 2 %) and with a read past the run's
+end (fails).
+
+The run: `signoff run signoff/sample_hold.toml -j 4` on the tree of commit 7e83381, 2026-12-25, after `make all`,
+with one other ngspice run on the machine: 594 s for the spec check and 39.5 core-minutes in all
+(docs/runs/sample_hold_7e83381.csv). Verdict: **SIGNOFF OPEN**. ota_dc_gain, phase_margin and offset_3sigma are met
+on the schematic at every corner and wait for the layout; the rows of hold_step and cm_step read as before.
+ota_dc_gain and phase_margin come from `tolerant-fold table sample_hold --rows ota_dc_gain phase_margin`, the other
+columns from each corner's run.log of the same run; the last column is the run on the tree of commit 0a9ad48, whose
+loop_gain biased the flip gates alone (docs/runs/sample_hold_0a9ad48.csv).
+
+| Corner | ota_dc_gain (dB) | phase_margin (deg) | ugf_mhz | gflipp, gflipn (V) | gcmh (V) | gcmap, gcman (V) | output CM at the read (V) | largest inductor current (nA) | phase_margin, flip gates alone (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 67.66 | 70.67 | 166.7 | 2.498 | 2.371 | 2.390 | 0.876 | 0.025 | 72.85 |
+| tt_1v62_m40 | 67.02 | 69.19 | 184.6 | 2.352 | 2.233 | 2.267 | 0.896 | 0.005 | 65.59 |
+| tt_1v62_85 | 65.59 | 71.35 | 150.4 | 2.329 | 2.220 | 2.236 | 0.876 | 1.479 | 69.74 |
+| tt_1v98_m40 | 68.53 | 70.03 | 186.9 | 2.669 | 2.524 | 2.545 | 0.877 | 0.005 | 72.37 |
+| tt_1v98_85 | 67.62 | 71.85 | 152.2 | 2.650 | 2.512 | 2.522 | 0.866 | 1.356 | 72.46 |
+| ss_1v62_m40 | 67.02 | 68.56 | 186.9 | 2.363 | 2.264 | 2.296 | 0.897 | 0.006 | 64.13 |
+| ss_1v62_85 | 65.58 | 70.79 | 152.0 | 2.340 | 2.251 | 2.264 | 0.877 | 0.197 | 67.38 |
+| ss_1v98_m40 | 68.38 | 69.43 | 189.2 | 2.680 | 2.563 | 2.577 | 0.875 | 0.006 | 67.86 |
+| ss_1v98_85 | 67.57 | 71.30 | 153.7 | 2.663 | 2.551 | 2.555 | 0.865 | 0.185 | 72.29 |
+| ff_1v62_m40 | 67.04 | 70.14 | 181.2 | 2.335 | 2.196 | 2.231 | 0.892 | 0.005 | 67.21 |
+| ff_1v62_85 | 65.58 | 72.15 | 147.9 | 2.314 | 2.183 | 2.202 | 0.874 | 9.501 | 72.38 |
+| ff_1v98_m40 | 68.55 | 70.92 | 183.4 | 2.651 | 2.479 | 2.508 | 0.877 | 0.005 | 71.85 |
+| ff_1v98_85 | 67.53 | 72.61 | 149.7 | 2.631 | 2.468 | 2.482 | 0.864 | 8.546 | 73.02 |
+| sf_1v62_m40 | 66.63 | 68.38 | 189.1 | 2.366 | 2.260 | 2.301 | 0.903 | 0.005 | 64.19 |
+| sf_1v62_85 | 65.35 | 70.65 | 154.3 | 2.343 | 2.248 | 2.269 | 0.882 | 0.310 | 70.14 |
+| sf_1v98_m40 | 68.23 | 69.30 | 191.7 | 2.683 | 2.560 | 2.584 | 0.881 | 0.005 | 71.76 |
+| sf_1v98_85 | 67.41 | 71.14 | 156.3 | 2.664 | 2.548 | 2.561 | 0.869 | 0.283 | 71.79 |
+| fs_1v62_m40 | 67.35 | 70.17 | 178.6 | 2.323 | 2.201 | 2.218 | 0.875 | 0.006 | 67.11 |
+| fs_1v62_85 | 65.79 | 72.23 | 145.4 | 2.307 | 2.187 | 2.195 | 0.866 | 5.618 | 70.12 |
+| fs_1v98_m40 | 68.82 | 70.95 | 180.6 | 2.639 | 2.483 | 2.492 | 0.863 | 0.006 | 72.79 |
+| fs_1v98_85 | 67.78 | 72.72 | 147.0 | 2.618 | 2.471 | 2.467 | 0.849 | 5.116 | 73.29 |
+
+gflipp and gflipn agree within 0.1 mV at every corner, and so do gcmap and gcman.
+
+- The bench's first version biased the flip gates alone. sc_cmfb's hold switches then sat where leakage put their
+  gates, 1.41 V at ss_1v62_m40 and 1.79 V at tt against 2.26 to 2.56 V in the clocked hold, so C2 (six units a
+  side) hung from the outputs through a switch partly off: at ss_1v62_m40 it read 216.4 MHz and 64.13 deg against
+  186.9 MHz and 68.56 deg now, and with sc_cmfb taken out of a copy of the tt deck it read fc_ota's own 195.5 MHz
+  and 66.6 deg. ota_dc_gain moved by 0.003 dB at most.
+- ota_gain_db against fc_ota's own ota_ac on the schematic (`signoff sim signoff/fc_ota.toml ota_ac --schematic` on
+  the tree of commit 0a9ad48, fc_ota unchanged since): 67.657 against 67.658 dB at tt, within 0.001 dB at the -40
+  C corners, and 0.22 dB below it at ff_1v98_85 (67.534 against 67.758), the largest difference. The sizing's hand
+  gain at tt is 65.9 dB (fc_ota sizing (gm/ID)).
+- The gates are read where the output CM is still 0.849 to 0.903 V (the first hold after the set-up frame, DR24),
+  while the operating point holds it at 0.900 V. gcmap, gcman and the flip gates are boosted from the outputs, so
+  they may lie up to some 50 mV below the levels of a settled hold.
+- The gate inductors carry the boosted gates' leakage: at most 0.006 nA at -40 C, 1.5 nA at tt_1v62_85 and 9.5 nA at
+  ff_1v62_85. In the clocked hold each booster's capacitor (16 x 16 um of MIM) supplies it: 9.5 nA over an 11.1 ns
+  hold is some 0.2 mV on 0.5 pF.
+- The phase margin is 68.4 deg at least against the 60 deg row; the plan's aim for fc_ota alone was 68 deg.
+
+The offset, 40 fixed-seed samples at each of the specification's three corners, the figures of each sample's
+run.log (signoff prints the mean and 3 sigma):
+
+| Corner | Samples | Mean (mV) | Sigma (mV) | Least (mV) | Greatest (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 40 | -0.069 | 1.460 | -3.200 | 3.167 | -4.450 | 4.312 |
+| ss_1v62_m40 | 40 | -0.071 | 1.394 | -3.013 | 3.152 | -4.254 | 4.111 |
+| ff_1v98_85 | 40 | -0.081 | 1.557 | -3.503 | 3.341 | -4.751 | 4.589 |
+
+The worst, -4.75 mV at ff_1v98_85, is half the 9.4 mV row. By hand (fc_ota sizing, Offset budget) the input pair,
+M3/M4 and M9/M10 give 0.932 mV at the input, 1.71 mV of output sigma at beta 0.545, before the switches' share; the
+samples' sigma is 1.39 to 1.56 mV with the switches in. The set-up frame's input is zero too, so the read frame
+holds no full-scale history; on four samples (ss_1v62_m40 and tt, two seeds each) a third frame moved vos_mv by
+0.012 mV at most. The extracted fc_ota alone puts some 2.2 mV of systematic offset at the output (Transient time,
+extracted), which this schematic run does not hold.
+
+### Cost
+
+Core-seconds of one run at ss_1v62_m40, plain `ngspice -b` on copies of the run folders of the run above with
+signoff's start-up file, one other run on the machine: loop_gain 4.6, one offset sample 4.2. The whole run's
+39.5 core-minutes, from each run folder's file times (four runs at a time, so each is some 1.4 to 1.5 times a run
+alone): hold_step 19.0, cm_step 5.9, loop_gain 2.4 and offset 12.0 core-minutes.
