@@ -6,6 +6,10 @@
 PYTHON ?= python3
 TF = $(PYTHON) -m tolerant_fold
 SIGNOFF ?= signoff
+SETUP = build/.setup
+
+# a target whose recipe fails is deleted, so that no half-built output looks current
+.DELETE_ON_ERROR:
 
 # the lookup reads the tables and does not write them, so a change to it re-sizes without a rebuild
 LOOKUP_SRC = tolerant_fold/gmid/lookup.py
@@ -13,18 +17,25 @@ SIZING_SRC = $(wildcard tolerant_fold/sizing/*.py) $(LOOKUP_SRC)
 LAYOUT_SRC = $(wildcard tolerant_fold/layout/*.py)
 GMID_SRC = $(filter-out $(LOOKUP_SRC),$(wildcard tolerant_fold/gmid/*.py)) $(wildcard templates/gmid/*.sp.j2)
 
-.PHONY: all tables size prove netlist benches layout check table test pytest signoff pending lock clean bench-signoff step-study
+.PHONY: all setup tables size prove netlist benches layout check table test pytest signoff pending lock clean bench-signoff step-study
 
-all: tables netlist benches layout
+all: setup tables netlist benches layout
+
+# the project and the Python packages it imports (pyproject.toml), into the Python that runs it; once a clone
+setup: $(SETUP)
+$(SETUP): pyproject.toml
+	$(PYTHON) -m pip install -q -e '.[test]'
+	mkdir -p build && touch $@
 
 # gm/ID tables of nfet_01v8 and pfet_01v8 (5 processes, 3 temperatures) and the Vth mismatch coefficients
 tables: build/gmid/mismatch.toml
-build/gmid/mismatch.toml: $(GMID_SRC)
+build/gmid/mismatch.toml: $(GMID_SRC) | $(SETUP)
 	$(TF) tables
 
 size: design/sizes.toml
-design/sizes.toml docs/sizing.md &: design/targets.toml $(SIZING_SRC) build/gmid/mismatch.toml signoff/fc_ota.limits.toml
+design/sizes.toml docs/sizing.md &: design/targets.toml $(SIZING_SRC) build/gmid/mismatch.toml signoff/fc_ota.limits.toml | $(SETUP)
 	$(TF) size
+	touch design/sizes.toml docs/sizing.md
 
 # the sized OTA's operating point at tt, ss, ff against the sizing's predictions (15 %); writes its section
 # of docs/sizing.md and checks that every figure off stands in signoff/pending
@@ -32,15 +43,16 @@ prove: build/netlist/fc_ota.spice
 	$(TF) prove
 
 netlist: build/netlist/fc_ota.spice
-build/netlist/fc_ota.spice: design/sizes.toml $(wildcard templates/cells/*.j2) tolerant_fold/netlist.py
+build/netlist/fc_ota.spice: design/sizes.toml $(wildcard templates/cells/*.j2) tolerant_fold/netlist.py tolerant_fold/sizes.py | $(SETUP)
 	$(TF) netlist
 
 benches: build/benches/ota_ac.sp
-build/benches/ota_ac.sp: design/sizes.toml $(wildcard templates/benches/*.j2) tolerant_fold/benches.py tolerant_fold/frames.py
+build/benches/ota_ac.sp: design/sizes.toml $(wildcard templates/benches/*.j2) tolerant_fold/benches.py tolerant_fold/frames.py \
+                         tolerant_fold/netlist.py tolerant_fold/sizes.py | $(SETUP)
 	$(TF) benches
 
 layout: build/gds/fc_ota.gds
-build/gds/fc_ota.gds: build/netlist/fc_ota.spice design/targets.toml $(LAYOUT_SRC)
+build/gds/fc_ota.gds: build/netlist/fc_ota.spice design/targets.toml $(LAYOUT_SRC) | $(SETUP)
 	$(TF) layout
 
 # own layout checks: the guard ring around the input pair, read from the GDS
@@ -51,7 +63,7 @@ check: build/gds/fc_ota.gds
 table:
 	$(TF) table fc_ota --rows ota_dc_gain phase_margin full_scale_error full_scale_gain
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q
 
 signoff: all

@@ -81,7 +81,7 @@ def test_bad_length_choices_stop_naming_file_and_key(tmp_path):
 
 
 def test_committed_sizes_keep_dr1_ratios_and_finger_bin():
-    from tolerant_fold.sizing.write import read_sizes
+    from tolerant_fold.sizes import read_sizes
     sizes = read_sizes(ROOT / "design/sizes.toml")
     ota, devices = sizes["ota"], sizes["device"]
     ib = ota["ibias_a"]

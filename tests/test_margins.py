@@ -4,9 +4,9 @@ import re
 
 import pytest
 
-from tolerant_fold import DesignError, benches, netlist, ngspice, proof
+from tolerant_fold import DesignError, benches, netlist, ngspice
 from tolerant_fold.sizing import gmid_size, margins
-from tolerant_fold.sizing.write import read_sizes
+from tolerant_fold.sizes import read_sizes
 from conftest import ROOT
 
 Margin = margins.Margin
@@ -98,7 +98,7 @@ def test_planned_margins_match_an_ngspice_op_at_full_scale(tmp_path):
     deck, count = re.subn(r"^\.param vin_cm=0\.8 vin_d=0$", ".param vin_cm=0.8 vin_d=0.6", deck, flags=re.M)
     assert count == 1
     op_bench = tmp_path / "swing_op.sp"
-    op_bench.write_text(proof.op_deck(deck, {"M6": "pfet", "M7": "nfet"}, ("vds", "vdsat")))
+    op_bench.write_text(benches.op_deck(deck, {"M6": "pfet", "M7": "nfet"}, ("vds", "vdsat")))
     process, temp_c, params = SS_1V62_85
     values = ngspice.simulate(op_bench, [cell], process, temp_c, params, tmp_path / "op")
     simulated = {name: abs(values[f"vds_{name}"][-1]) - abs(values[f"vdsat_{name}"][-1]) for name in ("m6", "m7")}

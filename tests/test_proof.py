@@ -5,7 +5,7 @@ import csv
 
 import pytest
 
-from tolerant_fold import DesignError, cli, proof
+from tolerant_fold import DesignError, benches, cli, proof
 from conftest import ROOT
 
 CASES = ROOT / "tests/cases/proof"
@@ -27,7 +27,7 @@ def row(device, error_pct, corner="tt", quantity="gm"):
     return proof.Row(device, corner, quantity, 1.0, 1.0 + error_pct / 100, error_pct, abs(error_pct) <= 15)
 
 
-# ---- the bar ---------------------------------------------------------------------------------------------------
+# THE BAR
 
 @pytest.mark.parametrize("factor, ok", [(1.151, False), (0.849, False), (1.149, True), (0.851, True),
                                         (1.15, True), (0.85, True)],
@@ -46,7 +46,7 @@ def test_relative_error_by_hand():
     assert proof.relative_error(0.8e-3, 1e-3) == pytest.approx(-0.2)
 
 
-# ---- the worst figure ------------------------------------------------------------------------------------------
+# THE WORST FIGURE
 
 @pytest.mark.parametrize("errors", [(+10.0, -18.0), (-18.0, +10.0)])
 def test_worst_of_two_in_either_order(errors):
@@ -73,11 +73,11 @@ def test_worst_leaves_out_rows_without_prediction():
     assert proof.worst_row(rows)[:3] == ("M1", "tt", "gm")
 
 
-# ---- predict tables --------------------------------------------------------------------------------------------
+# PREDICT TABLES
 
 def test_fixture_reads_with_every_device():
     found = proof.read_predictions(SIZES)
-    assert sorted(found, key=proof.device_order) == [f"M{k}" for k in range(11)] + [f"MB{k}" for k in range(9)]
+    assert sorted(found, key=benches.device_order) == [f"M{k}" for k in range(11)] + [f"MB{k}" for k in range(9)]
     assert found["MB6"]["corners"] == {} and "could not predict" in found["MB6"]["note"]
     assert all(set(found["M3"]["corners"][c]) == {"id", "gm", "gds"} for c in proof.CORNERS)
 
@@ -116,10 +116,10 @@ def test_device_without_prediction_is_a_failing_row():
     assert proof.figures_off(rows) == rows and proof.worst_row(rows) is None
 
 
-# ---- simulation deck and parsing -------------------------------------------------------------------------------
+# SIMULATION DECK AND PARSING
 
 def test_op_deck_reads_every_device_by_kind():
-    deck = proof.op_deck("* b\nR1 a 0 1\n.control\nac dec 1 1 2\n.endc\n", {"M3": "pfet", "MB0": "nfet"})
+    deck = benches.op_deck("* b\nR1 a 0 1\n.control\nac dec 1 1 2\n.endc\n", {"M3": "pfet", "MB0": "nfet"})
     assert "let gds_m3 = @m.xdut.xm3.msky130_fd_pr__pfet_01v8[gds]" in deck
     assert "let id_mb0 = @m.xdut.xmb0.msky130_fd_pr__nfet_01v8[id]" in deck
     assert "ac dec" not in deck and "\nop\n" in deck
@@ -130,7 +130,7 @@ def test_quantity_not_printed_stops():
         proof.simulated_point({"id_m3": [-3e-4], "gm_m3": [3e-3]}, ["M3"], "tt")
 
 
-# ---- signoff/pending -------------------------------------------------------------------------------------------
+# SIGNOFF/PENDING
 
 def pending_file(tmp_path, *lines):
     path = tmp_path / "pending"
@@ -165,7 +165,7 @@ def test_garbled_pending_row_stops(tmp_path, line):
         pending_file(tmp_path, line)
 
 
-# ---- the note's section ----------------------------------------------------------------------------------------
+# THE NOTE'S SECTION
 
 BEFORE = "# fc_ota sizing\n\n## Devices\n\n| a | b |\n"
 AFTER = "\n## Later\n\ntext after\n"
@@ -194,16 +194,16 @@ def test_section_names_run_bar_worst_and_figures_off():
     rows = [row("M3", 18.2, "ff", "gds"), row("M1", 2.0, "ff"), row("M1", -0.01, "ff", "id"),
             row("M1", 0.0, "ff", "gds"), row("M3", 1.0, "ff", "id"), row("M3", 1.0, "ff", "gm")]
     stamp = {"command": "tolerant-fold prove", "date": "2025-01-01 00:00 UTC",
-             "simulator": "ngspice-45 : Circuit level simulation program", "host": "bench", "kit": "sky130A"}
+             "simulator": "ngspice-45 : Circuit level simulation program", "host": "rig7", "kit": "sky130A"}
     text = proof.section_md(rows, stamp, SIZES)
     assert text.startswith("## Operating-point proof\n")
-    assert "`tolerant-fold prove` on 2025-01-01 00:00 UTC with ngspice-45" in text and "host bench" in text
+    assert "`tolerant-fold prove` with ngspice-45" in text and "2025-01-01" not in text and "rig7" not in text
     assert "| M1 | 0.0 / +2.0 / 0.0 |" in text and "| M3 | +1.0 / +1.0 / **+18.2** |" in text
     assert "Worst figure: M3 gds at ff, +18.2 %" in text
     assert "5 of 6 figures within 15 %" in text and "- M3 gds ff: +18.2 %" in text
 
 
-# ---- one run on the fixture ------------------------------------------------------------------------------------
+# ONE RUN ON THE FIXTURE
 
 def test_prove_on_fixture(tmp_path, capsys):
     """tests/cases/proof/sizes.toml predicts the simulation itself but for the planted figures (README.md)."""

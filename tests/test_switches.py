@@ -8,7 +8,7 @@ import pytest
 from tolerant_fold import DesignError, ROOT, benches, kit, netlist, ngspice
 from tolerant_fold.sizing import switches
 from tolerant_fold.sizing.gmid_size import Tables
-from tolerant_fold.sizing.write import read_sizes
+from tolerant_fold.sizes import read_sizes
 
 CASES = Path(__file__).parent / "cases/switch_model"
 SIZES = ROOT / "design/sizes.toml"

@@ -2,7 +2,19 @@
 
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+
+def tree_root(start):
+    """The nearest folder at or above start whose pyproject.toml is tolerant-fold's, or None."""
+    for folder in (start, *start.parents):
+        project = folder / "pyproject.toml"
+        if project.is_file() and 'name = "tolerant-fold"' in project.read_text(errors="replace"):
+            return folder
+    return None
+
+
+# Default paths follow the working tree the command runs in, not the clone an editable install points at.
+PACKAGE_ROOT = Path(__file__).resolve().parent.parent
+ROOT = tree_root(Path.cwd().resolve()) or PACKAGE_ROOT
 
 
 class DesignError(Exception):

@@ -128,6 +128,10 @@ def chosen_step(rows, bar_mv=0.1):
 
 
 def step_study(steps, method, out, sizes_path, run_dir=SIGNOFF_RUN, jobs=2, startup_ns=None, **settings):
+    for name in ("run.sp", "cells.spice"):
+        if not (Path(run_dir) / name).is_file():
+            raise DesignError(f"{run_dir}: no {name} (run `signoff sim signoff/fc_ota_study.toml hold_tran "
+                              f"--corner {CORNER}` first, or give --run-dir)")
     tag = "" if startup_ns is None else f"_start{startup_ns:g}"
     tag += "".join(f"_{name}{value:g}" for name, value in sorted(settings.items()))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -137,7 +141,16 @@ def step_study(steps, method, out, sizes_path, run_dir=SIGNOFF_RUN, jobs=2, star
 
 
 # SIGN-OFF BENCHMARK
+def program(name):
+    """The path of a program given by name or path; one that can't be run stops."""
+    found = shutil.which(name)
+    if not found:
+        raise DesignError(f"{name}: no such program (not on PATH, or not an executable file)")
+    return found
+
+
 def signoff_benchmark(config, study_config, signoff="signoff", corner=CORNER):
+    signoff = program(signoff)
     before, start = children_core_s(), time.monotonic()
     done = subprocess.run([signoff, "run", config], cwd=ROOT)
     wall_s, core_s = time.monotonic() - start, children_core_s() - before

@@ -1,19 +1,19 @@
 """Benches: templates/benches/BENCH.sp.j2 with design/sizes.toml, rendered to build/benches/BENCH.sp."""
 
+import re
 from pathlib import Path
 
 import jinja2
 
 from . import DesignError, ROOT, frames, netlist
 from .files import write_atomic
-from .sizing.write import read_sizes
+from .sizes import named, read_sizes
 
 TRANSISTORS = tuple(netlist.MODELS.values())
 
 
 def environment(template_dir=None):
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(template_dir or ROOT / "templates/benches"),
-                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    env = netlist.environment(template_dir or ROOT / "templates/benches")
     env.globals |= {"frames": frames, "schedule": frames.schedule}
     return env
 
@@ -50,11 +50,12 @@ def stress_terms(cell_text, cell, instance, outer):
 
 def render(bench, sizes_path, **settings):
     """settings (step_ps, method, reltol, cold, startup_track_ns) override a template's defaults, for studies."""
-    sizes = read_sizes(sizes_path)
+    sizes = named(read_sizes(sizes_path))
+    shown = f"templates/benches/{bench}.sp.j2"
     try:
         template = environment().get_template(f"{bench}.sp.j2")
     except jinja2.TemplateNotFound:
-        raise DesignError(f"no template templates/benches/{bench}.sp.j2") from None
+        raise DesignError(f"no template {shown}") from None
     cells = {}
 
     def stress(cell, instance, outer):
@@ -62,14 +63,57 @@ def render(bench, sizes_path, **settings):
             cells[cell] = netlist.render(cell, sizes_path)
         return stress_terms(cells[cell], cell, instance, outer.split())
 
-    return template.render(ota=sizes["ota"], sizes=sizes, stress=stress, **settings)
+    return netlist.fill(template, shown, sizes_path, ota=sizes["ota"], sizes=sizes, stress=stress, **settings)
 
 
 def write(bench, sizes_path, out_dir):
-    path = Path(out_dir) / f"{bench}.sp"
-    write_atomic(path, render(bench, sizes_path))
-    return path
+    return write_all([bench], sizes_path, out_dir)[0]
+
+
+def write_all(benches, sizes_path, out_dir):
+    """Every bench rendered before any file is written: a stop leaves the decks as they were."""
+    texts = {bench: render(bench, sizes_path) for bench in benches}
+    paths = [Path(out_dir) / f"{bench}.sp" for bench in texts]
+    for path, text in zip(paths, texts.values()):
+        write_atomic(path, text)
+    return paths
 
 
 def names():
     return sorted(path.name.removesuffix(".sp.j2") for path in (ROOT / "templates/benches").glob("*.sp.j2"))
+
+
+# OPERATING-POINT DECKS
+
+def device_order(name):
+    """Sort key: M0..M10, then MB0..MB6 (letters, then the number), then any other name."""
+    match = re.fullmatch(r"([A-Za-z]+)(\d+)", name)
+    return (match[1].upper(), int(match[2]), "") if match else ("~", 0, name)
+
+
+def vector(quantity, device):
+    """The name a device's quantity is printed under: gm_m3, gds_mb4."""
+    return f"{quantity}_{device.lower()}"
+
+
+def op_control(kinds, quantities=("id", "gm", "gds")):
+    """ngspice control lines: an operating point, then each device's quantities printed as name = value.
+
+    kinds: {device: "nfet" | "pfet"}. The cell's instance XNAME is flattened by ngspice to
+    m.xdut.xNAME.msky130_fd_pr__KIND_01v8 (lower case)."""
+    lines = ["op"]
+    for device in sorted(kinds, key=device_order):
+        instance = f"@m.xdut.x{device.lower()}.m{netlist.MODELS[kinds[device]]}"
+        for quantity in quantities:
+            lines.append(f"let {vector(quantity, device)} = {instance}[{quantity}]")
+        lines.append("print " + " ".join(vector(quantity, device) for quantity in quantities))
+    return ".control\n" + "\n".join(lines) + "\n.endc\n"
+
+
+def op_deck(bench_text, kinds, quantities=("id", "gm", "gds")):
+    """The bench with its one .control ... .endc block replaced by op_control(kinds, quantities)."""
+    text, count = re.subn(r"^\.control\n.*?^\.endc\n", lambda _: op_control(kinds, quantities), bench_text,
+                          flags=re.S | re.M)
+    if count != 1:
+        raise DesignError("the bench has no single .control ... .endc block to replace")
+    return text

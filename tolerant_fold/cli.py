@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import DesignError, ROOT, kit
+from . import DesignError, ROOT, kit, tree_root
 
 CELLS = ["fc_ota"]                            # laid out
 SCHEMATICS = ["fc_ota", "boot_switch", "sc_cmfb", "sample_hold"]
@@ -30,14 +30,14 @@ def cmd_size(args):
 def cmd_netlist(args):
     from . import netlist
     kit.kit_dir(args.kit)
-    for cell in args.cells or SCHEMATICS:
-        print(f"netlist: {netlist.write(cell, args.sizes, args.out / 'netlist')}")
+    for path in netlist.write_all(args.cells or SCHEMATICS, args.sizes, args.out / "netlist"):
+        print(f"netlist: {path}")
 
 
 def cmd_benches(args):
     from . import benches
-    for bench in args.benches or benches.names():
-        print(f"benches: {benches.write(bench, args.sizes, args.out / 'benches')}")
+    for path in benches.write_all(args.benches or benches.names(), args.sizes, args.out / "benches"):
+        print(f"benches: {path}")
 
 
 def cmd_layout(args):
@@ -58,19 +58,35 @@ def cmd_check(args):
 
 
 def cmd_tables(args):
+    import signal
     from .gmid import grid, sweep
-    kit.kit_dir(args.kit)
-    chosen = grid.read(args.grid) if args.grid else grid.DEFAULT
-    out = args.out / "gmid"
-    results, workers = sweep.build(out, chosen, args.devices, args.processes, args.temps, args.kit, args.jobs,
-                                   with_mismatch=not args.no_mismatch)
-    for name in sorted(results):
-        print(f"tables: {results[name]}")
-    print(f"tables: {len(results)} files in {out} from {workers} parallel ngspice runs")
-    if args.figures:
-        from .gmid import figures
-        for path in figures.write(out, args.figures):
-            print(f"tables: {path}")
+
+    # the first Ctrl-C stops the pool; later ones are ignored, so that they cannot break off its clean-up
+    def interrupted(*_):
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+        raise KeyboardInterrupt
+
+    previous = signal.signal(signal.SIGINT, interrupted)
+    try:
+        kit.kit_dir(args.kit)
+        chosen = grid.read(args.grid) if args.grid else grid.DEFAULT
+        out = args.out / "gmid"
+        results, workers = sweep.build(out, chosen, args.devices, args.processes, args.temps, args.kit, args.jobs,
+                                       with_mismatch=not args.no_mismatch)
+        for name in sorted(results):
+            print(f"tables: {results[name]}")
+        print(f"tables: {len(results)} files in {out} from {workers} parallel ngspice runs")
+        if args.figures:
+            from .gmid import figures
+            for path in figures.write(out, args.figures):
+                print(f"tables: {path}")
+    except KeyboardInterrupt:
+        print("tolerant-fold tables: interrupted: every ngspice run ended, no table or mismatch.toml half written",
+              file=sys.stderr)
+        return 130
+    finally:
+        if signal.getsignal(signal.SIGINT) is interrupted:
+            signal.signal(signal.SIGINT, previous)
 
 
 def cmd_prove(args):
@@ -85,16 +101,22 @@ def cmd_prove(args):
     else:
         print("prove: worst: none, no device has a prediction")
     print(f"prove: {sum(row.ok for row in rows)} of {len(rows)} figures within {100 * proof.BAR:g} %")
-    print(f"prove: {args.out / 'gmid/proof.csv'} and {args.doc} written")
+    print(f"prove: {args.out / 'gmid/proof.csv'} written, {args.doc} up to date")
     return 1 if problems else 0
 
 
 def cmd_table(args):
     from . import corner_table
-    values = corner_table.read_values(args.values or Path("build/signoff") / args.config / "spec/values.csv")
+    config = Path("signoff") / f"{args.config}.toml"
+    corners = corner_table.config_corners(ROOT / config, ROOT)
+    path = args.values or ROOT / "build/signoff" / args.config / "spec/values.csv"
+    values = corner_table.read_values(path)
+    corner_table.check_corners(values, corners, path, config)
     rows = args.rows or list(next(iter(values.values())))
     if args.against:
-        print(corner_table.change_table_md(corner_table.read_values(args.against), values, rows), end="")
+        before = corner_table.read_values(args.against)
+        corner_table.check_corners(before, corners, args.against, config)
+        print(corner_table.change_table_md(before, values, rows), end="")
     else:
         print(corner_table.corner_table_md(values, rows), end="")
 
@@ -137,41 +159,51 @@ def parser():
     top.add_argument("--kit", default=None, help="kit under $PDK_ROOT (default: sky130A)")
     top.add_argument("--out", type=Path, default=ROOT / "build", help="build folder (default: build/)")
     top.add_argument("--sizes", type=Path, default=ROOT / "design/sizes.toml")
+
+    # the same options after the verb; given there, they override those before it
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--kit", default=argparse.SUPPRESS, help="kit under $PDK_ROOT (default: sky130A)")
+    common.add_argument("--out", type=Path, default=argparse.SUPPRESS, help="build folder (default: build/)")
+    common.add_argument("--sizes", type=Path, default=argparse.SUPPRESS, help="default: design/sizes.toml")
     verbs = top.add_subparsers(dest="verb", required=True)
-    size = verbs.add_parser("size", help="design/targets.toml to design/sizes.toml and docs/sizing.md")
+
+    def add_verb(name, **settings):
+        return verbs.add_parser(name, parents=[common], **settings)
+
+    size = add_verb("size", help="design/targets.toml to design/sizes.toml and docs/sizing.md")
     size.add_argument("--targets", type=Path, default=ROOT / "design/targets.toml")
     size.add_argument("--doc", type=Path, default=ROOT / "docs/sizing.md")
     size.add_argument("--tables", type=Path, default=None, help="gm/ID tables (default: OUT/gmid)")
     size.set_defaults(run=cmd_size)
     for name, run, what in (("netlist", cmd_netlist, "cell schematics"), ("layout", cmd_layout, "Magic layouts and GDS"),
                             ("check", cmd_check, "own layout checks")):
-        verb = verbs.add_parser(name, help=what)
+        verb = add_verb(name, help=what)
         verb.add_argument("cells", nargs="*")
         verb.set_defaults(run=run)
     from .gmid import DEVICES, PROCESSES, TEMPS_C
-    tables = verbs.add_parser("tables", help="gm/ID tables and Vth mismatch in build/gmid")
+    tables = add_verb("tables", help="gm/ID tables and Vth mismatch in build/gmid")
     tables.add_argument("--grid", type=Path, default=None, help="TOML [grid] (default: tolerant_fold/gmid/grid.py)")
     tables.add_argument("--devices", nargs="+", choices=list(DEVICES), default=list(DEVICES))
     tables.add_argument("--processes", nargs="+", choices=list(PROCESSES), default=list(PROCESSES))
     tables.add_argument("--temps", nargs="+", type=int, default=list(TEMPS_C), metavar="C")
-    tables.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores)")
+    tables.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the CPUs this process may use)")
     tables.add_argument("--no-mismatch", action="store_true", help="skip the mismatch runs")
     tables.add_argument("--figures", type=Path, default=None, help="also write the figures of docs/gmid.md here")
     tables.set_defaults(run=cmd_tables)
-    prove = verbs.add_parser("prove", help="every device's simulated ID, gm, gds against the prediction, 15 %% bar")
+    prove = add_verb("prove", help="every device's simulated ID, gm, gds against the prediction, 15 %% bar")
     prove.add_argument("--pending", type=Path, default=ROOT / "signoff/pending",
                        help="open items that must list every figure off (default: signoff/pending)")
     prove.add_argument("--doc", type=Path, default=ROOT / "docs/sizing.md",
                        help="note whose <!-- proof --> section is rewritten (default: docs/sizing.md)")
     prove.add_argument("--corners", nargs="+", choices=["tt", "ss", "ff"], default=["tt", "ss", "ff"])
     prove.set_defaults(run=cmd_prove)
-    table = verbs.add_parser("table", help="a sign-off run's figures, a corner a line, as markdown")
+    table = add_verb("table", help="a sign-off run's figures, a corner a line, as markdown")
     table.add_argument("config", nargs="?", default="fc_ota", help="the run's name (default: fc_ota)")
     table.add_argument("--values", type=Path, default=None, help="spec/values.csv (default: build/signoff/NAME/...)")
     table.add_argument("--rows", nargs="+", default=None, help="rows to print, in order (default: all)")
     table.add_argument("--against", type=Path, default=None, help="an earlier run's values.csv: print the changes")
     table.set_defaults(run=cmd_table)
-    study = verbs.add_parser("step-study", help="hold_tran on the extracted fc_ota at several maximum steps")
+    study = add_verb("step-study", help="hold_tran on the extracted fc_ota at several maximum steps")
     study.add_argument("--steps", nargs="+", type=float, default=[2, 10, 20, 50], metavar="PS")
     study.add_argument("--method", choices=["trap", "gear"], default="trap")
     study.add_argument("--jobs", type=int, default=2, help="runs at once, one ngspice thread each (default: 2)")
@@ -185,13 +217,13 @@ def parser():
     study.add_argument("--run-dir", type=Path, default=SIGNOFF_RUN,
                        help="signoff run folder whose header and cells.spice are used (default: hold_tran at ss_1v62_m40)")
     study.set_defaults(run=cmd_step_study)
-    cost = verbs.add_parser("bench-signoff", help="fc_ota's sign-off and hold_tran's cost in core time")
+    cost = add_verb("bench-signoff", help="fc_ota's sign-off and hold_tran's cost in core time")
     cost.add_argument("--config", default="signoff/fc_ota.toml")
     cost.add_argument("--study", default="signoff/fc_ota_study.toml")
     cost.add_argument("--corner", default="ss_1v62_m40")
     cost.add_argument("--signoff", default="signoff")
     cost.set_defaults(run=cmd_bench_signoff)
-    bench = verbs.add_parser("benches", help="bench decks")
+    bench = add_verb("benches", help="bench decks")
     bench.add_argument("benches", nargs="*")
     bench.set_defaults(run=cmd_benches)
     return top
@@ -200,7 +232,13 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
+        if tree_root(Path.cwd().resolve()) is None:
+            raise DesignError(f"{Path.cwd()} is not inside a tolerant-fold working tree (no pyproject.toml of "
+                              "tolerant-fold here or above)")
         return args.run(args) or 0
     except DesignError as error:
         print(f"tolerant-fold {args.verb}: error: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print(f"tolerant-fold {args.verb}: interrupted", file=sys.stderr)
+        return 130

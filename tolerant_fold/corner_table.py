@@ -1,15 +1,41 @@
-"""A sign-off run's figures as a markdown table, a corner a line, from signoff's spec/values.csv.
-
-docs notes copy their corner tables from this, so that no figure is retyped."""
+"""Sign-off figures from signoff's spec/values.csv as markdown tables."""
 
 import csv
+import math
 import re
 from pathlib import Path
 
 from . import DesignError
+from .files import read_toml
 
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 STATISTIC = re.compile(r"\S+, \S+ of \d+ samples")
+
+
+def config_corners(path, root):
+    """The corner names of a sign-off configuration and of every file it includes, in order."""
+    path = Path(path)
+    config = read_toml(path)
+    includes = config.get("include", [])
+    names = []
+    for include in [includes] if isinstance(includes, str) else includes:
+        names += config_corners(Path(root) / include, root)
+    for corner in config.get("corner", []):
+        if not isinstance(corner, dict) or not isinstance(corner.get("name"), str):
+            raise DesignError(f"{path}: a [[corner]] has no name")
+        names.append(corner["name"])
+    return names
+
+
+def check_corners(values, corners, path, config):
+    """Every corner of the configuration has figures in values, and values has no other corner."""
+    found = set(corners_of(values))
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise DesignError(f"{path}: no figures for corner {', '.join(missing)} of {config}")
+    extra = sorted(found - set(corners))
+    if extra:
+        raise DesignError(f"{path}: corner {', '.join(extra)} is not a corner of {config}")
 
 
 def read_values(path):
@@ -26,6 +52,8 @@ def read_values(path):
                     value = float(record["value"])
                 except (TypeError, ValueError):
                     raise DesignError(f"{path}, line {line}: value {record['value']!r} is not a number") from None
+                if not math.isfinite(value):
+                    raise DesignError(f"{path}, line {line}: value {record['value']!r} is not a finite number")
                 found.setdefault(record["where"], {})[record["row"]] = value
     except FileNotFoundError:
         raise DesignError(f"{path}: file not found (run `signoff run` first)") from None
@@ -34,7 +62,7 @@ def read_values(path):
     return found
 
 
-def corners(values):
+def corners_of(values):
     """values without its statistics over samples ('tt, 3sigma of 40 samples'), which are not corners."""
     return {where: figures for where, figures in values.items() if not STATISTIC.fullmatch(where)}
 
@@ -42,7 +70,7 @@ def corners(values):
 def corner_table_md(values, rows, digits=2):
     """Markdown: a line a corner, a column a row; every corner must have every row."""
     lines = ["| Corner | " + " | ".join(rows) + " |", "|---|" + "---|" * len(rows)]
-    for corner, figures in corners(values).items():
+    for corner, figures in corners_of(values).items():
         missing = [row for row in rows if row not in figures]
         if missing:
             raise DesignError(f"corner {corner} has no figure for {', '.join(missing)}")
@@ -52,7 +80,7 @@ def corner_table_md(values, rows, digits=2):
 
 def change_table_md(before, after, rows, digits=3):
     """Markdown: a line a corner, each row's figure before, after and after - before, then the largest change."""
-    before, after = corners(before), corners(after)
+    before, after = corners_of(before), corners_of(after)
     if set(before) != set(after):
         raise DesignError(f"the runs differ in corners: {', '.join(sorted(set(before) ^ set(after)))}")
     head = [f"{row} {part}" for row in rows for part in ("before", "after", "change")]

@@ -2,7 +2,7 @@
 
 import math
 
-from . import DesignError, proof
+from . import DesignError, benches
 
 DEVICES = {"m1": "nfet", "m3": "pfet", "m5": "pfet", "m7": "nfet", "m9": "nfet"}
 QUANTITIES = ("gm", "gds", "gmbs", "id")
@@ -14,7 +14,7 @@ BOTH_SIDES = {device: kind for side in SIDES.values() for device, kind in zip(si
 
 def op_deck(bench_text, devices=DEVICES):
     """The bench with its .control block replaced by an operating point and the devices' prints."""
-    return proof.op_deck(bench_text, devices, QUANTITIES)
+    return benches.op_deck(bench_text, devices, QUANTITIES)
 
 
 def op_point(values, devices=DEVICES):

@@ -20,10 +20,12 @@ def pdk_root():
 
 def kit_dir(kit=None):
     """The kit's folder; any name other than a sky130 kit present under $PDK_ROOT stops."""
-    kit = kit or os.environ.get("TOLERANT_FOLD_KIT", DEFAULT_KIT)
+    kit = kit or DEFAULT_KIT
     folder = pdk_root() / kit
-    if not kit.startswith("sky130") or not (folder / "libs.tech").is_dir():
-        raise DesignError(f"kit {kit!r} is not a sky130 kit under PDK_ROOT={pdk_root()}")
+    if not kit.startswith("sky130"):
+        raise DesignError(f"kit {kit!r} is not a sky130 kit")
+    if not (folder / "libs.tech").is_dir():
+        raise DesignError(f"kit {kit!r} not found: PDK_ROOT={pdk_root()} holds no {kit}/libs.tech")
     return folder
 
 
@@ -36,7 +38,7 @@ def model_library(kit=None):
 
 
 def magicrc(kit=None):
-    name = kit or os.environ.get("TOLERANT_FOLD_KIT", DEFAULT_KIT)
+    name = kit or DEFAULT_KIT
     path = kit_dir(kit) / f"libs.tech/magic/{name}.magicrc"
     if not path.is_file():
         raise DesignError(f"{path}: the kit's Magic start-up file is missing")

@@ -6,7 +6,7 @@ import jinja2
 
 from . import DesignError, ROOT
 from .files import write_atomic
-from .sizing.write import read_sizes
+from .sizes import Table, missing, named, read_sizes
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 CAPS = {"mim": "sky130_fd_pr__cap_mim_m3_1"}
@@ -36,28 +36,63 @@ def res_line(name, nodes, res):
     return f"X{name} {nodes} {RESISTORS[res['kind']]} l={res['l_um']:.6g} mult=1"
 
 
+class Absent(jinja2.UndefinedError):
+    """A table or key of sizes.toml that a template asks for and the file lacks."""
+
+
+class Unsized(jinja2.StrictUndefined):
+    """StrictUndefined that names what a template missed in sizes.toml as the file would show it."""
+
+    __slots__ = ()
+
+    def __init__(self, hint=None, obj=jinja2.utils.missing, name=None, exc=jinja2.UndefinedError):
+        if hint is None and isinstance(obj, Table):
+            hint, exc = missing(obj, name), Absent
+        super().__init__(hint, obj, name, exc)
+
+
+def environment(template_dir):
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(template_dir), undefined=Unsized,
+                              keep_trailing_newline=True)
+
+
+def fill(template, shown, sizes_path, **context):
+    """template.render(**context); what the template misses stops in one line naming the file and template."""
+    try:
+        return template.render(**context)
+    except Absent as absent:
+        raise DesignError(f"{sizes_path}: no {absent}, which {shown} uses") from None
+    except jinja2.UndefinedError as error:
+        raise DesignError(f"{shown}: {error}") from None
+
+
 def render(cell, sizes_path, template_dir=None):
-    sizes = read_sizes(sizes_path)
+    sizes = named(read_sizes(sizes_path))
+    shown = f"templates/cells/{cell}.spice.j2"
 
     def element(table, line):
         def write(name, nodes, instance=None):
             if name not in sizes.get(table, {}):
-                raise DesignError(f"{sizes_path}: no [{table}.{name}], which templates/cells/{cell}.spice.j2 uses")
+                raise DesignError(f"{sizes_path}: no [{table}.{name}], which {shown} uses")
             return line(instance or name, nodes, sizes[table][name])
         return write
 
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(template_dir or ROOT / "templates/cells"),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     try:
-        template = environment.get_template(f"{cell}.spice.j2")
+        template = environment(template_dir or ROOT / "templates/cells").get_template(f"{cell}.spice.j2")
     except jinja2.TemplateNotFound:
-        raise DesignError(f"no template templates/cells/{cell}.spice.j2") from None
-    return template.render(device=element("device", device_line), cap=element("cap", cap_line),
-                           res=element("res", res_line), ota=sizes["ota"], sizes=sizes)
+        raise DesignError(f"no template {shown}") from None
+    return fill(template, shown, sizes_path, device=element("device", device_line), cap=element("cap", cap_line),
+                res=element("res", res_line), ota=sizes["ota"], sizes=sizes)
 
 
 def write(cell, sizes_path, out_dir):
-    text = render(cell, sizes_path)
-    path = Path(out_dir) / f"{cell}.spice"
-    write_atomic(path, text)
-    return path
+    return write_all([cell], sizes_path, out_dir)[0]
+
+
+def write_all(cells, sizes_path, out_dir):
+    """Every cell rendered before any file is written: a stop leaves the netlists as they were."""
+    texts = {cell: render(cell, sizes_path) for cell in cells}
+    paths = [Path(out_dir) / f"{cell}.spice" for cell in texts]
+    for path, text in zip(paths, texts.values()):
+        write_atomic(path, text)
+    return paths

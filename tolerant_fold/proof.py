@@ -1,14 +1,4 @@
-"""Operating-point proof: each device's simulated ID, gm and gds in ota_ac's bias against the sizing's prediction.
-
-The sizing writes, for every [device.NAME] of design/sizes.toml, [device.NAME.predict.CORNER] with id_a, gm_s
-and gds_s (magnitudes; vgs_v, vds_v, vsb_v for information), or a string predict_note saying why it could not.
-ota_ac's .control block gives way to an `op` and one print a device and quantity; one ngspice run a corner
-(27 C, VDD 1.8 V, cload 1 pF) in OUT/proof/CORNER, up to three at once. error = (simulated - predicted) /
-predicted; a figure passes when |error| <= 15 %. A device without a prediction is a failing row, never a pass.
-
-Every figure off (and every device without a prediction) stands in signoff/pending as
-`proof:NAME:QUANTITY:CORNER  REASON`; a proof: row under which nothing fails any more is stale.
-"""
+"""Operating-point proof: each fc_ota device's simulated ID, gm and gds against the sizing's prediction."""
 
 import csv
 import io
@@ -21,8 +11,9 @@ from pathlib import Path
 from typing import NamedTuple
 
 from . import DesignError, ROOT, benches, kit, netlist, ngspice
+from .benches import device_order, op_deck, vector
 from .files import number, read_text, write_atomic
-from .sizing.write import read_sizes
+from .sizes import read_sizes, write_changed
 
 CELL = "fc_ota"
 BENCH = "ota_ac"
@@ -50,13 +41,7 @@ class Row(NamedTuple):
     note: str = ""
 
 
-# ---- order ---------------------------------------------------------------------------------------------------
-
-def device_order(name):
-    """Sort key: M0..M10, then MB0..MB6 (letters, then the number), then any other name."""
-    match = re.fullmatch(r"([A-Za-z]+)(\d+)", name)
-    return (match[1].upper(), int(match[2]), "") if match else ("~", 0, name)
-
+# ORDER
 
 def corner_order(corner):
     return (CORNERS.index(corner), "") if corner in CORNERS else (len(CORNERS), corner)
@@ -66,7 +51,7 @@ def row_order(row):
     return device_order(row.device), corner_order(row.corner), list(QUANTITIES).index(row.quantity)
 
 
-# ---- predictions ---------------------------------------------------------------------------------------------
+# PREDICTIONS
 
 def read_predictions(path, corners=CORNERS):
     """{device: {"note": str, "corners": {corner: {quantity: value}}}} from sizes.toml's predict tables.
@@ -102,35 +87,7 @@ def read_predictions(path, corners=CORNERS):
     return found
 
 
-# ---- simulation ----------------------------------------------------------------------------------------------
-
-def vector(quantity, device):
-    """The name a device's quantity is printed under: gm_m3, gds_mb4."""
-    return f"{quantity}_{device.lower()}"
-
-
-def op_control(kinds, quantities=tuple(QUANTITIES)):
-    """ngspice control lines: an operating point, then each device's quantities printed as name = value.
-
-    kinds: {device: "nfet" | "pfet"}. The cell's instance XNAME is flattened by ngspice to
-    m.xdut.xNAME.msky130_fd_pr__KIND_01v8 (lower case); tolerant_fold/hand_gain.py reads its devices so."""
-    lines = ["op"]
-    for device in sorted(kinds, key=device_order):
-        instance = f"@m.xdut.x{device.lower()}.m{netlist.MODELS[kinds[device]]}"
-        for quantity in quantities:
-            lines.append(f"let {vector(quantity, device)} = {instance}[{quantity}]")
-        lines.append("print " + " ".join(vector(quantity, device) for quantity in quantities))
-    return ".control\n" + "\n".join(lines) + "\n.endc\n"
-
-
-def op_deck(bench_text, kinds, quantities=tuple(QUANTITIES)):
-    """The bench with its one .control ... .endc block replaced by op_control(kinds, quantities)."""
-    text, count = re.subn(r"^\.control\n.*?^\.endc\n", lambda _: op_control(kinds, quantities), bench_text,
-                          flags=re.S | re.M)
-    if count != 1:
-        raise DesignError("the bench has no single .control ... .endc block to replace")
-    return text
-
+# SIMULATION
 
 def simulated_point(values, devices, where):
     """{device: {quantity: magnitude}} from ngspice.values(); a quantity not printed stops."""
@@ -151,7 +108,7 @@ def build_deck(sizes_path, out_dir, kinds):
     cell = netlist.write(CELL, sizes_path, out_dir)
     bench = benches.write(BENCH, sizes_path, out_dir)
     deck = out_dir / f"{BENCH}_op.sp"
-    write_atomic(deck, op_deck(bench.read_text(), kinds))
+    write_atomic(deck, op_deck(bench.read_text(), kinds, tuple(QUANTITIES)))
     return cell, deck
 
 
@@ -169,7 +126,7 @@ def simulate_corners(sizes_path, out_dir, kinds, corners=CORNERS, kit_name=None)
         return {corner: future.result() for corner, future in results.items()}
 
 
-# ---- comparison ----------------------------------------------------------------------------------------------
+# COMPARISON
 
 def relative_error(simulated, predicted):
     """(simulated - predicted) / predicted."""
@@ -236,7 +193,7 @@ def figure_text(row):
     return f"{pct_text(row)} % (predicted {row.predicted:.3g} {unit}, simulated {row.simulated:.3g} {unit})"
 
 
-# ---- signoff/pending -----------------------------------------------------------------------------------------
+# SIGNOFF/PENDING
 
 def pending_key(row):
     return f"proof:{row.device}:{row.quantity}:{row.corner}"
@@ -284,7 +241,7 @@ def pending_problems(rows, pending):
     return problems
 
 
-# ---- the run's stamp, the CSV and the note's section -----------------------------------------------------------
+# THE RUN'S STAMP, THE CSV AND THE NOTE'S SECTION
 
 def ngspice_version_line():
     """The version line ngspice prints, e.g. 'ngspice-45 : Circuit level simulation program'."""
@@ -341,11 +298,10 @@ def section_md(rows, stamp, sizes_path):
 
     lines = [
         "## Operating-point proof", "",
-        f"Made by `{stamp['command']}` on {stamp['date']} with {stamp['simulator']} and {stamp['kit']}, on host "
-        f"{stamp['host']}: "
-        f"each device's ID, gm and gds from an ngspice `op` in {BENCH}'s bias ({TEMP_C} C, VDD {PARAMS['vdd']:g} V, "
-        f"cload {PARAMS['cload'] * 1e12:g} pF) at {', '.join(corners)}, against the prediction in "
-        f"{shown_path(sizes_path)} ([device.NAME.predict.CORNER]).", "",
+        f"Made by `{stamp['command']}` with {stamp['simulator']} and {stamp['kit']} (the run's date and host are in "
+        f"proof.csv): each device's ID, gm and gds from an ngspice `op` in {BENCH}'s bias ({TEMP_C} C, "
+        f"VDD {PARAMS['vdd']:g} V, cload {PARAMS['cload'] * 1e12:g} pF) at {', '.join(corners)}, against the "
+        f"prediction in {shown_path(sizes_path)} ([device.NAME.predict.CORNER]).", "",
         f"The bar is {100 * BAR:g} %: error = (simulated - predicted) / predicted, and a figure passes when "
         f"\\|error\\| <= {100 * BAR:g} %. Errors in %, ID / gm / gds, bold where off; a device without a "
         "prediction fails.", "",
@@ -386,11 +342,12 @@ def replace_section(text, section, path="the note"):
 
 
 def write_section(doc_path, section):
+    """The note with its section replaced; a note that would not change is left alone. True when written."""
     doc_path = Path(doc_path)
-    write_atomic(doc_path, replace_section(read_text(doc_path), section, doc_path))
+    return write_changed(doc_path, replace_section(read_text(doc_path), section, doc_path))
 
 
-# ---- the verb ------------------------------------------------------------------------------------------------
+# THE VERB
 
 def prove(sizes_path, out_dir, pending_path, doc_path, corners=CORNERS, kit_name=None, command="tolerant-fold prove"):
     """Simulate, compare, write OUT/gmid/proof.csv and the note's section; returns (rows, pending problems).

@@ -1,10 +1,4 @@
-"""Vth mismatch of the kit's 1.8 V nfet and pfet: a fixed-seed run of the mismatch section, pairs at three sizes.
-
-Each pair's dVth is the VGS difference of two diode-connected devices on equal currents; sigma(dVth) over the
-pairs at each size is fitted by Pelgrom's sigma(dVth) = Avt / sqrt(W L), a line through the origin: with the
-same count of pairs at each size, the maximum-likelihood Avt is the root of the pooled variance of
-dVth sqrt(W L), and its 95 % interval follows from chi-square on the pooled degrees of freedom.
-"""
+"""Vth mismatch of the kit's 1.8 V nfet and pfet from fixed-seed runs of its mismatch section."""
 
 import re
 from pathlib import Path
@@ -13,10 +7,9 @@ import numpy as np
 from scipy.stats import chi2
 
 from .. import DesignError, kit, ngspice
-from ..files import read_text, write_atomic
+from ..files import read_text, read_toml, write_atomic
 from ..netlist import device_line
-from . import DEVICES
-from .sweep import environment
+from . import DEVICES, environment
 from .table import toml_text
 
 SECTION = "tt_mm"
@@ -56,7 +49,10 @@ def kit_coefficient_mv_um(device, kit_name=None):
 
 
 def fit_avt_mv_um(sizes_um, sigma_mv, pairs):
-    """(Avt, low95, high95) in mV um of sigma = Avt / sqrt(W L) from the pooled variances of the sizes."""
+    """(Avt, low95, high95) in mV um of sigma = Avt / sqrt(W L) from the pooled variances of the sizes.
+
+    With the same count of pairs at each size, the maximum-likelihood Avt of a line through the origin is the
+    root of the pooled variance of dVth sqrt(W L); its interval is chi-square on the pooled degrees of freedom."""
     dof = len(sizes_um) * (pairs - 1)
     pooled = sum((pairs - 1) * s * s * w * l for s, (w, l) in zip(sigma_mv, sizes_um)) / dof
     avt = float(np.sqrt(pooled))
@@ -94,18 +90,70 @@ def analyse(device, printed, folder, pairs=PAIRS, sizes_um=SIZES_UM, kit_name=No
             "mean_dvth_mv": r4(mean), "avt_each_size_mv_um": r4(s * np.sqrt(w * l) for s, (w, l) in zip(sigma, sizes_um))}
 
 
-def run_device(device, out_dir, kit_name=None, pairs=PAIRS):
+def run_device(device, out_dir, kit_name=None, pairs=PAIRS, run=ngspice.run):
     """One ngspice run in out_dir/runs/mismatch_DEVICE; returns the device's figures."""
     folder = Path(out_dir) / "runs" / f"mismatch_{device}"
-    text = ngspice.run(render(device, kit_name, pairs=pairs), folder, "mismatch")
+    text = run(render(device, kit_name, pairs=pairs), folder, "mismatch")
     return analyse(device, ngspice.values(text), folder, pairs=pairs, kit_name=kit_name)
 
 
-def write(path, results, stamp):
-    """build/gmid/mismatch.toml, atomically."""
-    head = {"what": "sigma(dVth) of diode-connected pairs on equal currents; Avt fitted through the origin",
-            "section": SECTION, "temp_c": TEMP_C, "seed": SEED, "pairs_per_size": PAIRS,
-            "current_a_per_square": CURRENT_A_PER_SQUARE, "run": stamp, **results}
+def settings(kit_name=None):
+    return {"kit": kit.kit_dir(kit_name).name, "section": SECTION, "temp_c": TEMP_C, "seed": SEED,
+            "pairs_per_size": PAIRS, "current_a_per_square": CURRENT_A_PER_SQUARE}
+
+
+def storable(value):
+    if isinstance(value, list):
+        return all(storable(v) for v in value)
+    return isinstance(value, (bool, int, str)) or isinstance(value, float) and np.isfinite(value)
+
+
+def whole(entry, device):
+    if not isinstance(entry, dict) or not isinstance(entry.get("run"), dict):
+        return False
+    values = [v for k, v in entry.items() if k != "run"] + list(entry["run"].values())
+    avt = entry.get("avt_mv_um")
+    return entry.get("model") == DEVICES[device] and type(avt) in (int, float) and avt > 0 and storable(values)
+
+
+def kept_entries(path, devices, kit_name=None):
+    """The entries of an existing mismatch file for the devices this run leaves out, to be written back as found.
+
+    Read before any run, so that a file that cannot take the merge stops the run naming it."""
+    path = Path(path)
+    others = [device for device in DEVICES if device not in devices]
+    if not others or not path.exists():
+        return {}
+    found = read_toml(path)
+    run_all = f"a run of {' and '.join(devices)} alone cannot merge into it (run tables for every device)"
+    for key, value in settings(kit_name).items():
+        if found.get(key) != value:
+            was = repr(found[key]) if key in found else "missing"
+            raise DesignError(f"{path}: {key} is {was}, this run's is {value!r}; {run_all}")
+    kept = {}
+    for device in others:
+        entry = found.get(device)
+        if entry is None:
+            continue
+        if not whole(entry, device):
+            raise DesignError(f"{path}: [{device}] is garbled: its model, avt_mv_um or [{device}.run] is missing "
+                              f"or wrong; {run_all}")
+        kept[device] = entry
+    return kept
+
+
+def write(path, results, stamp, kept=None, kit_name=None):
+    """build/gmid/mismatch.toml, atomically: this run's devices under its stamp and the kept entries as found."""
+    entries = {**(kept or {}), **{device: {**figures, "run": stamp} for device, figures in results.items()}}
+    text = {"what": "sigma(dVth) of diode-connected pairs on equal currents; Avt fitted through the origin",
+            **settings(kit_name)}
+    for device in DEVICES:
+        if device in entries:
+            figures = dict(entries[device])
+            run = figures.pop("run")
+            text[device], text[f"{device}.run"] = figures, run
     write_atomic(path, "# Vth mismatch of the kit's 1.8 V devices; written by `tolerant-fold tables` "
-                       "(tolerant_fold/gmid/mismatch.py). Do not edit.\n" + toml_text(head))
+                       "(tolerant_fold/gmid/mismatch.py). Do not edit.\n"
+                       "# A run of some devices keeps the other entries; [DEVICE.run] names the run that made each.\n"
+                       + toml_text(text))
     return path

@@ -2,8 +2,8 @@
 
 from .. import DesignError, ngspice
 from ..netlist import device_line
-from . import DEVICES, bins
-from .sweep import SIGN, environment
+from . import DEVICES, bins, environment
+from .sweep import SIGN
 
 NAMES = {"id": "id_a", "id_terminal": "id_terminal_a", "gm": "gm_s", "gds": "gds_s", "vth": "vth_v",
          "vdsat": "vdsat_v", "cgg": "cgg_intrinsic_f"}

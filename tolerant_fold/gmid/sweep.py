@@ -4,29 +4,25 @@ import math
 import os
 import platform
 import re
+import signal
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
-from .. import DesignError, ROOT, kit, ngspice
+from .. import DesignError, kit, ngspice
 from ..files import read_text
 from ..netlist import device_line
-from . import DEVICES, PROCESSES, TEMPS_C, bins, grid as grid_mod, table, table_name
+from . import DEVICES, PROCESSES, TEMPS_C, bins, environment, grid as grid_mod, table, table_name
 
 QUANTITIES = ("id", "gm", "gds", "vth", "vdsat", "cgg")
 SIGN = {"nfet": 1, "pfet": -1}
 VDS_AC_V = 0.9      # drain bias of the AC run that finds each length's overlap capacitance
-WORKERS_MAX = 32    # the pool never runs more ngspice processes than this, nor more than the cores
-
-
-def environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates/gmid"), undefined=jinja2.StrictUndefined,
-                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+WORKERS_MAX = 32    # the pool never runs more ngspice processes than this, nor more than the usable CPUs
 
 
 def instance(index, device, l_um, grid):
@@ -141,14 +137,22 @@ def run_stamp():
             "machine": machine(), "simulator": ngspice_version()}
 
 
-def sweep_one(device, process, temp_c, grid, out_dir, kit_name=None, stamp=None):
+def drop_raw(folder):
+    for raw in Path(folder).glob("sweep_*.txt"):
+        raw.unlink()
+
+
+def sweep_one(device, process, temp_c, grid, out_dir, kit_name=None, stamp=None, run=ngspice.run):
     """Run one sweep in out_dir/runs/NAME and write out_dir/NAME.csv atomically; returns the table's path."""
     name = table_name(device, process, temp_c)
     folder = Path(out_dir) / "runs" / name
-    log = ngspice.run(render(device, process, temp_c, grid, kit_name), folder, "sweep")
+    try:
+        log = run(render(device, process, temp_c, grid, kit_name), folder, "sweep")
+    except Stopped:
+        drop_raw(folder)
+        raise
     columns, cov_f = read_run(folder, device, grid, log)
-    for raw in folder.glob("sweep_*.txt"):  # read and checked: the run folder keeps the deck and the log only
-        raw.unlink()
+    drop_raw(folder)  # read and checked: the run folder keeps the deck and the log only
     meta = {"device": device, "model": DEVICES[device], "process": process, "temp_c": temp_c,
             "kit": kit.kit_dir(kit_name).name, "library": "$PDK_ROOT/" + str(kit.model_library(kit_name).relative_to(kit.pdk_root())),
             "magnitudes": device == "pfet",
@@ -164,22 +168,101 @@ def sweep_one(device, process, temp_c, grid, out_dir, kit_name=None, stamp=None)
 
 
 def workers(jobs, requested=None):
-    """Worker count: the cores (or the count asked for), never more than the jobs or WORKERS_MAX."""
-    cores = os.cpu_count() or 1
-    return max(1, min(requested or cores, cores, jobs, WORKERS_MAX))
+    """Worker count: the CPUs this process may run on, or fewer if asked; never more than the jobs or WORKERS_MAX."""
+    cpus = len(os.sched_getaffinity(0))
+    return max(1, min(requested or cpus, cpus, jobs, WORKERS_MAX))
+
+
+class Stopped(Exception):
+    """An ngspice run refused or ended because its pool was stopped."""
+
+
+class Runs:
+    """The ngspice processes of one pool, each in its own process group, so that a stop can end them all."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.live = set()
+        self.stopped = False
+
+    def run(self, deck_text, folder, name="run", timeout_s=600):
+        """ngspice.run's run in a process group of its own, started only while the pool is not stopped."""
+        if self.stopped:
+            raise Stopped(name)
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
+        deck = folder / f"{name}.sp"
+        deck.write_text(deck_text if deck_text.endswith(".end\n") else deck_text + ".end\n")
+        environment = {"SPICE_USERINIT_DIR": str(folder), "PATH": os.environ.get("PATH", ""), "OMP_NUM_THREADS": "1",
+                       "HOME": str(folder)}
+
+        # start under the lock: stop() sets the flag under it, so no run can start after a stop
+        with self.lock:
+            if self.stopped:
+                raise Stopped(name)
+            try:
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, text=True,
+                                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                           process_group=0)
+            except FileNotFoundError:
+                raise DesignError("ngspice is not on PATH") from None
+            self.live.add(process)
+
+        try:
+            out, err = process.communicate(timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            self.end(process)
+            process.communicate()
+            raise DesignError(f"ngspice ran over {timeout_s} s on {deck}") from None
+        finally:
+            with self.lock:
+                self.live.discard(process)
+        text = out + err
+        (folder / f"{name}.log").write_text(text)
+        if self.stopped:
+            raise Stopped(name)
+        ngspice.check(text, deck)
+        if process.returncode:
+            raise DesignError(f"ngspice exited {process.returncode} on {deck}; see {folder / (name + '.log')}")
+        return text
+
+    @staticmethod
+    def end(process):
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+    def stop(self):
+        """No further run starts; every running one is killed with its process group."""
+        with self.lock:
+            self.stopped = True
+            for process in self.live:
+                self.end(process)
 
 
 def run_pool(jobs, requested=None):
-    """Run callables in a thread pool (each waits on its own ngspice process); every failure is reported."""
+    """Run each job(run) in a thread pool, run being the pool's own ngspice runner; every failure is reported.
+
+    Any other exception, KeyboardInterrupt among them, stops the pool: no run starts after it, the running ones
+    are killed, and every thread has ended before the exception goes on."""
     count = workers(len(jobs), requested)
+    runs = Runs()
     results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        futures = {key: pool.submit(job) for key, job in jobs.items()}
+    pool = ThreadPoolExecutor(max_workers=count)
+    try:
+        futures = {key: pool.submit(job, runs.run) for key, job in jobs.items()}
         for key, future in futures.items():
             try:
                 results[key] = future.result()
             except DesignError as error:
                 failures.append(f"{key}: {error}")
+    except BaseException:
+        runs.stop()
+        pool.shutdown(cancel_futures=True)
+        raise
+    pool.shutdown()
     if failures:
         raise DesignError(f"{len(failures)} of {len(jobs)} runs failed: " + "; ".join(failures))
     return results, count
@@ -194,14 +277,16 @@ def build(out_dir, grid=grid_mod.DEFAULT, devices=tuple(DEVICES), processes=PROC
     for process in processes:
         if process not in kit.PROCESSES:
             raise DesignError(f"process {process!r} is not one of {', '.join(kit.PROCESSES)}")
+    mismatch_path = Path(out_dir) / "mismatch.toml"
+    kept = mismatch.kept_entries(mismatch_path, devices, kit_name) if with_mismatch else {}
     stamp = run_stamp()
-    work = {table_name(d, p, t): (lambda d=d, p=p, t=t: sweep_one(d, p, t, grid, out_dir, kit_name, stamp))
+    work = {table_name(d, p, t): (lambda run, d=d, p=p, t=t: sweep_one(d, p, t, grid, out_dir, kit_name, stamp, run))
             for d in devices for p in processes for t in temps_c}
     if with_mismatch:
-        work.update({f"mismatch_{d}": (lambda d=d: mismatch.run_device(d, out_dir, kit_name))
+        work.update({f"mismatch_{d}": (lambda run, d=d: mismatch.run_device(d, out_dir, kit_name, run=run))
                      for d in devices})
     results, count = run_pool(work, jobs)
     if with_mismatch:
-        results["mismatch"] = mismatch.write(Path(out_dir) / "mismatch.toml",
-                                             {d: results.pop(f"mismatch_{d}") for d in devices}, stamp)
+        results["mismatch"] = mismatch.write(mismatch_path, {d: results.pop(f"mismatch_{d}") for d in devices},
+                                             stamp, kept, kit_name)
     return results, count

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .. import DesignError, ROOT, kit
 from ..files import number, read_toml, write_atomic
-from ..sizing.write import read_sizes
+from ..sizes import read_sizes
 from . import latchup, magic_tcl, netlist_read, place
 
 TARGETS = ROOT / "design/targets.toml"

@@ -134,24 +134,72 @@ def size(t, tables_dir, kit_name=None, limits=LIMITS):
 TOP_DEVICES = {"M3", "M5", "MB1", "MB2", "MB3", "MB4", "MB7"}    # set by the split above the output
 BOTTOM_DEVICES = {"M7", "M9", "MB5", "MB6", "MB8"}               # and below it
 BALANCE_STEPS = 12                                           # bisection steps of a level shift's length
+PAIR_VDS_V, PAIR_VSB_V = 1.0, 0.4                            # the pair's bias for its gm/ID, density and Cgg
+ORDER = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10",
+         "MB0", "MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8")
 
 
 def size_with_allowance(t, tables, avt, corners, allowance_top_v, allowance_bottom_v):
+    """One sizing at the given allowances for the cascode biases' spread, with its predictions and margins."""
+    # budgets, pair and currents
     room = budget.headroom(t)
     split = budget.split(room, allowance_top_v, allowance_bottom_v)
-    margin, vdd = t["margin_v"], t["vdd_nom_v"]
-    ib = t["ibias_a"]
-    vsd3_v = split["vdsat3_v"] + margin + allowance_top_v / 2     # M3/M4's Vsd and M9/M10's Vds in the window's
-    vds9_v = split["vdsat9_v"] + margin + allowance_bottom_v / 2  # middle: the points their densities are read at
+    window = drain_window(t, split, allowance_top_v, allowance_bottom_v)
+    loop = pair_and_currents(t, tables)
 
-    # Pair: gm/ID at tt, gm from the unity-gain frequency at ss (every ss table), beta with its Cgg.
-    l1 = t["l_pair_um"]
+    # lengths, then offset
+    shapes = device_shapes(t, tables, split, window, loop)
+    (l5, l3, ln), tried, aim_met = lengths_for_gain(t, tables, shapes, window)
+    core = {"M1": shapes["M1"](t["l_pair_um"]), "M3": shapes["M3"](l3), "M9": shapes["M9"](ln)}
+    core, beta, steps, (total, parts) = grow_for_offset(t, tables, avt, shapes, core, loop)
+    m3, m5, m7, m9 = core["M3"], shapes["M5"](l5), shapes["M7"](ln), core["M9"]
+
+    # tail, mirrors and cascode biases
+    m0, tail = tail_and_vcmi(t, tables, core["M1"], loop, beta)
+    devices, design = bias_mirrors(t, loop, m0, core | {"M5": m5, "M7": m7})
+    vx = (tail["vx_min_v"], tail["vx_max_v"])
+    devices, design = cascode_biases(t, tables, corners, devices, design, vx[0])
+    listed = [devices[name] for name in ORDER]
+
+    # predictions and margins
+    plans = predict(t, tables, devices, design, listed, tail["vcmi_v"])
+    least = margins.worst(margins.margins(tables, devices, design, corners, (t["vout_min_v"], t["vout_max_v"]), vx))
+    tt = plans["tt"]["devices"]
+    gain_tt = gain_db({k: tt[k] for k in ("M1", "M3", "M5", "M7", "M9")})
+    ib, i1, i3 = t["ibias_a"], loop["i1_a"], loop["i3_a"]
+    return {
+        "devices": listed, "headroom": room, "split": split, "tail": tail, "beta": beta, "cs_f": loop["cs_f"],
+        "cp_f": loop["cp_f"], "ibias_a": ib, "itail_a": 2 * i1, "i1_a": i1, "icasc_a": loop["icasc_a"], "i3_a": i3,
+        "gm1_s": loop["gm1_s"], "gmid_pair_ss_per_v": loop["gmid_ss_per_v"], "vsd3_v": window["vsd3_v"],
+        "vds9_v": window["vds9_v"], "lengths_tried": tried,
+        "lengths": {"l_pcasc_um": l5, "l_psrc_um": l3, "l_n_um": ln}, "gain_aim_met": aim_met,
+        "offset_3sigma_v": total, "offset_parts_v": parts, "offset_steps": steps, "avt_v_um": avt, "plans": plans,
+        "gain_tt_db": gain_tt, "margins": least, "short": margins.short(least, t["margin_v"]), "corners": corners,
+        "margin_bar_v": t["margin_v"],
+        "supply_current_a": 2 * i3 + ib + devices["MB4"].id_a + devices["MB6"].id_a + ib,
+        "trade_row": {"allowance_top_v": allowance_top_v, "allowance_bottom_v": allowance_bottom_v,
+                      "vdsat3_v": split["vdsat3_v"], "vdsat7_v": split["vdsat7_v"], "w3_um": m3.w_um,
+                      "w5_um": m5.w_um, "w7_um": m7.w_um, "w9_um": m9.w_um, "gain_tt_db": gain_tt,
+                      "least_top": min((least[n] for n in least if n in TOP_DEVICES), key=lambda r: r.margin_v),
+                      "least_bottom": min((least[n] for n in least if n in BOTTOM_DEVICES), key=lambda r: r.margin_v)},
+    }
+
+
+def drain_window(t, split, allowance_top_v, allowance_bottom_v):
+    """M3/M4's Vsd and M9/M10's Vds in the middle of their windows: the points their densities are read at."""
+    return {"vsd3_v": split["vdsat3_v"] + t["margin_v"] + allowance_top_v / 2,
+            "vds9_v": split["vdsat9_v"] + t["margin_v"] + allowance_bottom_v / 2}
+
+
+def pair_and_currents(t, tables):
+    """The pair's gm/ID at tt, its gm from the unity-gain frequency at ss (every ss table), beta with its Cgg, and
+    the branch currents in whole multiples of the master current."""
+    l1, ib = t["l_pair_um"], t["ibias_a"]
     n_tt = tables("nfet", "tt_27")
-    vds1, vsb1 = 1.0, 0.4
-    vgs1 = n_tt.vgs_for_gm_id(t["gmid_pair_per_v"], l1, vds1, vsb1)
-    density1 = n_tt.value("id_w_a_um", l1, vgs1, vds1, vsb1)
-    gmid_ss = min(tables("nfet", c).value("gm_id_per_v", l1, vgs_at(tables("nfet", c), "id_w_a_um", density1, l1, vds1,
-                                                                     vsb1), vds1, vsb1)
+    vgs1 = n_tt.vgs_for_gm_id(t["gmid_pair_per_v"], l1, PAIR_VDS_V, PAIR_VSB_V)
+    density1 = n_tt.value("id_w_a_um", l1, vgs1, PAIR_VDS_V, PAIR_VSB_V)
+    gmid_ss = min(tables("nfet", c).value("gm_id_per_v", l1, vgs_at(tables("nfet", c), "id_w_a_um", density1, l1,
+                                                                     PAIR_VDS_V, PAIR_VSB_V), PAIR_VDS_V, PAIR_VSB_V)
                   for c in corner_names() if c.startswith("ss"))
     cs, cp = t["cs_f"], t["cp_ratio"] * t["cs_f"]
     beta, i1 = 0.75, 0.0
@@ -162,60 +210,72 @@ def size_with_allowance(t, tables, avt, corners, allowance_top_v, allowance_bott
         n_tail = 2 * max(1, math.ceil(i1_need / ib - 1e-9))   # Itail in whole multiples of 2 ib
         i1 = n_tail * ib / 2
         gm1 = max(gm1_ss, gm1_tt)
-        cgg1 = n_tt.value("cgg_w_f_um", l1, vgs1, vds1, vsb1) * i1 / density1
+        cgg1 = n_tt.value("cgg_w_f_um", l1, vgs1, PAIR_VDS_V, PAIR_VSB_V) * i1 / density1
         beta = cs / (cs + cp + cgg1)
     n3 = max(1, math.ceil(t["i3_over_itail"] * n_tail - 1e-9))  # I3 >= 1.2 Itail: no cascode off when fully steered
-    i3, icasc = n3 * ib, n3 * ib - i1
-    pair_step = 2 * int(t["pair_units"])
+    return {"beta": beta, "cs_f": cs, "cp_f": cp, "gm1_s": gm1, "gmid_ss_per_v": gmid_ss, "i1_a": i1,
+            "n_tail": n_tail, "n3": n3, "i3_a": n3 * ib, "icasc_a": n3 * ib - i1}
 
-    def memo(function):
-        found = {}
 
-        def at(l_um):
-            if l_um not in found:
-                found[l_um] = function(l_um)
-            return dataclasses.replace(found[l_um], predict={})
-        return at
+def memo(shape):
+    """shape(l_um) made once a length; every call gets a copy of its own, without predictions."""
+    found = {}
 
-    @memo
+    def at(l_um):
+        if l_um not in found:
+            found[l_um] = shape(l_um)
+        return dataclasses.replace(found[l_um], predict={})
+    return at
+
+
+def device_shapes(t, tables, split, window, loop):
+    """{name: shape(l_um)} of M1, M3, M5, M7 and M9, each at its Vdsat target (M1 at its gm/ID)."""
+    margin, vsd3_v, vds9_v = t["margin_v"], window["vsd3_v"], window["vds9_v"]
+    i3, icasc = loop["i3_a"], loop["icasc_a"]
+
     def pair(l_um):
         lookup = tables("nfet", "tt_27")
-        vgs = lookup.vgs_for_gm_id(t["gmid_pair_per_v"], l_um, vds1, vsb1)
-        return shaped("M1", "nfet", "input pair", l_um, i1, lookup.value("id_w_a_um", l_um, vgs, vds1, vsb1),
-                      unit_nf_step=pair_step, worst="tt_27 (gm/ID)")
+        vgs = lookup.vgs_for_gm_id(t["gmid_pair_per_v"], l_um, PAIR_VDS_V, PAIR_VSB_V)
+        return shaped("M1", "nfet", "input pair", l_um, loop["i1_a"],
+                      lookup.value("id_w_a_um", l_um, vgs, PAIR_VDS_V, PAIR_VSB_V),
+                      unit_nf_step=2 * int(t["pair_units"]), worst="tt_27 (gm/ID)")
 
-    @memo
     def source(l_um):
-        return size_for_vdsat(tables, "M3", "pfet", "PMOS source", l_um, i3, split["vdsat3_v"], vsd3_v, 0.0, n3)
+        return size_for_vdsat(tables, "M3", "pfet", "PMOS source", l_um, i3, split["vdsat3_v"], vsd3_v, 0.0,
+                              loop["n3"])
 
-    @memo
     def cascode_p(l_um):
         return size_for_vdsat(tables, "M5", "pfet", "PMOS cascode", l_um, icasc, split["vdsat5_v"],
                               split["vdsat5_v"] + margin, vsd3_v)
 
-    @memo
     def cascode_n(l_um):
         return size_for_vdsat(tables, "M7", "nfet", "NMOS cascode", l_um, icasc, split["vdsat7_v"],
                               split["vdsat7_v"] + margin, vds9_v)
 
-    @memo
     def sink(l_um):
         return size_for_vdsat(tables, "M9", "nfet", "NMOS sink (cmfb)", l_um, icasc, split["vdsat9_v"], vds9_v, 0.0)
 
-    # Lengths from the gain aim: the shortest M5, then M3, then NMOS lengths whose predicted gain at tt meets it.
-    m1 = pair(l1)
+    return {"M1": memo(pair), "M3": memo(source), "M5": memo(cascode_p), "M7": memo(cascode_n), "M9": memo(sink)}
+
+
+def lengths_for_gain(t, tables, shapes, window):
+    """((l5, l3, ln), every set tried with its gain, whether one met the aim): the first set, shortest M5, then M3,
+    then NMOS lengths first, whose predicted gain at tt meets the aim."""
+    m1 = shapes["M1"](t["l_pair_um"])
     chosen, tried, predicted = None, [], {}
 
     def branch(name, device):
         key = (name, device.l_um)
         if key not in predicted:
-            predicted[key] = branch_prediction(tables, {name: device}, "tt_27", vdd, vsd3_v, vds9_v,
-                                               t["vout_cm_v"])[name]
+            predicted[key] = branch_prediction(tables, {name: device}, "tt_27", t["vdd_nom_v"], window["vsd3_v"],
+                                               window["vds9_v"], t["vout_cm_v"])[name]
         return predicted[key]
+
     for l5 in t["l_pcasc_choices_um"]:
         for l3 in t["l_psrc_choices_um"]:
             for ln in t["l_n_choices_um"]:
-                devices = {"M1": m1, "M3": source(l3), "M5": cascode_p(l5), "M7": cascode_n(ln), "M9": sink(ln)}
+                devices = {"M1": m1, "M3": shapes["M3"](l3), "M5": shapes["M5"](l5), "M7": shapes["M7"](ln),
+                           "M9": shapes["M9"](ln)}
                 a_db = gain_db({name: branch(name, device) for name, device in devices.items()})
                 tried.append((l5, l3, ln, a_db))
                 if chosen is None and a_db >= t["gain_aim_db"]:
@@ -223,44 +283,48 @@ def size_with_allowance(t, tables, avt, corners, allowance_top_v, allowance_bott
     aim_met = chosen is not None
     if not aim_met:  # kept going with the best: the gain row then fails in the benches, where it is judged
         chosen = max(tried, key=lambda row: row[3])[:3]
-    l5, l3, ln = chosen
-    m3, m5, m7, m9 = source(l3), cascode_p(l5), cascode_n(ln), sink(ln)
+    return chosen, tried, aim_met
 
-    # Offset (DR7): lengthen the greatest contributor, W following at its ID/W, until the aim is met.
-    steps = 0
+
+def grow_for_offset(t, tables, avt, shapes, core, loop):
+    """Offset (DR7): the greatest contributor of core (M1, M3, M9) lengthened, W following at its ID/W, until the
+    aim is met. Returns core, beta (M1's Cgg moves it), the count of steps and the last offset_3sigma_v."""
+    core, beta, steps = dict(core), loop["beta"], 0
+    n_tt = tables("nfet", "tt_27")
     while True:
-        total, parts = offset_3sigma_v(t, avt, beta, {"M1": m1, "M3": m3, "M9": m9}, tables)
-        if total <= t["output_3sigma_aim_v"]:
-            break
+        offset = offset_3sigma_v(t, avt, beta, core, tables)
+        if offset[0] <= t["output_3sigma_aim_v"]:
+            return core, beta, steps, offset
         if steps == GROWTH_STEPS:
             raise DesignError(f"offset aim {t['output_3sigma_aim_v'] * 1e3:.2f} mV not reached in {GROWTH_STEPS} "
-                              f"steps ({total * 1e3:.2f} mV)")
-        worst = budget.greatest(parts)
-        grow = {"M1": pair, "M3": source, "M9": sink}[worst]
-        current = {"M1": m1, "M3": m3, "M9": m9}[worst]
-        grown = grow(min(round(current.l_um * GROWTH, 2), L_MAX_UM))
+                              f"steps ({offset[0] * 1e3:.2f} mV)")
+        worst = budget.greatest(offset[1])
+        core[worst] = shapes[worst](min(round(core[worst].l_um * GROWTH, 2), L_MAX_UM))
         if worst == "M1":
-            m1 = grown
-            cgg1 = n_tt.value("cgg_w_f_um", m1.l_um, n_tt.vgs_for_gm_id(t["gmid_pair_per_v"], m1.l_um, vds1, vsb1),
-                              vds1, vsb1) * m1.w_um
-            beta = cs / (cs + cp + cgg1)
-        elif worst == "M3":
-            m3 = grown
-        else:
-            m9 = grown
+            m1 = core["M1"]
+            vgs1 = n_tt.vgs_for_gm_id(t["gmid_pair_per_v"], m1.l_um, PAIR_VDS_V, PAIR_VSB_V)
+            cgg1 = n_tt.value("cgg_w_f_um", m1.l_um, vgs1, PAIR_VDS_V, PAIR_VSB_V) * m1.w_um
+            beta = loop["cs_f"] / (loop["cs_f"] + loop["cp_f"] + cgg1)
         steps += 1
 
-    # Tail at ss, -40 C (DR4): vcmi so that the tail keeps vdsat_tail + the trim switch's Vds at the lowest input CM.
-    m0 = size_for_vdsat(tables, "M0", "nfet", "tail", t["l_tail_um"], 2 * i1, t["vdsat_tail_v"],
-                        t["vdsat_tail_v"] + margin, 0.0, n_tail)
-    cold = tables("nfet", "ss_m40")
-    tail_v = t["vdsat_tail_v"] + t["vds_trim_v"] + margin
-    vgs1_cold = vgs_at(cold, "id_w_a_um", i1 / m1.w_um, m1.l_um, 1.0, tail_v)  # with body effect at VSB = tail
-    need_vx = vgs1_cold + tail_v
-    tail = budget.vcmi_window(t, beta, need_vx) | {"vgs1_ss_m40_v": vgs1_cold}
-    vcmi = tail["vcmi_v"]
 
-    # Bias (DR1): one unit of each mirror carries the master current ib.
+def tail_and_vcmi(t, tables, m1, loop, beta):
+    """Tail at ss, -40 C (DR4): M0, and vcmi so that the tail keeps vdsat_tail + the trim switch's Vds at the
+    lowest input CM."""
+    margin = t["margin_v"]
+    m0 = size_for_vdsat(tables, "M0", "nfet", "tail", t["l_tail_um"], 2 * loop["i1_a"], t["vdsat_tail_v"],
+                        t["vdsat_tail_v"] + margin, 0.0, loop["n_tail"])
+    tail_v = t["vdsat_tail_v"] + t["vds_trim_v"] + margin
+    vgs1_cold = vgs_at(tables("nfet", "ss_m40"), "id_w_a_um", loop["i1_a"] / m1.w_um, m1.l_um, PAIR_VDS_V,
+                       tail_v)  # with body effect at VSB = tail
+    return m0, budget.vcmi_window(t, beta, vgs1_cold + tail_v) | {"vgs1_ss_m40_v": vgs1_cold}
+
+
+def bias_mirrors(t, loop, m0, core):
+    """Bias (DR1): one unit of each mirror carries the master current ib; M2 to M10 copy the half of core (M1, M3,
+    M5, M7, M9). Returns the devices and the design's multiples."""
+    ib, n_tail, n3 = t["ibias_a"], loop["n_tail"], loop["n3"]
+    m1, m3, m5, m7, m9 = (core[name] for name in ("M1", "M3", "M5", "M7", "M9"))
     mb0 = dataclasses.replace(m0, name="MB0", role="master diode (vbn)", nf=m0.nf // n_tail, id_a=ib,
                               worst="a unit of M0")
     mb1 = dataclasses.replace(mb0, name="MB1", role="vbp branch sink")
@@ -270,54 +334,39 @@ def size_with_allowance(t, tables, avt, corners, allowance_top_v, allowance_bott
                            ((m1, "M2"), (m3, "M4"), (m5, "M6"), (m7, "M8"), (m9, "M10")))
     devices = {d.name: d for d in (m0, m1, m2, m3, m4, m5, m6, m7, m8, m9, m10, mb0, mb1, mb2)}
     devices |= {"MB3": mb0, "MB5": mb2}   # units, until the stacks' currents are known
-    design = {"ibias_a": ib, "n_tail": n_tail, "n3": n3}
-    vx = (tail["vx_min_v"], tail["vx_max_v"])
+    return devices, {"ibias_a": ib, "n_tail": n_tail, "n3": n3}
 
-    # Cascode biases (Sooch): a diode replica of the cascode, at its length and current density, so its Vgs follows
-    # the cascode's over temperature and body effect, over a triode level shift whose length leaves the stack's
-    # two devices equal least margins over the corners.
-    top = balanced_stack(tables, corners, devices, design, "top", m5, ("M3", "M5"), t["vout_max_v"], vx[0], ib)
-    devices |= top["devices"]
-    design["n4"] = top["multiple"]
-    bottom = balanced_stack(tables, corners, devices, design, "bottom", m7, ("M9", "M7"), t["vout_min_v"], vx[0], ib)
-    devices |= bottom["devices"]
-    design["n6"] = bottom["multiple"]
-    mb4, mb6 = devices["MB4"], devices["MB6"]
+
+def cascode_biases(t, tables, corners, devices, design, vx_v):
+    """Cascode biases (Sooch): a diode replica of each cascode, at its length and current density, so its Vgs
+    follows the cascode's over temperature and body effect, over a triode level shift whose length leaves the
+    stack's two devices equal least margins over the corners; MB3 and MB5 then carry the replicas' currents."""
+    ib = design["ibias_a"]
+    top = balanced_stack(tables, corners, devices, design, "top", devices["M5"], ("M3", "M5"), t["vout_max_v"],
+                         vx_v, ib)
+    devices, design = devices | top["devices"], design | {"n4": top["multiple"]}
+    bottom = balanced_stack(tables, corners, devices, design, "bottom", devices["M7"], ("M9", "M7"), t["vout_min_v"],
+                            vx_v, ib)
+    devices, design = devices | bottom["devices"], design | {"n6": bottom["multiple"]}
+    mb0, mb2 = devices["MB0"], devices["MB2"]
     devices["MB3"] = dataclasses.replace(mb0, name="MB3", role="vbpc branch sink", nf=mb0.nf * design["n4"],
-                                         id_a=mb4.id_a)
+                                         id_a=devices["MB4"].id_a)
     devices["MB5"] = dataclasses.replace(mb2, name="MB5", role="vbnc branch source", nf=mb2.nf * design["n6"],
-                                         id_a=mb6.id_a)
-    order = ("M0", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10",
-             "MB0", "MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8")
-    listed = [devices[name] for name in order]
+                                         id_a=devices["MB6"].id_a)
+    return devices, design
 
+
+def predict(t, tables, devices, design, listed, vcmi_v):
+    """The planned operating point at tt, ss and ff (27 C, the nominal supply); each device of listed takes its
+    half's figures there as its predictions, unless it has a note saying why not."""
     plans = {}
     for process in PREDICT_CORNERS:
         n, p = tables("nfet", f"{process}_27"), tables("pfet", f"{process}_27")
-        plans[process] = margins.operating_point(n, p, devices, design, vdd, t["vout_cm_v"], vcmi)
+        plans[process] = margins.operating_point(n, p, devices, design, t["vdd_nom_v"], t["vout_cm_v"], vcmi_v)
     for device in listed:  # a fresh dict each: dataclasses.replace above shares the field's object
         twin = margins.HALF_OF.get(device.name, device.name)
         device.predict = {} if device.note else {c: plans[c]["devices"][twin] for c in PREDICT_CORNERS}
-    rows = margins.margins(tables, devices, design, corners, (t["vout_min_v"], t["vout_max_v"]), vx)
-    least = margins.worst(rows)
-    short = margins.short(least, t["margin_v"])
-    total, parts = offset_3sigma_v(t, avt, beta, {"M1": m1, "M3": m3, "M9": m9}, tables)
-    tt = plans["tt"]["devices"]
-    gain_tt = gain_db({k: tt[k] for k in ("M1", "M3", "M5", "M7", "M9")})
-    return {
-        "devices": listed, "headroom": room, "split": split, "tail": tail, "beta": beta, "cs_f": cs, "cp_f": cp,
-        "ibias_a": ib, "itail_a": 2 * i1, "i1_a": i1, "icasc_a": icasc, "i3_a": i3, "gm1_s": gm1,
-        "gmid_pair_ss_per_v": gmid_ss, "vsd3_v": vsd3_v, "vds9_v": vds9_v, "lengths_tried": tried,
-        "lengths": {"l_pcasc_um": l5, "l_psrc_um": l3, "l_n_um": ln}, "gain_aim_met": aim_met,
-        "offset_3sigma_v": total, "offset_parts_v": parts, "offset_steps": steps, "avt_v_um": avt, "plans": plans,
-        "gain_tt_db": gain_tt, "margins": least, "short": short, "corners": corners, "margin_bar_v": t["margin_v"],
-        "supply_current_a": 2 * i3 + ib + mb4.id_a + mb6.id_a + ib,
-        "trade_row": {"allowance_top_v": allowance_top_v, "allowance_bottom_v": allowance_bottom_v,
-                      "vdsat3_v": split["vdsat3_v"], "vdsat7_v": split["vdsat7_v"], "w3_um": m3.w_um,
-                      "w5_um": m5.w_um, "w7_um": m7.w_um, "w9_um": m9.w_um, "gain_tt_db": gain_tt,
-                      "least_top": min((least[n] for n in least if n in TOP_DEVICES), key=lambda r: r.margin_v),
-                      "least_bottom": min((least[n] for n in least if n in BOTTOM_DEVICES), key=lambda r: r.margin_v)},
-    }
+    return plans
 
 
 STACK_MULTIPLES = (1, 2, 3, 4)     # a cascode bias stack may take this many master currents

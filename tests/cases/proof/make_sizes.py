@@ -12,8 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
-from tolerant_fold import ROOT, ngspice, proof  # noqa: E402
-from tolerant_fold.sizing.write import read_sizes  # noqa: E402
+from tolerant_fold import ROOT, benches, netlist, ngspice, proof  # noqa: E402
+from tolerant_fold.sizes import read_sizes  # noqa: E402
 
 SOURCE = ROOT / "design/sizes.toml"
 TARGET = Path(__file__).resolve().parent / "sizes.toml"
@@ -28,9 +28,9 @@ def info_control(kinds):
     lines = ["op"]
     for device, kind in kinds.items():
         for quantity in INFO:
-            instance = f"@m.xdut.x{device.lower()}.m{proof.netlist.MODELS[kind]}"
-            lines.append(f"let {proof.vector(quantity, device)} = {instance}[{quantity}]")
-            lines.append(f"print {proof.vector(quantity, device)}")
+            instance = f"@m.xdut.x{device.lower()}.m{netlist.MODELS[kind]}"
+            lines.append(f"let {benches.vector(quantity, device)} = {instance}[{quantity}]")
+            lines.append(f"print {benches.vector(quantity, device)}")
     return "\n".join(lines) + "\n"
 
 
@@ -48,7 +48,7 @@ def main(out):
             for (name, at, quantity), error in PLANTED.items():
                 if (name, at) == (device, corner):
                     found[proof.QUANTITIES[quantity]] /= 1 + error
-            found.update({key: abs(values[proof.vector(quantity, device)][-1]) for quantity, key in INFO.items()})
+            found.update({key: abs(values[benches.vector(quantity, device)][-1]) for quantity, key in INFO.items()})
             tables.setdefault(device, []).append((corner, found))
     source = re.sub(r"^\[device\.\w+\.predict\.\w+\]\n(?:[^\[\n].*\n)*", "", SOURCE.read_text(), flags=re.M)
     source = re.sub(r"^predict_note = .*\n", "", source, flags=re.M)  # the sizing's own predictions go

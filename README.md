@@ -13,7 +13,10 @@ on their schematics, `boot_switch`, the bootstrapped NMOS switch, `sc_cmfb`, the
     make test    # the tests, the own checks, `signoff run` on signoff/fc_ota.toml, signoff/switches.toml and
                  # signoff/sample_hold.toml; prints signoff/pending
 
-`.ci/run` installs what these need (Debian and Python packages) and runs `make test`.
+`make` sets itself up first, once a clone (`make setup`): it installs the project and the Python packages it
+imports (pyproject.toml: numpy, scipy, jinja2, pandas, klayout, and pytest for the tests) into the Python that
+runs it (`PYTHON`, default python3). `.ci/run` installs the Debian packages it needs and runs `make setup` and
+`make test`, then fails if the run changed a tracked file.
 
 Only the last line of `signoff run`, **SIGNOFF PASS**, means signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason; that list is printed by `make test`.
@@ -35,8 +38,10 @@ failing item stands in `signoff/pending` with its reason; that list is printed b
 | step-study | signoff's hold_tran run folder at ss_1v62_m40 (`signoff sim signoff/fc_ota_study.toml hold_tran`) | build/study/METHOD_STEPps/: hold_tran on the extracted fc_ota at each maximum step, printed with each run's core-seconds |
 | bench-signoff | signoff/fc_ota.toml, signoff/fc_ota_study.toml | prints the sign-off's core-minutes and wall time, and hold_tran's core-seconds per simulated ns (a benchmark, not in `make test`) |
 
-Options: `--kit` (default sky130A; any kit not under $PDK_ROOT stops with an error), `--out` (default
-build/), `--sizes`.
+Options, before or after the verb: `--kit` (default sky130A; any kit not under $PDK_ROOT stops with an error),
+`--out` (default build/), `--sizes` (default design/sizes.toml). Default paths are those of the working tree that
+the command runs in (the nearest folder at or above it with tolerant-fold's pyproject.toml), never those of the
+clone that an editable install points at; outside a working tree every verb stops.
 
 ## Tools it needs
 
@@ -56,12 +61,17 @@ All four Python libraries the plan names are served here; none is replaced.
 
     design/      targets.toml (from the specification), sizes.toml (generated)
     templates/   cells/ benches/ gmid/ (Jinja2 SPICE)
-    tolerant_fold/  the package: gmid/, sizing/, layout/, checks/, cli.py, netlist.py, benches.py, frames.py (the
-                 block benches' frame timing), ngspice.py, kit.py
+    tolerant_fold/  the package: gmid/ (gm/ID tables, lookup, mismatch), sizing/, layout/, checks/, cli.py,
+                 sizes.py (reads design/sizes.toml, below every module that uses it), netlist.py, benches.py
+                 (bench decks and the operating-point decks), frames.py (the block benches' frame timing),
+                 proof.py, hand_gain.py, corner_table.py, bench_cost.py, ngspice.py, kit.py, files.py
     signoff/     fc_ota.toml, switches.toml (the switches' and the CMFB's own rows, on their schematics),
                  sample_hold.toml (the block's rows, on its schematic until it is laid out), fc_ota_study.toml
                  (hold_tran, run one corner at a time), the locked *.limits.toml, pending
     tests/       test_*.py, cases/ (own inputs), faults/ (planted test bugs)
-    docs/        sizing.md, gmid.md, layout.md, review.md, signoff.md, runs/ (spec/values.csv of named sign-off runs)
+    docs/        sizing.md, gmid.md, layout.md, review.md, signoff.md, attempts/ (recorded attempts at rows out of
+                 reach), runs/ (spec/values.csv of named sign-off runs, each named in its README)
+    build/       everything built (not committed): gmid/ (with proof.csv, the proof's figures, date and host),
+                 netlist/, benches/, mag/, gds/, proof/ (the proof's ngspice runs), signoff/, study/
 
 The specification is `signoff/*.limits.toml`, copies of the locked files (`make lock` copies them).

@@ -10,13 +10,16 @@ kit's mismatch section. The tables replace the square-law constants of the first
 | File | What |
 |---|---|
 | build/gmid/DEVICE_PROCESS_TEMP.csv | 30 tables, e.g. nfet_tt_27.csv, pfet_sf_m40.csv: TOML settings in `# ` header lines (device, model, process, temp_c, kit, library, grid, rows, overlap capacitances, run: command, date, machine, simulator), then 64 240 CSV rows, 6.0 MB each |
-| build/gmid/mismatch.toml | Avt of nfet and pfet with the per-size sigmas, seed and run |
+| build/gmid/mismatch.toml | the kit, section, seed and currents of the runs, then Avt of nfet and pfet with the per-size sigmas and each device's run |
 | build/gmid/runs/NAME/ | one folder a run: the deck, its .spiceinit (one thread, ngbehavior=hsa) and the log; the raw wrdata files are deleted once read and checked |
 
 One ngspice process a device, process and temperature (30), plus one mismatch run a device (2), in a thread
-pool of min(os.cpu_count(), runs, 32) workers; each table goes out through files.write_atomic (temporary
-file and rename), so a crash leaves the old table or none. Options: `--grid TOML`, `--devices`,
-`--processes`, `--temps`, `--jobs`, `--no-mismatch`, `--figures DIR`.
+pool of as many workers as the CPUs the process may use (its affinity), at most the runs and 32; each table goes
+out through files.write_atomic (temporary file and rename), so a crash leaves the old table or none. A run of
+some devices only keeps the other devices' entries of mismatch.toml, and stops naming the file where it can't.
+Ctrl-C stops the run at once (exit 130): no new run starts, every ngspice run is killed and no partial table is
+written. Options: `--grid TOML`, `--devices`, `--processes`, `--temps`, `--jobs`, `--no-mismatch`,
+`--figures DIR`.
 
 ## The sweep
 

@@ -162,7 +162,7 @@ sample_hold: Cs is one 15.5 x 15.5 um cap_mim_m3_1 a side, 492 fF at the typical
 <!-- proof -->
 ## Operating-point proof
 
-Made by `tolerant-fold prove` on 2026-12-25 03:27 UTC with ngspice-45 : Circuit level simulation program and sky130A, on host vm: each device's ID, gm and gds from an ngspice `op` in ota_ac's bias (27 C, VDD 1.8 V, cload 1 pF) at tt, ss, ff, against the prediction in design/sizes.toml ([device.NAME.predict.CORNER]).
+Made by `tolerant-fold prove` with ngspice-45 : Circuit level simulation program and sky130A (the run's date and host are in proof.csv): each device's ID, gm and gds from an ngspice `op` in ota_ac's bias (27 C, VDD 1.8 V, cload 1 pF) at tt, ss, ff, against the prediction in design/sizes.toml ([device.NAME.predict.CORNER]).
 
 The bar is 15 %: error = (simulated - predicted) / predicted, and a figure passes when \|error\| <= 15 %. Errors in %, ID / gm / gds, bold where off; a device without a prediction fails.
 
