@@ -359,6 +359,7 @@ ns). The AC runs take some 1 core-s each, the 154-point sweep of an extracted ot
 | the switches' configuration | Switches and SC CMFB on their schematics, the run on c8e9d62 | 17.1 |
 | total | | 930.1 |
 | budget | 60 minutes on 2 cores | 120 |
+| CI today, every block on its schematic but fc_ota | `.ci/run` on a clean clone of d3774d4 (sample_hold's loop gain and offset, Cost) | 91.5 |
 
 On the schematic the same benches cost 27 to 34 times less (sample_hold's loop gain and offset, Cost).
 The budget is missed almost eight times over; hold_step and the offset's 120 transients are two thirds of it.
@@ -701,3 +702,10 @@ Core-seconds of one run at ss_1v62_m40, plain `ngspice -b` on copies of the run 
 signoff's start-up file, one other run on the machine: loop_gain 4.6, one offset sample 4.2. The whole run's
 39.5 core-minutes, from each run folder's file times (four runs at a time, so each is some 1.4 to 1.5 times a run
 alone): hold_step 19.0, cm_step 5.9, loop_gain 2.4 and offset 12.0 core-minutes.
+
+CI (`.ci/run` on a clean clone of commit d3774d4, empty HOME, `taskset -c 0,1`, with other engineers' test runs on
+the other six cores) passed in 54 min 2 s of wall time and 91.5 core-minutes, against 39 min 27 s and 62.8
+core-minutes on commit 63077dc before loop_gain and offset. Of the wall time, sample_hold's spec check took 1086 s,
+the switches' 894 s (649 s in the CI run on commit 2026176) and fc_ota's 166 s. The architecture's budget is 120
+core-minutes and 60 minutes on 2 cores: the schematic sign-off fits it, with some 6 minutes of wall time to spare
+on a loaded machine.
