@@ -29,16 +29,18 @@ def scratch_clone(tmp_path):
     return tree
 
 
-def make(tree, *targets):
+def make(tree, *arguments):
+    # a clean environment: under `make test`, MAKEFLAGS and MAKELEVEL would reach this make too
     environment = {"PATH": os.environ["PATH"], "PDK_ROOT": os.environ["PDK_ROOT"], "HOME": str(tree)}
-    return subprocess.run(["make", "--no-print-directory", *KEEP, *targets], cwd=tree, capture_output=True, text=True,
-                          env=environment)
+    return subprocess.run(["make", "--no-print-directory", *KEEP, *arguments], cwd=tree, capture_output=True,
+                          text=True, env=environment)
 
 
 def test_a_fresh_clone_sets_itself_up_first(tmp_path):
     tree = scratch_clone(tmp_path)
     (tree / "build/.setup").unlink()
-    planned = subprocess.run(["make", "-n", "all"], cwd=tree, capture_output=True, text=True, check=True)
+    planned = make(tree, "-n", "all")
+    assert planned.returncode == 0
     assert planned.stdout.splitlines()[0] == "python3 -m pip install -q -e '.[test]'"
 
 
