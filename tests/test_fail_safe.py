@@ -1,5 +1,6 @@
 """Each wrong input of a verb ends in one line on stderr and a non-zero exit."""
 
+import os
 import subprocess
 import sys
 
@@ -121,7 +122,8 @@ def test_default_paths_follow_the_working_tree(tmp_path):
 
 def test_outside_a_working_tree_nothing_is_written(tmp_path):
     done = subprocess.run([sys.executable, "-m", "tolerant_fold", "netlist"], cwd=tmp_path, capture_output=True,
-                          text=True, env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin", "PDK_ROOT": "/opt/pdk"})
+                          text=True,
+                          env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin", "PDK_ROOT": os.environ["PDK_ROOT"]})
     assert done.returncode == 2 and not list(tmp_path.iterdir())
     assert done.stderr.splitlines() == [f"tolerant-fold netlist: error: {tmp_path} is not inside a tolerant-fold "
                                         "working tree (no pyproject.toml of tolerant-fold here or above)"]

@@ -14,7 +14,8 @@ def tree_root(start):
 
 # Default paths follow the working tree the command runs in, not the clone an editable install points at.
 PACKAGE_ROOT = Path(__file__).resolve().parent.parent
-ROOT = tree_root(Path.cwd().resolve()) or PACKAGE_ROOT
+TREE = tree_root(Path.cwd().resolve())
+ROOT = TREE or PACKAGE_ROOT
 
 
 class DesignError(Exception):

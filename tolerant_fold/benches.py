@@ -5,8 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import DesignError, ROOT, frames, netlist
-from .files import write_atomic
+from . import DesignError, ROOT, files, frames, netlist
 from .sizes import named, read_sizes
 
 TRANSISTORS = tuple(netlist.MODELS.values())
@@ -72,11 +71,7 @@ def write(bench, sizes_path, out_dir):
 
 def write_all(benches, sizes_path, out_dir):
     """Every bench rendered before any file is written: a stop leaves the decks as they were."""
-    texts = {bench: render(bench, sizes_path) for bench in benches}
-    paths = [Path(out_dir) / f"{bench}.sp" for bench in texts]
-    for path, text in zip(paths, texts.values()):
-        write_atomic(path, text)
-    return paths
+    return files.write_all({Path(out_dir) / f"{bench}.sp": render(bench, sizes_path) for bench in benches})
 
 
 def names():

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import DesignError, ROOT, kit, tree_root
+from . import DesignError, ROOT, TREE, kit
 
 CELLS = ["fc_ota"]                            # laid out
 SCHEMATICS = ["fc_ota", "boot_switch", "sc_cmfb", "sample_hold"]
@@ -80,10 +80,6 @@ def cmd_tables(args):
             from .gmid import figures
             for path in figures.write(out, args.figures):
                 print(f"tables: {path}")
-    except KeyboardInterrupt:
-        print("tolerant-fold tables: interrupted: every ngspice run ended, no table or mismatch.toml half written",
-              file=sys.stderr)
-        return 130
     finally:
         if signal.getsignal(signal.SIGINT) is interrupted:
             signal.signal(signal.SIGINT, previous)
@@ -156,15 +152,13 @@ def cmd_bench_signoff(args):
 
 def parser():
     top = argparse.ArgumentParser(prog="tolerant-fold", description=__doc__)
-    top.add_argument("--kit", default=None, help="kit under $PDK_ROOT (default: sky130A)")
-    top.add_argument("--out", type=Path, default=ROOT / "build", help="build folder (default: build/)")
-    top.add_argument("--sizes", type=Path, default=ROOT / "design/sizes.toml")
-
-    # the same options after the verb; given there, they override those before it
     common = argparse.ArgumentParser(add_help=False)
-    common.add_argument("--kit", default=argparse.SUPPRESS, help="kit under $PDK_ROOT (default: sky130A)")
-    common.add_argument("--out", type=Path, default=argparse.SUPPRESS, help="build folder (default: build/)")
-    common.add_argument("--sizes", type=Path, default=argparse.SUPPRESS, help="default: design/sizes.toml")
+    for flag, kind, default, text in (("--kit", str, None, "kit under $PDK_ROOT (default: sky130A)"),
+                                      ("--out", Path, ROOT / "build", "build folder (default: build/)"),
+                                      ("--sizes", Path, ROOT / "design/sizes.toml", "default: design/sizes.toml")):
+        top.add_argument(flag, type=kind, default=default, help=text)
+        # the same option after the verb, where given, overrides the one before it
+        common.add_argument(flag, type=kind, default=argparse.SUPPRESS, help=text)
     verbs = top.add_subparsers(dest="verb", required=True)
 
     def add_verb(name, **settings):
@@ -186,7 +180,7 @@ def parser():
     tables.add_argument("--devices", nargs="+", choices=list(DEVICES), default=list(DEVICES))
     tables.add_argument("--processes", nargs="+", choices=list(PROCESSES), default=list(PROCESSES))
     tables.add_argument("--temps", nargs="+", type=int, default=list(TEMPS_C), metavar="C")
-    tables.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the CPUs this process may use)")
+    tables.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the usable CPUs)")
     tables.add_argument("--no-mismatch", action="store_true", help="skip the mismatch runs")
     tables.add_argument("--figures", type=Path, default=None, help="also write the figures of docs/gmid.md here")
     tables.set_defaults(run=cmd_tables)
@@ -232,7 +226,7 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        if tree_root(Path.cwd().resolve()) is None:
+        if TREE is None:
             raise DesignError(f"{Path.cwd()} is not inside a tolerant-fold working tree (no pyproject.toml of "
                               "tolerant-fold here or above)")
         return args.run(args) or 0

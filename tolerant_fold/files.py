@@ -25,6 +25,27 @@ def write_atomic(path, text):
         raise
 
 
+def write_all(texts):
+    """{path: text} written whole, once every text exists; returns the paths."""
+    for path, text in texts.items():
+        write_atomic(path, text)
+    return list(texts)
+
+
+def write_changed(path, text):
+    """write_atomic, unless the file holds text already; True when the file was written.
+
+    A committed file that would not change is left alone, so that a build keeps its date and the tree clean."""
+    path = Path(path)
+    try:
+        if path.read_text() == text:
+            return False
+    except (OSError, UnicodeDecodeError):
+        pass
+    write_atomic(path, text)
+    return True
+
+
 def read_text(path, missing="file not found"):
     """A text file's contents; a missing or unreadable file stops naming it (missing: what to say when absent)."""
     path = Path(path)

@@ -4,8 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import DesignError, ROOT
-from .files import write_atomic
+from . import DesignError, ROOT, files
 from .sizes import Table, missing, named, read_sizes
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
@@ -91,8 +90,4 @@ def write(cell, sizes_path, out_dir):
 
 def write_all(cells, sizes_path, out_dir):
     """Every cell rendered before any file is written: a stop leaves the netlists as they were."""
-    texts = {cell: render(cell, sizes_path) for cell in cells}
-    paths = [Path(out_dir) / f"{cell}.spice" for cell in texts]
-    for path, text in zip(paths, texts.values()):
-        write_atomic(path, text)
-    return paths
+    return files.write_all({Path(out_dir) / f"{cell}.spice": render(cell, sizes_path) for cell in cells})

@@ -31,27 +31,38 @@ def deck_body(path):
     return text.split("\n", 1)[1] if "\n" in text else ""
 
 
-def run(deck_text, folder, name="run", timeout_s=600):
-    """Run a whole deck in its own folder with one thread; returns the log's text. Any error stops."""
+def prepare(deck_text, folder, name="run"):
+    """The run folder with its start-up file and deck; returns the deck's path and the run's environment."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text if deck_text.endswith(".end\n") else deck_text + ".end\n")
+    return deck, {"SPICE_USERINIT_DIR": str(folder), "PATH": os.environ.get("PATH", ""), "OMP_NUM_THREADS": "1",
+                  "HOME": str(folder)}
+
+
+def finish(text, deck, returncode):
+    """The log written beside the deck and checked; returns its text. Any error stops."""
+    log = deck.with_suffix(".log")
+    log.write_text(text)
+    check(text, deck)
+    if returncode:
+        raise DesignError(f"ngspice exited {returncode} on {deck}; see {log}")
+    return text
+
+
+def run(deck_text, folder, name="run", timeout_s=600):
+    """Run a whole deck in its own folder with one thread; returns the log's text. Any error stops."""
+    deck, environment = prepare(deck_text, folder, name)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout_s,
-                              env={"SPICE_USERINIT_DIR": str(folder), "PATH": os.environ.get("PATH", ""), "OMP_NUM_THREADS": "1",
-                                   "HOME": str(folder)})
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                              timeout=timeout_s, env=environment)
     except FileNotFoundError:
         raise DesignError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise DesignError(f"ngspice ran over {timeout_s} s on {deck}") from None
-    text = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(text)
-    check(text, deck)
-    if done.returncode:
-        raise DesignError(f"ngspice exited {done.returncode} on {deck}; see {folder / (name + '.log')}")
-    return text
+    return finish(done.stdout + done.stderr, deck, done.returncode)
 
 
 def check(text, where):

@@ -12,8 +12,8 @@ from typing import NamedTuple
 
 from . import DesignError, ROOT, benches, kit, netlist, ngspice
 from .benches import device_order, op_deck, vector
-from .files import number, read_text, write_atomic
-from .sizes import read_sizes, write_changed
+from .files import number, read_text, write_atomic, write_changed
+from .sizes import read_sizes
 
 CELL = "fc_ota"
 BENCH = "ota_ac"

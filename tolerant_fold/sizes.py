@@ -1,9 +1,7 @@
 """design/sizes.toml read and checked, with each table named for the templates that read it."""
 
-from pathlib import Path
-
 from . import DesignError
-from .files import number, read_toml, write_atomic
+from .files import number, read_toml
 
 
 def read_sizes(path):
@@ -63,19 +61,3 @@ def missing(table, key):
     if all(isinstance(value, dict) for value in table.values()):
         return f"[{where}]"
     return f"{key} in [{table.where}]"
-
-
-# COMMITTED FILES
-
-def write_changed(path, text):
-    """write_atomic, unless the file holds text already; True when the file was written.
-
-    A committed file that would not change is left alone, so that a build keeps its date and the tree clean."""
-    path = Path(path)
-    try:
-        if path.read_text() == text:
-            return False
-    except (OSError, UnicodeDecodeError):
-        pass
-    write_atomic(path, text)
-    return True

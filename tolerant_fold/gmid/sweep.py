@@ -189,20 +189,14 @@ class Runs:
         """ngspice.run's run in a process group of its own, started only while the pool is not stopped."""
         if self.stopped:
             raise Stopped(name)
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
-        deck = folder / f"{name}.sp"
-        deck.write_text(deck_text if deck_text.endswith(".end\n") else deck_text + ".end\n")
-        environment = {"SPICE_USERINIT_DIR": str(folder), "PATH": os.environ.get("PATH", ""), "OMP_NUM_THREADS": "1",
-                       "HOME": str(folder)}
+        deck, environment = ngspice.prepare(deck_text, folder, name)
 
         # start under the lock: stop() sets the flag under it, so no run can start after a stop
         with self.lock:
             if self.stopped:
                 raise Stopped(name)
             try:
-                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment, text=True,
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment, text=True,
                                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                            process_group=0)
             except FileNotFoundError:
@@ -218,14 +212,9 @@ class Runs:
         finally:
             with self.lock:
                 self.live.discard(process)
-        text = out + err
-        (folder / f"{name}.log").write_text(text)
         if self.stopped:
             raise Stopped(name)
-        ngspice.check(text, deck)
-        if process.returncode:
-            raise DesignError(f"ngspice exited {process.returncode} on {deck}; see {folder / (name + '.log')}")
-        return text
+        return ngspice.finish(out + err, deck, process.returncode)
 
     @staticmethod
     def end(process):
