@@ -33,12 +33,12 @@ build/gmid/mismatch.toml: $(GMID_SRC) | $(SETUP)
 	$(TF) tables
 
 size: design/sizes.toml
-design/sizes.toml docs/sizing.md &: design/targets.toml $(SIZING_SRC) build/gmid/mismatch.toml signoff/fc_ota.limits.toml | $(SETUP)
+design/sizes.toml doc/sizing.md &: design/targets.toml $(SIZING_SRC) build/gmid/mismatch.toml signoff/fc_ota.limits.toml | $(SETUP)
 	$(TF) size
-	touch design/sizes.toml docs/sizing.md
+	touch design/sizes.toml doc/sizing.md
 
 # the sized OTA's operating point at tt, ss, ff against the sizing's predictions (15 %); writes its section
-# of docs/sizing.md and checks that every figure off stands in signoff/pending
+# of doc/sizing.md and checks that every figure off stands in signoff/pending
 prove: build/netlist/fc_ota.spice
 	$(TF) prove
 

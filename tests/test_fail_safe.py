@@ -9,7 +9,7 @@ import pytest
 from tolerant_fold import cli
 from conftest import ROOT
 
-RUN = ROOT / "docs/runs/sample_hold_7e83381.csv"
+RUN = ROOT / "doc/runs/sample_hold_7e83381.csv"
 
 
 def run(capsys, *argv):

@@ -15,14 +15,14 @@ def scratch_clone(tmp_path):
     tree = tmp_path / "clone"
     for name in ("tolerant_fold", "templates", "design", "signoff"):
         shutil.copytree(ROOT / name, tree / name, ignore=shutil.ignore_patterns("__pycache__"))
-    for name in ("Makefile", "pyproject.toml", "docs/sizing.md"):
+    for name in ("Makefile", "pyproject.toml", "doc/sizing.md"):
         (tree / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tree / name)
 
     # sources older than the committed sizing, as in a clone whose sizing is current
     for path in tree.rglob("*"):
         os.utime(path, (OLD, OLD))
-    for name in ("design/sizes.toml", "docs/sizing.md"):
+    for name in ("design/sizes.toml", "doc/sizing.md"):
         (tree / name).touch()
     (tree / "build").mkdir()
     (tree / "build/.setup").touch()

@@ -179,7 +179,7 @@ def stamp(date, host):
 def test_proof_section_of_two_runs_leaves_the_note_alone(tmp_path):
     """Two runs a day apart on two hosts: the second leaves the note byte-identical, with its time."""
     doc = tmp_path / "sizing.md"
-    shutil.copy(ROOT / "docs/sizing.md", doc)
+    shutil.copy(ROOT / "doc/sizing.md", doc)
     proof.write_section(doc, proof.section_md(rows(), stamp("2025-01-01 00:00 UTC", "rig7"), SIZES))
     os.utime(doc, ns=(LONG_AGO_NS, LONG_AGO_NS))
     first = doc.read_bytes()
@@ -191,7 +191,7 @@ def test_proof_section_of_two_runs_leaves_the_note_alone(tmp_path):
 def test_prove_twice_on_the_committed_sizes_leaves_the_note_alone(capsys, tmp_path):
     """tolerant-fold --out OUT prove --doc DOC, twice: exit 0 both times, DOC unchanged by the second."""
     doc = tmp_path / "sizing.md"
-    shutil.copy(ROOT / "docs/sizing.md", doc)
+    shutil.copy(ROOT / "doc/sizing.md", doc)
     command = ["--out", str(tmp_path / "build"), "prove", "--doc", str(doc)]
     assert cli.main(command) == 0
     os.utime(doc, ns=(LONG_AGO_NS, LONG_AGO_NS))

@@ -164,9 +164,9 @@ def parser():
     def add_verb(name, **settings):
         return verbs.add_parser(name, parents=[common], **settings)
 
-    size = add_verb("size", help="design/targets.toml to design/sizes.toml and docs/sizing.md")
+    size = add_verb("size", help="design/targets.toml to design/sizes.toml and doc/sizing.md")
     size.add_argument("--targets", type=Path, default=ROOT / "design/targets.toml")
-    size.add_argument("--doc", type=Path, default=ROOT / "docs/sizing.md")
+    size.add_argument("--doc", type=Path, default=ROOT / "doc/sizing.md")
     size.add_argument("--tables", type=Path, default=None, help="gm/ID tables (default: OUT/gmid)")
     size.set_defaults(run=cmd_size)
     for name, run, what in (("netlist", cmd_netlist, "cell schematics"), ("layout", cmd_layout, "Magic layouts and GDS"),
@@ -182,13 +182,13 @@ def parser():
     tables.add_argument("--temps", nargs="+", type=int, default=list(TEMPS_C), metavar="C")
     tables.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the usable CPUs)")
     tables.add_argument("--no-mismatch", action="store_true", help="skip the mismatch runs")
-    tables.add_argument("--figures", type=Path, default=None, help="also write the figures of docs/gmid.md here")
+    tables.add_argument("--figures", type=Path, default=None, help="also write the figures of doc/gmid.md here")
     tables.set_defaults(run=cmd_tables)
     prove = add_verb("prove", help="every device's simulated ID, gm, gds against the prediction, 15 %% bar")
     prove.add_argument("--pending", type=Path, default=ROOT / "signoff/pending",
                        help="open items that must list every figure off (default: signoff/pending)")
-    prove.add_argument("--doc", type=Path, default=ROOT / "docs/sizing.md",
-                       help="note whose <!-- proof --> section is rewritten (default: docs/sizing.md)")
+    prove.add_argument("--doc", type=Path, default=ROOT / "doc/sizing.md",
+                       help="note whose <!-- proof --> section is rewritten (default: doc/sizing.md)")
     prove.add_argument("--corners", nargs="+", choices=["tt", "ss", "ff"], default=["tt", "ss", "ff"])
     prove.set_defaults(run=cmd_prove)
     table = add_verb("table", help="a sign-off run's figures, a corner a line, as markdown")

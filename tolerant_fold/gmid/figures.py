@@ -1,4 +1,4 @@
-"""The figures of docs/gmid.md: gm/ID against ID/W, and gm/gds and fT against gm/ID, at tt, 27 C."""
+"""The figures of doc/gmid.md: gm/ID against ID/W, and gm/gds and fT against gm/ID, at tt, 27 C."""
 
 from pathlib import Path
 
@@ -40,7 +40,7 @@ def device_figure(lookup, stamp):
 
 
 def write(tables_dir, img_dir, stamp=None):
-    """docs/img/gmid_DEVICE_tt_27.svg for nfet and pfet from the tables in tables_dir; returns the paths."""
+    """doc/img/gmid_DEVICE_tt_27.svg for nfet and pfet from the tables in tables_dir; returns the paths."""
     stamp = stamp or run_stamp()
     paths = []
     for device in ("nfet", "pfet"):

@@ -1,6 +1,6 @@
 """A small SVG writer for line plots: panels side by side, linear or log axes, a legend and caption lines.
 
-Plain Python, no plotting package: the figures of docs/gmid.md are text files that diff and review as such.
+Plain Python, no plotting package: the figures of doc/gmid.md are text files that diff and review as such.
 """
 
 import math

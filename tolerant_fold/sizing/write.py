@@ -1,4 +1,4 @@
-"""design/sizes.toml and the note fc_ota sizing (docs/sizing.md) from one sizing result, each written whole."""
+"""design/sizes.toml and the note fc_ota sizing (doc/sizing.md) from one sizing result, each written whole."""
 
 import tomllib
 

@@ -28,13 +28,13 @@ failing item stands in `signoff/pending` with its reason; that list is printed b
 | Verb | Reads | Writes |
 |---|---|---|
 | tables | templates/gmid/*.sp.j2, the kit's models | build/gmid/{nfet,pfet}_{tt,ss,ff,sf,fs}_{m40,27,85}.csv, build/gmid/mismatch.toml |
-| size | design/targets.toml, build/gmid, signoff/fc_ota.limits.toml (corners) | design/sizes.toml, docs/sizing.md (generated, committed): the OTA sized from the gm/ID tables, with each device's predicted ID, gm, gds and its least Vds - Vdsat at both full-scale outputs over the corners; boot_switch and sc_cmfb, with a line per switch; sample_hold's Cs, clock inverters and CMFB master mirror |
-| prove | design/sizes.toml | build/gmid/proof.csv and the proof section of docs/sizing.md: simulated against predicted at tt, ss, ff, 15 % bar |
+| size | design/targets.toml, build/gmid, signoff/fc_ota.limits.toml (corners) | design/sizes.toml, doc/sizing.md (generated, committed): the OTA sized from the gm/ID tables, with each device's predicted ID, gm, gds and its least Vds - Vdsat at both full-scale outputs over the corners; boot_switch and sc_cmfb, with a line per switch; sample_hold's Cs, clock inverters and CMFB master mirror |
+| prove | design/sizes.toml | build/gmid/proof.csv and the proof section of doc/sizing.md: simulated against predicted at tt, ss, ff, 15 % bar |
 | netlist | templates/cells/*.spice.j2, design/sizes.toml | build/netlist/CELL.spice |
 | benches | templates/benches/*.sp.j2, design/sizes.toml | build/benches/BENCH.sp |
 | layout | build/netlist, design/targets.toml | build/mag/CELL.tcl, .mag, build/gds/CELL.gds |
 | check | build/gds/CELL.gds | own layout checks (guard ring around the input pair) |
-| table | build/signoff/NAME/spec/values.csv, and with `--against` an earlier run's (docs/runs/) | the last sign-off run's figures, a corner a line, as markdown (for the sign-off note), or each row's change from the earlier run |
+| table | build/signoff/NAME/spec/values.csv, and with `--against` an earlier run's (doc/runs/) | the last sign-off run's figures, a corner a line, as markdown (for the sign-off note), or each row's change from the earlier run |
 | step-study | signoff's hold_tran run folder at ss_1v62_m40 (`signoff sim signoff/fc_ota_study.toml hold_tran`) | build/study/METHOD_STEPps/: hold_tran on the extracted fc_ota at each maximum step, printed with each run's core-seconds |
 | bench-signoff | signoff/fc_ota.toml, signoff/fc_ota_study.toml | prints the sign-off's core-minutes and wall time, and hold_tran's core-seconds per simulated ns (a benchmark, not in `make test`) |
 
@@ -69,7 +69,7 @@ All four Python libraries the plan names are served here; none is replaced.
                  sample_hold.toml (the block's rows, on its schematic until it is laid out), fc_ota_study.toml
                  (hold_tran, run one corner at a time), the locked *.limits.toml, pending
     tests/       test_*.py, cases/ (own inputs), faults/ (planted test bugs)
-    docs/        sizing.md, gmid.md, layout.md, review.md, signoff.md, attempts/ (recorded attempts at rows out of
+    doc/         sizing.md, gmid.md, layout.md, review.md, signoff.md, attempts/ (recorded attempts at rows out of
                  reach), runs/ (spec/values.csv of named sign-off runs, each named in its README)
     build/       everything built (not committed): gmid/ (with proof.csv, the proof's figures, date and host),
                  netlist/, benches/, mag/, gds/, proof/ (the proof's ngspice runs), signoff/, study/

@@ -1,7 +1,7 @@
 # Sign-off runs kept for comparison
 
 Each file is the spec/values.csv that `signoff` wrote for one run, copied unchanged, so that
-`tolerant-fold table NAME --against docs/runs/FILE` can compare a later run with it. The notes that quote a file
+`tolerant-fold table NAME --against doc/runs/FILE` can compare a later run with it. The notes that quote a file
 name the same run.
 
 | File | Run | Quoted in |

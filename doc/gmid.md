@@ -108,7 +108,7 @@ gds is within 2.9 % (nfet) and 4.6 % (pfet), 95th percentile 1.1 % and 2.0 %.
 
 ## Figures
 
-Both from `python3 -m tolerant_fold tables --figures docs/img`, 2026-12-24 22:27 UTC, AMD EPYC, 8 CPUs
+Both from `python3 -m tolerant_fold tables --figures docs/img` (the folder was docs/ then), 2026-12-24 22:27 UTC, AMD EPYC, 8 CPUs
 (Linux x86_64), ngspice-45, kit sky130A; drawn by tolerant_fold/gmid/figures.py with the plain-Python SVG
 writer tolerant_fold/gmid/plot.py. tt, 27 C, \|VDS\| = 0.9 V, \|VSB\| = 0, L = 0.15, 0.3, 0.5, 1, 2, 4 um.
 Each figure's caption repeats its run.

@@ -63,8 +63,8 @@ outp and outn at the output CM, and in ota_swing at each point's own full-scale 
 two operating points (one per AC run of the Tian probe) and ota_swing six (a zero input and two full-scale
 inputs at each input CM), as their figures need.
 
-Against the run on 518aa00 (`tolerant-fold table fc_ota --against docs/runs/fc_ota_518aa00.csv` on the run of
-commit ca6ce02, whose spec/values.csv is docs/runs/fc_ota_ca6ce02.csv):
+Against the run on 518aa00 (`tolerant-fold table fc_ota --against doc/runs/fc_ota_518aa00.csv` on the run of
+commit ca6ce02, whose spec/values.csv is doc/runs/fc_ota_ca6ce02.csv):
 
 | Corner | ota_dc_gain before | ota_dc_gain after | ota_dc_gain change | phase_margin before | phase_margin after | phase_margin change | full_scale_error before | full_scale_error after | full_scale_error change | full_scale_gain before | full_scale_gain after | full_scale_gain change |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -225,7 +225,7 @@ re-sizing started from:
 - The sizing plans each device's Vds - Vdsat at both full-scale outputs and both ends of the hold's input CM at
   the specification's 21 corners, from gm/ID tables now built at sf and fs too: the kit's sf has the fast nfet
   and the slow pfet, beyond ff and ss in Vth, and planning it with the ss and ff tables put MB3's margin 24 mV
-  too high. docs/sizing.md prints each device's least margin and where; tests/test_margins.py holds the plan
+  too high. doc/sizing.md prints each device's least margin and where; tests/test_margins.py holds the plan
   against an ngspice op at ss_1v62_85 within 15 mV and the committed design to the 50 mV bar.
 - Each cascode gate comes from a replica of its cascode (same length, current density and body) over a triode
   level shift (MB7, MB8), whose length balances the two stacked devices' least margins. The earlier vbnc diode
@@ -252,7 +252,7 @@ At 1.62 V the 420 mV above a 1.2 V output must hold M3 and M6 above Vdsat. At 50
 a quarter of its balanced value, and more headroom means wider M3 and M5 on the folding node: each 10 mV costs
 some 1 deg of phase margin, and the layout's wiring on the folding node takes 2 to 4 deg more. No sizing reached
 60.2 dB at 1.62 V, 85 C within the phase margin, so the row stands in signoff/pending as out of reach with the
-records of a, d and f (docs/attempts). Neither did any reach the 68 deg aimed at for fc_ota alone: the design
+records of a, d and f (doc/attempts). Neither did any reach the 68 deg aimed at for fc_ota alone: the design
 keeps 65.4 deg on the schematic and the least extracted figure is in the rows above. Not tried: gain-boosted
 cascodes, or a longer M5 with a lower current.
 
@@ -433,7 +433,7 @@ the plate settles. The CMFB's switches are judged by the sizing's lines and by c
 of their own.
 
 The run: `signoff run signoff/switches.toml` (signoff 1.6c) on commit c8e9d62, 2026-12-25, after `make all`,
-6 cores: 186 s for the spec check and 17.1 core-minutes in all (docs/runs/switches_c8e9d62.csv). Verdict:
+6 cores: 186 s for the spec check and 17.1 core-minutes in all (doc/runs/switches_c8e9d62.csv). Verdict:
 **SIGNOFF OPEN**. Every row waits for the layouts (`switches:spec:ROW`), and two are missed on the schematic
 and stand in signoff/pending with their figures:
 
@@ -516,7 +516,7 @@ edge reached the flip switches' boosters, and settle_err_mv read 0.48 mV there a
 are tested on first-order models (tests/test_hold_step.py).
 
 The run: `signoff run signoff/sample_hold.toml -j 5` (signoff 1.6c) on commit 3e53546, 2026-12-25, after `make
-all`: 188 s for the spec check and 15.3 core-minutes in all (docs/runs/sample_hold_3e53546.csv). Verdict:
+all`: 188 s for the spec check and 15.3 core-minutes in all (doc/runs/sample_hold_3e53546.csv). Verdict:
 **SIGNOFF OPEN**. Every row waits for the layout or for its bench (loop_gain, offset), and three rows are missed on
 the schematic; each stands in signoff/pending with its figure.
 
@@ -631,11 +631,11 @@ end (fails).
 
 The run: `signoff run signoff/sample_hold.toml -j 4` on the tree of commit 7e83381, 2026-12-25, after `make all`,
 with one other ngspice run on the machine: 594 s for the spec check and 39.5 core-minutes in all
-(docs/runs/sample_hold_7e83381.csv). Verdict: **SIGNOFF OPEN**. ota_dc_gain, phase_margin and offset_3sigma are met
+(doc/runs/sample_hold_7e83381.csv). Verdict: **SIGNOFF OPEN**. ota_dc_gain, phase_margin and offset_3sigma are met
 on the schematic at every corner and wait for the layout; the rows of hold_step and cm_step read as before.
 ota_dc_gain and phase_margin come from `tolerant-fold table sample_hold --rows ota_dc_gain phase_margin`, the other
 columns from each corner's run.log of the same run; the last column is the run on the tree of commit 0a9ad48, whose
-loop_gain biased the flip gates alone (docs/runs/sample_hold_0a9ad48.csv).
+loop_gain biased the flip gates alone (doc/runs/sample_hold_0a9ad48.csv).
 
 | Corner | ota_dc_gain (dB) | phase_margin (deg) | ugf_mhz | gflipp, gflipn (V) | gcmh (V) | gcmap, gcman (V) | output CM at the read (V) | largest inductor current (nA) | phase_margin, flip gates alone (deg) |
 |---|---|---|---|---|---|---|---|---|---|
