@@ -17,7 +17,7 @@ SIZING_SRC = $(wildcard tolerant_fold/sizing/*.py) $(LOOKUP_SRC)
 LAYOUT_SRC = $(wildcard tolerant_fold/layout/*.py)
 GMID_SRC = $(filter-out $(LOOKUP_SRC),$(wildcard tolerant_fold/gmid/*.py)) $(wildcard templates/gmid/*.sp.j2)
 
-.PHONY: all setup tables size prove netlist benches layout check table test pytest signoff pending lock clean bench-signoff step-study
+.PHONY: all setup tables size prove netlist benches layout check table test pytest signoff pending lock clean bench-signoff step-study crossings
 
 all: setup tables netlist benches layout
 
@@ -70,6 +70,12 @@ signoff: all
 	$(SIGNOFF) run signoff/fc_ota.toml
 	$(SIGNOFF) run signoff/switches.toml
 	$(SIGNOFF) run signoff/sample_hold.toml
+
+# the shortest benches at the crossings of the ranges that the 21 corners do not hold (signoff/crossings.toml):
+# fc_ota's ota_ac extracted, the switches' switch_track and cmfb_step on their schematics; outside CI
+crossings: all
+	$(SIGNOFF) run signoff/fc_ota_crossings.toml
+	$(SIGNOFF) run signoff/switches_crossings.toml
 
 # a benchmark, not a test: fc_ota's whole sign-off in core-minutes and wall time, then hold_tran's core-seconds per
 # simulated ns at ss_1v62_m40

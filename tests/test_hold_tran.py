@@ -1,9 +1,11 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from tolerant_fold import DesignError, benches, ngspice
+from tolerant_fold import DesignError, ROOT, benches, ngspice
+from tolerant_fold.sizes import read_sizes
 
 CASE = Path(__file__).parent / "cases/hold_model/model.sp.j2"
 TAU_NS = 2.0
@@ -45,3 +47,56 @@ def test_failed_measure_voids_the_figure(tmp_path):
         ngspice.values(ngspice.run(short, tmp_path))
     log = (tmp_path / "run.log").read_text()
     assert "settle_err_mv =" not in log
+
+
+# THE BENCH'S SWITCHES
+
+SIZES = ROOT / "design/sizes.toml"
+SWITCHES = {"inp": "input", "inn": "input", "topp": "top_plate", "topn": "top_plate", "flipp": "flip",
+            "flipn": "flip", "short": "output_short"}
+
+
+def with_ron(tmp_path, switch, value):
+    """design/sizes.toml with one switch's ron_ss_ohm line replaced by value (None drops the line)."""
+    text = SIZES.read_text()
+    line = re.compile(rf"(\[switch\.{switch}\][^\[]*?)ron_ss_ohm = [^\n]*\n", re.S)
+    changed = line.sub(lambda m: m[1] + ("" if value is None else f"ron_ss_ohm = {value}\n"), text, count=1)
+    assert changed != text
+    path = tmp_path / "sizes.toml"
+    path.write_text(changed)
+    return path
+
+
+def resistances(deck):
+    """{switch element: its Ron parameter's value} as the deck's .param lines set them."""
+    params = dict(re.findall(r"\b(ron_\w+)=(\S+)", "\n".join(l for l in deck.split("\n") if l.startswith(".param"))))
+    return {name: float(params[ron]) for name, ron in re.findall(r"^Bs(\w+) .*/(ron_\w+)\)$", deck, re.M)}
+
+
+def test_each_switch_takes_its_sized_ron():
+    ron = {name: read_sizes(SIZES)["switch"][switch]["ron_ss_ohm"] for name, switch in SWITCHES.items()}
+    assert resistances(benches.render("hold_tran", SIZES)) == pytest.approx(ron, rel=1e-5)
+
+
+@pytest.mark.parametrize("switch", ["input", "top_plate", "flip", "output_short"])
+def test_a_changed_ron_reaches_only_its_own_switches(tmp_path, switch):
+    found = resistances(benches.render("hold_tran", with_ron(tmp_path, switch, 123.4)))
+    assert {name for name, value in found.items() if value == 123.4} == {
+        name for name, own in SWITCHES.items() if own == switch}
+
+
+@pytest.mark.parametrize("value, message", [
+    (None, r"no ron_ss_ohm in \[switch\.flip\], which templates/benches/hold_tran\.sp\.j2 uses"),
+    ('"9x1"', r"switch\.flip\.ron_ss_ohm is missing or not a number"),
+    (0, r"switch\.flip\.ron_ss_ohm must be above 0")])
+def test_a_missing_or_garbled_ron_stops(tmp_path, value, message):
+    with pytest.raises(DesignError, match=message):
+        benches.render("hold_tran", with_ron(tmp_path, "flip", value))
+
+
+def test_a_missing_switch_table_stops(tmp_path):
+    text = re.sub(r"\[switch\.output_short\]\n(?:(?!\[).*\n)*", "", SIZES.read_text(), count=1)
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    with pytest.raises(DesignError, match=r"no \[switch\.output_short\], which templates/benches/hold_tran"):
+        benches.render("hold_tran", path)

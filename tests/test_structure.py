@@ -132,7 +132,7 @@ CASES = [  # verb, section, key, template named in the stop
     ("benches", "cap.CM_C1", None, "templates/cells/sc_cmfb.spice.j2"),
     ("netlist", "device.SW_MS", None, "templates/cells/boot_switch.spice.j2"),
     ("benches", "device.SW_MS", None, "templates/cells/boot_switch.spice.j2"),
-    ("benches", "switch.output_short", None, "templates/benches/switch_track.sp.j2"),
+    ("benches", "switch.output_short", None, "templates/benches/hold_tran.sp.j2"),
     ("benches", "switch.output_short", "load_f", "templates/benches/switch_track.sp.j2"),
 ]
 

@@ -1,3 +1,4 @@
+import copy
 import math
 import re
 import tomllib
@@ -6,12 +7,13 @@ from pathlib import Path
 import pytest
 
 from tolerant_fold import DesignError, ROOT, benches, kit, netlist, ngspice
-from tolerant_fold.sizing import switches
-from tolerant_fold.sizing.gmid_size import Tables
+from tolerant_fold.sizing import block, switches
+from tolerant_fold.sizing.gmid_size import Device, Tables
 from tolerant_fold.sizes import read_sizes
 
 CASES = Path(__file__).parent / "cases/switch_model"
 SIZES = ROOT / "design/sizes.toml"
+GMID = ROOT / "build/gmid"
 
 
 def sizes_text():
@@ -127,6 +129,124 @@ def test_a_switch_that_never_settles_voids_the_figure(tmp_path):
     deck = model("model.sp.j2", r=1e6, c=0.5e-12, vfrom=0.6, vto=1.3)
     with pytest.raises(DesignError, match="t2_model|t20_model"):
         ngspice.values(ngspice.run(deck, tmp_path))
+
+
+# SAMPLING ORDER ON A MODEL
+
+def margins(tmp_path, **opening_ns):
+    return ngspice.values(ngspice.run(model("opening.sp.j2", **opening_ns), tmp_path))
+
+
+@pytest.mark.parametrize("up_ps, down_ps", [(19.5, 60.0), (60.0, 19.5), (20.5, 35.0), (35.0, 20.5), (-30.0, 10.0)])
+def test_open_margin_is_the_least_over_both_levels(tmp_path, up_ps, down_ps):
+    """Top-plate gates cross 0.4 V over their outputs at 6.13 and 6.1 ns, the input gates up_ps and down_ps later:
+    a margin just under and just over the 20 ps row, either level the lesser, and a wrong order."""
+    found = margins(tmp_path, topu_ns=6.13, inu_ns=6.13 + up_ps / 1e3, topd_ns=6.1, ind_ns=6.1 + down_ps / 1e3)
+    assert found["open_margin_up_ps"][0] == pytest.approx(up_ps, abs=0.1)
+    assert found["open_margin_down_ps"][0] == pytest.approx(down_ps, abs=0.1)
+    assert found["open_margin_ps"][0] == pytest.approx(min(up_ps, down_ps), abs=0.1)
+
+
+@pytest.mark.parametrize("missing", ["topd_ns", "inu_ns"])
+def test_a_switch_that_never_opens_voids_the_margin(tmp_path, missing):
+    opening_ns = {"topu_ns": 6.13, "inu_ns": 6.2, "topd_ns": 6.1, "ind_ns": 6.2} | {missing: None}
+    with pytest.raises(DesignError, match="open_" + missing.removesuffix("_ns")):
+        margins(tmp_path, **opening_ns)
+    assert "open_margin_ps =" not in (tmp_path / "run.log").read_text()
+
+
+# X-NODE LOAD
+
+def sized_ota(sizes):
+    """The OTA's sizing as sizes.toml holds it, as far as the x-node's load reads it: M1 and M5 with their
+    predictions, and Cp."""
+    devices = [Device(name, sizes["device"][name]["kind"], sizes["device"][name]["role"], sizes["device"][name]["l_um"],
+                      sizes["device"][name]["wf_um"], sizes["device"][name]["nf"], sizes["device"][name]["id_a"],
+                      predict=copy.deepcopy(sizes["device"][name]["predict"])) for name in ("M1", "M5")]
+    return {"devices": devices, "cp_f": sizes["ota"]["cp_f"]}
+
+
+def test_x_node_load_against_an_ngspice_ac_run(tmp_path):
+    """fc_ota at tt, 27 C, its inputs at vcmi and its outputs shorted through the output short's Ron: the input
+    capacitance a side at 200 MHz (the loop's UGF) within 5 % of M1's Cgg and Miller share from the lookup."""
+    sizes = read_sizes(SIZES)
+    load = block.x_node_at(Tables(GMID), sized_ota(sizes), "tt")
+    cell = netlist.render("fc_ota", SIZES)
+    deck = (f"* input capacitance\n{ngspice.header('tt', 27, {'vdd': 1.8})}{cell}\n"
+            f"Vdd vdd 0 {{vdd}}\nIref vdd ibias {sizes['ota']['ibias_a']}\n"
+            "Xdut vdd 0 inp inn outp outn cmfb ibias fc_ota\n"
+            f"Vinp inp 0 dc {sizes['ota']['vcmi_v']} ac 0.5\nVinn inn 0 dc {sizes['ota']['vcmi_v']} ac 0.5 180\n"
+            f"Clp outp 0 1p\nCln outn 0 1p\nRshort outp outn {sizes['switch']['output_short']['ron_ss_ohm']}\n"
+            "Ecm cmfb_dc 0 vol='min(max(0.7 + 100*((v(outp) + v(outn))/2 - 0.9), 0), vdd)'\nLcm cmfb_dc cmfb 1e9\n"
+            ".nodeset v(outp)=0.9 v(outn)=0.9\n.option reltol=1e-4\n"
+            ".control\nac lin 1 200e6 200e6\nlet cin_f = real(abs(imag(i(vinp)))/(2*pi*frequency*0.5))\nprint cin_f\n"
+            ".endc\n")
+    simulated = ngspice.values(ngspice.run(deck, tmp_path))["cin_f"][0]
+    assert load.cgg_f + load.miller_f == pytest.approx(simulated, rel=0.05)
+    assert load.wiring_f == sizes["ota"]["cp_f"]
+
+
+def slower_cascode(ota, process):
+    """ota with M5's predicted gm at one process halved, which doubles that process's Miller share."""
+    m5 = next(device for device in ota["devices"] if device.name == "M5")
+    m5.predict[process]["gm_s"] /= 2
+    return ota
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_x_node_load_takes_the_largest_process(process):
+    tables, ota = Tables(GMID), slower_cascode(sized_ota(read_sizes(SIZES)), process)
+    loads = {name: block.x_node_at(tables, ota, name) for name in ("tt", "ss", "ff")}
+    chosen = block.x_node(tables, ota)
+    assert chosen.process == process
+    assert chosen.total_f == max(load.total_f for load in loads.values())
+    assert all(chosen.total_f > load.total_f for name, load in loads.items() if name != process)
+
+
+@pytest.mark.parametrize("device, value", [("M1", None), ("M1", "9x1"), ("M1", math.nan), ("M5", None)])
+def test_x_node_load_stops_on_a_missing_or_garbled_prediction(device, value):
+    ota = sized_ota(read_sizes(SIZES))
+    predicted = next(found for found in ota["devices"] if found.name == device).predict["ss"]
+    key = "vgs_v" if device == "M1" else "gm_s"
+    if value is None:
+        del predicted[key]
+    else:
+        predicted[key] = value
+    with pytest.raises(DesignError, match=f"{device} has no predicted {key} at ss"):
+        block.x_node(Tables(GMID), ota)
+
+
+def test_x_node_load_stops_without_predictions():
+    ota = sized_ota(read_sizes(SIZES))
+    ota["devices"][0].predict = {}
+    with pytest.raises(DesignError, match="M1 has no predictions"):
+        block.x_node(Tables(GMID), ota)
+
+
+def test_x_node_load_stops_without_its_tables(tmp_path):
+    with pytest.raises(DesignError, match="nfet_ff_27"):
+        block.x_node(Tables(tmp_path), sized_ota(read_sizes(SIZES)))
+
+
+def test_switch_track_loads_each_x_node_with_the_largest():
+    deck = benches.render("switch_track", SIZES)
+    cx = float(re.search(r"^\.param .*\bcx=(\S+)", deck, re.M)[1])
+    assert cx == read_sizes(SIZES)["x_node"]["load_f"]
+    assert cx == pytest.approx(block.x_node(Tables(GMID), sized_ota(read_sizes(SIZES))).total_f, rel=1e-5)
+    assert len(re.findall(r"^Cxf?[ud] xf?[ud] 0 \{cx\}$", deck, re.M)) == 4
+
+
+@pytest.mark.parametrize("value, message", [
+    (None, "no load_f in \\[x_node\\], which templates/benches/switch_track.sp.j2 uses"),
+    ('"9x1"', "x_node.load_f is missing or not a number")])
+def test_switch_track_stops_on_a_missing_or_garbled_x_node_load(tmp_path, value, message):
+    text = re.sub(r"^(\[x_node\]\n)load_f = [^\n]*\n", r"\1" + ("" if value is None else f"load_f = {value}\n"),
+                  sizes_text(), count=1, flags=re.M)
+    assert text != sizes_text()
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    with pytest.raises(DesignError, match=message):
+        benches.render("switch_track", path)
 
 
 CELL = ".subckt one d g s\nXm d g s 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends one\n"

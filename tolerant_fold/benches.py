@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 
 from . import DesignError, ROOT, files, frames, netlist
-from .sizes import named, read_sizes
+from .sizes import Table, missing, named, read_sizes
 
 TRANSISTORS = tuple(netlist.MODELS.values())
 
@@ -62,7 +62,19 @@ def render(bench, sizes_path, **settings):
             cells[cell] = netlist.render(cell, sizes_path)
         return stress_terms(cells[cell], cell, instance, outer.split())
 
-    return netlist.fill(template, shown, sizes_path, ota=sizes["ota"], sizes=sizes, stress=stress, **settings)
+    def number(key):
+        """A dotted key's value; a missing table or key stops as a missing size does, a garbled one by name."""
+        table = sizes
+        for part in key.split("."):
+            if not isinstance(table, Table):
+                break
+            if part not in table:
+                raise netlist.Absent(missing(table, part))
+            table = table[part]
+        return files.number(sizes, key, sizes_path)
+
+    return netlist.fill(template, shown, sizes_path, ota=sizes["ota"], sizes=sizes, stress=stress, number=number,
+                        **settings)
 
 
 def write(bench, sizes_path, out_dir):

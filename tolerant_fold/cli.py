@@ -23,6 +23,7 @@ def cmd_size(args):
     result["switches"] = switches.size(switches.read_targets(args.targets), tables, loads)
     result["cmfb"] = cmfb.size(cmfb.read_targets(args.targets), tables, result, loads)
     result["block"] = block.size(block.read_targets(args.targets), result, result["cmfb"])
+    result["x_node"] = block.x_node(tables, result)
     write.write_outputs(result, targets, args.sizes, args.doc)
     print(f"size: {args.sizes} and {args.doc} written ({len(result['devices'])} devices)")
 
@@ -103,6 +104,14 @@ def cmd_prove(args):
 
 def cmd_table(args):
     from . import corner_table
+    from .files import write_changed
+    if args.runs and not args.track_csv:
+        raise DesignError("--runs goes with --track-csv")
+    if args.track_csv:
+        logs = corner_table.track_logs(args.runs or [ROOT / "build/signoff" / args.config])
+        write_changed(args.track_csv, corner_table.track_csv(logs))
+        print(f"table: {args.track_csv} written, switch_track at {', '.join(sorted(logs))}")
+        return
     config = Path("signoff") / f"{args.config}.toml"
     corners = corner_table.config_corners(ROOT / config, ROOT)
     path = args.values or ROOT / "build/signoff" / args.config / "spec/values.csv"
@@ -196,6 +205,10 @@ def parser():
     table.add_argument("--values", type=Path, default=None, help="spec/values.csv (default: build/signoff/NAME/...)")
     table.add_argument("--rows", nargs="+", default=None, help="rows to print, in order (default: all)")
     table.add_argument("--against", type=Path, default=None, help="an earlier run's values.csv: print the changes")
+    table.add_argument("--track-csv", type=Path, default=None,
+                       help="write switch_track's Vgs and Ron a corner to this csv instead (for doc/runs/)")
+    table.add_argument("--runs", type=Path, nargs="+", default=None,
+                       help="with --track-csv: folders holding spec/switch_track/CORNER/run.log (default: build/signoff/NAME)")
     table.set_defaults(run=cmd_table)
     study = add_verb("step-study", help="hold_tran on the extracted fc_ota at several maximum steps")
     study.add_argument("--steps", nargs="+", type=float, default=[2, 10, 20, 50], metavar="PS")

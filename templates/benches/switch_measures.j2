@@ -26,3 +26,22 @@ let stress_{{ label }}_{{ device }}_v = max(max(vecmax(abs({{ pair[0] }})), vecm
 let {{ total }} = max({{ total }}, stress_{{ label }}_{{ device }}_v)
 {%- endfor %}
 {%- endmacro %}
+
+{#- when a switch opens: its gate within 0.4 V of its output, the first time after after_ns -#}
+{%- macro opening(label, gate, out, after_ns) -%}
+let over_{{ label }} = v({{ gate }}) - v({{ out }})
+meas tran open_{{ label }} when over_{{ label }}=0.4 fall=1 td={{ after_ns }}n
+{%- endmacro %}
+
+{#- the input switch's opening less the top-plate switch's in ps, a level each (level, input, top), and the least
+    in one expression, so that one failed opening leaves it undefined -#}
+{%- macro open_margin(levels) -%}
+{%- set least = namespace(expression="open_margin_" ~ levels[-1][0] ~ "_ps") %}
+{%- for level, input, top in levels[:-1] | reverse %}
+{%- set least.expression = "min(open_margin_" ~ level ~ "_ps, " ~ least.expression ~ ")" %}
+{%- endfor %}
+{%- for level, input, top in levels -%}
+let open_margin_{{ level }}_ps = 1e12*(open_{{ input }} - open_{{ top }})
+{% endfor -%}
+let open_margin_ps = {{ least.expression }}
+{%- endmacro %}

@@ -1,6 +1,9 @@
-"""sample_hold's own parts: the sampling capacitors, the clock inverters and the CMFB's master-current mirror."""
+"""sample_hold's own parts: Cs, the clock inverters, the CMFB's master-current mirror and the x-node's load."""
 
+import dataclasses
 import math
+
+import numpy as np
 
 from .. import DesignError
 from ..files import number, read_toml
@@ -53,3 +56,54 @@ def size(t, ota, cmfb):
                        1, 0.0, note="clock inverter", cell="sample_hold") for kind in ("nfet", "pfet")]
     caps = {"SH_CS": {"kind": "mim", "w_um": side, "l_um": side, "cell": "sample_hold"}}
     return {"devices": devices, "caps": caps, "cs_f": mim_f(side), "cs_side_um": side}
+
+
+# X-NODE LOAD
+
+@dataclasses.dataclass
+class XNode:
+    process: str
+    wiring_f: float
+    cgg_f: float                 # M1's, overlap and fringe included
+    miller_f: float              # Cgd x gm1/gm5
+
+    @property
+    def total_f(self):
+        return self.wiring_f + self.cgg_f + self.miller_f
+
+
+def predicted(device, process, key):
+    value = device.predict.get(process, {}).get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(f"x-node load: {device.name} has no predicted {key} at {process}")
+    return float(value)
+
+
+def x_node_at(tables, ota, process):
+    """The x-node's load with M1 at its operating point predicted for process (27 C): the wiring that the sizing
+    allows (Cp), M1's Cgg and its Miller share.
+
+    The gain to M1's drain is taken as gm1/gm5, M5's source being the folding node; gmb5 and the gds terms only
+    lower it, so the share is an upper bound. Cgd is half the overlap and fringe that the table adds to the
+    instance's Cgg at M1's L (gate-source and gate-drain alike; the intrinsic Cgd is near 0 in saturation)."""
+    devices = {device.name: device for device in ota["devices"]}
+    if "M1" not in devices or "M5" not in devices:
+        raise DesignError("x-node load: the OTA's sizing has no M1 or no M5")
+    m1, m5 = devices["M1"], devices["M5"]
+    bias = [predicted(m1, process, key) for key in ("vgs_v", "vds_v", "vsb_v")]
+    gain = predicted(m1, process, "gm_s") / predicted(m5, process, "gm_s")
+    lookup = tables("nfet", f"{process}_27")
+    cgg_f = lookup.device_point(m1.l_um, m1.w_um, *bias, nf=m1.nf)["cgg_f"]
+    grid, overlap = lookup.table.grid, lookup.table.meta.get("overlap_f")
+    if not isinstance(overlap, list) or len(overlap) != len(grid.l_um):
+        raise DesignError(f"{lookup.table.path}: its header has no overlap_f with one value a length")
+    cgd_f = float(np.interp(m1.l_um, grid.l_um, overlap)) / 2 * m1.w_um / grid.w_um
+    return XNode(process, ota["cp_f"], cgg_f, cgd_f * gain)
+
+
+def x_node(tables, ota):
+    """The x-node's load at every process that M1 is predicted at; the largest, as the harder load on the track."""
+    m1 = next((device for device in ota["devices"] if device.name == "M1"), None)
+    if m1 is None or not m1.predict:
+        raise DesignError("x-node load: M1 has no predictions, which the load needs")
+    return max((x_node_at(tables, ota, process) for process in sorted(m1.predict)), key=lambda load: load.total_f)

@@ -34,8 +34,9 @@ failing item stands in `signoff/pending` with its reason; that list is printed b
 | benches | templates/benches/*.sp.j2, design/sizes.toml | build/benches/BENCH.sp |
 | layout | build/netlist, design/targets.toml | build/mag/CELL.tcl, .mag, build/gds/CELL.gds |
 | check | build/gds/CELL.gds | own layout checks (guard ring around the input pair) |
-| table | build/signoff/NAME/spec/values.csv, and with `--against` an earlier run's (doc/runs/) | the last sign-off run's figures, a corner a line, as markdown (for the sign-off note), or each row's change from the earlier run |
+| table | build/signoff/NAME/spec/values.csv, and with `--against` an earlier run's (doc/runs/) | the last sign-off run's figures, a corner a line, as markdown (for the sign-off note), or each row's change from the earlier run; with `--track-csv FILE`, switch_track's simulated Vgs and Ron a corner from the run's logs, for the switch table |
 | step-study | signoff's hold_tran run folder at ss_1v62_m40 (`signoff sim signoff/fc_ota_study.toml hold_tran`) | build/study/METHOD_STEPps/: hold_tran on the extracted fc_ota at each maximum step, printed with each run's core-seconds |
+| crossings (make only) | signoff/fc_ota_crossings.toml, signoff/switches_crossings.toml | `signoff run` of ota_ac (extracted) and of switch_track and cmfb_step (schematic) at the crossings of signoff/crossings.toml: each process with the other side's passives, at both supply and temperature ends (outside `make test`) |
 | bench-signoff | signoff/fc_ota.toml, signoff/fc_ota_study.toml | prints the sign-off's core-minutes and wall time, and hold_tran's core-seconds per simulated ns (a benchmark, not in `make test`) |
 
 Options, before or after the verb: `--kit` (default sky130A; any kit not under $PDK_ROOT stops with an error),
@@ -67,10 +68,11 @@ All four Python libraries the plan names are served here; none is replaced.
                  proof.py, hand_gain.py, corner_table.py, bench_cost.py, ngspice.py, kit.py, files.py
     signoff/     fc_ota.toml, switches.toml (the switches' and the CMFB's own rows, on their schematics),
                  sample_hold.toml (the block's rows, on its schematic until it is laid out), fc_ota_study.toml
-                 (hold_tran, run one corner at a time), the locked *.limits.toml, pending
+                 (hold_tran, run one corner at a time), crossings.toml with fc_ota_crossings.toml and
+                 switches_crossings.toml (`make crossings`), the locked *.limits.toml, pending
     tests/       test_*.py, cases/ (own inputs), faults/ (planted test bugs)
-    doc/         sizing.md, gmid.md, layout.md, review.md, signoff.md, attempts/ (recorded attempts at rows out of
-                 reach), runs/ (spec/values.csv of named sign-off runs, each named in its README)
+    doc/         design_review.rst, sizing.md, gmid.md, layout.md, signoff.md, attempts/ (recorded attempts at rows
+                 out of reach), runs/ (spec/values.csv of named sign-off runs, each named in its README)
     build/       everything built (not committed): gmid/ (with proof.csv, the proof's figures, date and host),
                  netlist/, benches/, mag/, gds/, proof/ (the proof's ngspice runs), signoff/, study/
 

@@ -271,7 +271,9 @@ margin within about 1 deg of 60, and the sign-off over CI's time.
 
 Bench hold_tran (templates/benches/hold_tran.sp.j2, with the clocks and reads of hold_frames.j2) holds fc_ota
 in the flip-around hold of the block: Cs = 0.5 pF a side, 50 fF at each x-node, 1 pF on each output, and
-bench-only switches whose conductance follows the clock from 1 pS to 1/200 Ohm over each 50 ps edge. A
+bench-only switches whose conductance follows the clock from 1 pS to 1/Ron over each 50 ps edge. Each Ron is
+that of its sized switch at ss, -40 C, 1.62 V, the corner the bench is run at: the template reads ron_ss_ohm
+of [switch.input], [switch.top_plate], [switch.flip] and [switch.output_short] in design/sizes.toml. A
 proportional-integral CM loop drives cmfb (no inductor, DR15). The frames are those of the timing table (ph2
 11.1 ns, gaps 100 ps, ph1 1.2 ns, ph1e 100 ps ahead of ph1), all at input CM 1.0 V:
 
@@ -291,6 +293,39 @@ a run whose final read falls after the end of the transient must stop with no se
 The bench is not in signoff/fc_ota.toml, whose every bench `signoff run` simulates at the 21 corners. It stands
 in signoff/fc_ota_study.toml, which includes the same locked limits and is run one corner at a time with
 `signoff sim signoff/fc_ota_study.toml hold_tran --corner ss_1v62_m40`.
+
+### Held value at full scale
+
+Until the switches took the sized Ron, each was 200 ohm, so the track path had 400 ohm where the sized input and
+top-plate switches have some 130 ohm. The bottom plates' step at the start of track kicks the x-nodes apart, they
+recover only through the top-plate switch, and what is left at ph1e's fall is pushed onto Cs in hold. With
+200 ohm switches that residue held the +0.6 V input 20 mV low. At ss_1v62_m40:
+
+| Switches | fc_ota | hold_vd | final_vd | settle_err_mv |
+|---|---|---|---|---|
+| 200 ohm each | schematic | 0.579403 V | 0.579688 V | 0.2852 |
+| sized | schematic | 0.598915 V | 0.598924 V | 0.0089 |
+| 20 ohm each | schematic | 0.599109 V | 0.599117 V | 0.0083 |
+| 200 ohm each | extracted | 0.579179 V | 0.579561 V | 0.3816 |
+| sized | extracted | 0.600783 V | 0.600833 V | 0.0498 |
+| 20 ohm each | extracted | 0.601253 V | 0.601296 V | 0.0434 |
+
+On the schematic the sized switches leave the held value 1.09 mV short of 0.6 V. Only 0.19 mV of that is the
+track's residue: with 20 ohm switches the held value is 0.599109 V, and with 10 ohm 0.599100 V, so the remaining
+0.89 mV does not depend on the switches and is the loop's static error at full-scale output, from fc_ota's finite
+gain (the schematic's halves match, so it has no offset). Extracted, the sized switches hold it at 0.600783 V, 0.78 mV above 0.6 V. With 20 ohm switches it reads
+0.601253 V, so there the track's residue is 0.47 mV, and the extracted fc_ota's own static error at full scale is
+1.25 mV the other way. A +0.6 V hold alone cannot tell finite gain
+from offset, so the bench does not split that part further.
+
+The sized rows are `taskset -c 2-7 signoff sim signoff/fc_ota_study.toml hold_tran --corner ss_1v62_m40
+--schematic`, and the same without `--schematic`, on the working tree of commit d67846c, with the Ron of the
+sizing in that tree at the time (67.2 ohm input, 64.8 ohm top plate, 66.0 ohm flip and output short). The
+200 ohm schematic row is the same command on commit d67846c itself. The 20 and 10 ohm rows, and the extracted
+200 ohm row, are the sized runs' decks with the four Ron parameters edited and run by ngspice alone (not a
+committed command). The start-up and step-study tables below were run with the 200 ohm switches. Their
+settle_err_mv compares runs of one deck, so their conclusions stand, but their hold_vd lies some 20 mV low for
+the reason above.
 
 ### Start from the operating point
 
@@ -418,6 +453,7 @@ tests/test_switches.py. `make signoff` runs it after fc_ota's, and so does CI.
 | switch_ron_in_top | switch_track.ron_in_top_ohm | <= 260 ohm | the same, as Ron (DR12) |
 | switch_ron_flip | switch_track.ron_flip_ohm | <= 230 ohm | the flip switch's pole at 20 x the loop's UGF (DR11) |
 | switch_ron_short | switch_track.ron_short_ohm | <= 400 ohm | outputs within 1 % of a 1.2 V step by the end of ph1 |
+| switch_open_margin | switch_track.open_margin_ps | >= 20 ps | top-plate switch off before the input switch opens (the note after DR20) |
 | device_stress | switch_track.device_stress_v | <= 1.98 V | no boot_switch device above the highest supply (DR14) |
 | cmfb_cm_error | cmfb_step.cm_err_mv | <= 30 mV | output CM back from 0.7 and 1.1 V within two holds, and settled |
 | cmfb_device_stress | cmfb_step.device_stress_v | <= 1.98 V | no sc_cmfb device above the highest supply, start-up included |
@@ -432,14 +468,48 @@ settling (ron_flip_settle_ohm) lies well above V/I at the fast corners, where th
 the plate settles. The CMFB's switches are judged by the sizing's lines and by cmfb_cm_error, not by a bench
 of their own.
 
-The run: `signoff run signoff/switches.toml` (signoff 1.6c) on commit c8e9d62, 2026-12-25, after `make all`,
-6 cores: 186 s for the spec check and 17.1 core-minutes in all (doc/runs/switches_c8e9d62.csv). Verdict:
-**SIGNOFF OPEN**. Every row waits for the layouts (`switches:spec:ROW`), and two are missed on the schematic
-and stand in signoff/pending with their figures:
+### The x-node's load
 
-- device_stress: 2.09 to 2.11 V at the 1.98 V corners, 1.86 V at most at 1.62 V. Booster nodes held at a rail
-  are kicked past it at the edges by up to 0.13 V (x above vdd as ck rises, the middle node of the gate's
-  pull-down above vdd as the gate boosts, the bottom plate and the gate below vss). The boosted overstress of
+Each x-node of the bench, behind the top-plate switch and behind the flip switch, carries the OTA's input as the
+block's x-node does (DR16). Its capacitor holds the x-node wiring that the sizing allows (ota.cp_f, 50 fF), M1's
+Cgg, and M1's Miller share, Cgd times gm1/gm5, the gain to the folding node. The sizing
+(`tolerant-fold size`, written to [x_node] of design/sizes.toml) looks up Cgg in the gm/ID table of each process that the sizing predicts M1 at (tt, ss, ff,
+27 C), at M1's predicted bias, and takes Cgd as half the overlap and fringe capacitance that the table adds to
+the instance's Cgg. Taking the gain as gm1/gm5 leaves out gmb5 and the gds terms, which only lower it. The
+largest of the three goes into the deck: 472 fF at ff (387 fF of Cgg, 35 fF of Miller share). Before, the
+capacitor was cs/beta - cs, 418 fF, which is the sizing's wiring and M1's Cgg at tt at the pair's nominal bias,
+without the Miller share.
+
+An AC run of the sized fc_ota, its inputs at vcmi and its outputs shorted through the output short's Ron, reads
+408 fF a side at 200 MHz at tt, against 419 fF from the lookup there; tests/test_switches.py holds the two within
+5 %. A deck of our own (not committed) read 406 fF at ss and 410 fF at ff, 27 C, 1.8 V, 422 fF at ss_1v62_m40
+and 399 fF at ss_1v62_85, all at or under the lookup's largest, 422 fF.
+
+### Sampling order
+
+In the block the top-plate switch is driven by ph1e, which falls 100 ps before ph1 (LEAD_NS in
+tolerant_fold/frames.py), and bottom-plate sampling needs it open before the input switch opens. The bench's
+top-plate switches have their own clock, which falls that lead ahead of the others. It prints open_margin_ps, the
+least over both input levels of the input switch's opening less the top-plate switch's, with each level's own
+figure beside it (open_margin_up_ps at 1.3 V, open_margin_down_ps at 0.5 V). A switch opens when its gate comes
+within 0.4 V of its output. tests/test_switches.py drives the same measures on bench-only gates with margins of
+19.5 and 20.5 ps, each level the lesser in turn, a wrong order of -30 ps, and a gate that never falls, which must
+stop the run with no open_margin_ps printed.
+
+### The last run
+
+The run: `taskset -c 2-7 signoff run signoff/switches.toml` (signoff 1.6c) on the working tree of commit d67846c,
+2026-12-26, after `make netlist benches`, 6 cores shared with other runs. Its design/sizes.toml was that of a
+sizing change in the same tree, as it stood then: SW_MS 19.29/0.15 um, a 14 x 14 um boost capacitor, and
+ron_ss_ohm of 67.2 ohm for the input switch, 64.8 ohm for the top-plate switch and 66.0 ohm for the flip switch
+and the output short. The spec check took 430 s. Verdict: **SIGNOFF FAIL**, because the new row's own item
+(`switches:spec:switch_open_margin`, no layout yet) was not in signoff/pending when the run started. It is
+there now, and every other failing item was pending. Every row waits for the layouts (`switches:spec:ROW`), and
+two are missed on the schematic and stand in signoff/pending with their figures:
+
+- device_stress: 2.09 to 2.11 V at the 1.98 V corners, 1.87 V at most at 1.62 V (fs_1v62_m40). Booster nodes
+  held at a rail are kicked past it at the edges by up to 0.13 V (x above vdd as ck rises, the middle node of
+  the gate's pull-down above vdd as the gate boosts, the bottom plate and the gate below vss). The boosted overstress of
   DR14, 2.1 to 2.7 V while the plate settles, is gone: the bottom plate rises through a weak MI over some
   250 ps, so the far terminal follows the gate, and at turn-off the bottom plate is pulled down at once, the
   gate comes down with it through MT, and only then do MT open (RX) and MG2 pull the gate to vss (RG).
@@ -453,36 +523,47 @@ and C) it went to 167 mV at 34 kOhm and 5.4 mV at 6 kOhm. We take that for the C
 still on when the next phase's switches close, so that C2 touches both sides; switch_track now prints each
 switch's opening time (switch_off_ps).
 
-Other figures of the same run, from its run logs: the boosted Vgs at the end of the on phase is 1.45 to 1.47 V
-at the 1.62 V corners (0.89 to 0.91 of VDD) and 1.78 to 1.82 V at the 1.98 V corners. The track's error at
-ph1e's fall, 1.1 ns after the close, is at most 1.02 mV (ss_1v62_85), so the slow rise that keeps Vgd down fits
-in the track. A switch takes 165 to 266 ps from its clock's fall (50 %) until its gate is within 0.4 V of its
-output, longer than the 100 ps gaps between ph1 and ph2; the next phase's switches take some tens of ps more to
-close, and sample_hold's benches will show whether the two overlap.
+switch_open_margin is met at every corner, 83.8 ps at least (ss_1v62_85). At every corner the 1.3 V level
+gives the lesser margin, because the input switch opens soonest there: 83.8 to 91.8 ps at 1.3 V against 135.5
+to 181.1 ps at 0.5 V.
 
-| Corner | switch_tau_track | switch_ron_in_top | switch_ron_flip | switch_ron_short | device_stress | cmfb_cm_error | cmfb_device_stress |
-|---|---|---|---|---|---|---|---|
-| tt | 72.68 | 112.73 | 56.30 | 54.97 | 1.91 | 10.60 | 2.29 |
-| tt_1v62_m40 | 67.10 | 103.79 | 51.79 | 50.02 | 1.83 | 13.11 | 2.16 |
-| tt_1v62_85 | 95.05 | 147.35 | 73.51 | 71.31 | 1.79 | 14.62 | 2.14 |
-| tt_1v98_m40 | 54.90 | 85.28 | 42.62 | 41.64 | 2.09 | 6.18 | 2.43 |
-| tt_1v98_85 | 76.01 | 117.96 | 58.93 | 57.87 | 2.09 | 5.87 | 2.42 |
-| ss_1v62_m40 | 80.79 | 124.84 | 62.28 | 59.72 | 1.84 | 15.30 | 2.20 |
-| ss_1v62_85 | 107.38 | 166.30 | 82.96 | 79.93 | 1.80 | 12.34 | 2.17 |
-| ss_1v98_m40 | 60.63 | 93.87 | 46.90 | 45.81 | 2.09 | 8.94 | 2.46 |
-| ss_1v98_85 | 82.33 | 127.44 | 63.67 | 62.33 | 2.09 | 3.28 | 2.46 |
-| ff_1v62_m40 | 52.77 | 81.17 | 40.48 | 39.48 | 1.83 | 14.24 | 2.12 |
-| ff_1v62_85 | 90.88 | 141.39 | 70.54 | 68.89 | 1.79 | 16.57 | 2.12 |
-| ff_1v98_m40 | 42.69 | 65.90 | 32.92 | 32.39 | 2.09 | 5.41 | 2.38 |
-| ff_1v98_85 | 75.48 | 117.70 | 58.81 | 57.93 | 2.10 | 8.53 | 2.40 |
-| sf_1v62_m40 | 64.14 | 98.98 | 49.42 | 47.88 | 1.78 | 13.08 | 2.19 |
-| sf_1v62_85 | 89.91 | 139.39 | 69.58 | 67.69 | 1.73 | 9.08 | 2.17 |
-| sf_1v98_m40 | 52.64 | 81.76 | 40.87 | 39.99 | 2.09 | 5.89 | 2.46 |
-| sf_1v98_85 | 72.71 | 112.90 | 56.42 | 55.47 | 2.09 | 2.62 | 2.45 |
-| fs_1v62_m40 | 71.79 | 111.08 | 55.40 | 53.24 | 1.86 | 18.28 | 2.12 |
-| fs_1v62_85 | 101.92 | 157.91 | 78.72 | 76.05 | 1.84 | 20.47 | 2.11 |
-| fs_1v98_m40 | 57.58 | 89.44 | 44.69 | 43.58 | 2.09 | 9.56 | 2.39 |
-| fs_1v98_85 | 79.90 | 123.94 | 61.90 | 60.68 | 2.11 | 12.35 | 2.39 |
+Against the run on commit c8e9d62 (doc/runs/switches_c8e9d62.csv, `tolerant-fold table switches --against`),
+switch_tau_track rose by 2.1 to 7.9 ps, with the larger x-node capacitor and the sizing change's Ron, which rose
+by 0.9 to 7.4 ohm for the input plus top-plate switch. device_stress moved by 5 mV at most and the CMFB's rows
+not at all. The 21 switch_track runs took 573 s of wall time in all, against 619 s for commit d67846c itself
+(the same command on a copy of that commit, the same day), so the x-node capacitor and the second clock cost
+nothing measurable.
+
+Other figures of the run, from its run logs: the boosted Vgs at the end of the on phase is 1.41 to 1.46 V at the
+1.62 V corners (0.87 to 0.90 of VDD) and 1.73 to 1.79 V at the 1.98 V corners. The track's error at ph1e's fall,
+1.1 ns after the close, is at most 1.32 mV (ss_1v62_85), so the slow rise that keeps Vgd down fits in the
+track. A switch takes 156 to 263 ps from its clock's fall (50 %) until its gate is within 0.4 V of its output,
+longer than the 100 ps gaps between ph1 and ph2; the next phase's switches take some tens of ps more to close,
+and sample_hold's benches will show whether the two overlap.
+
+| Corner | switch_tau_track | switch_ron_in_top | switch_ron_flip | switch_ron_short | switch_open_margin | device_stress | cmfb_cm_error | cmfb_device_stress |
+|---|---|---|---|---|---|---|---|---|
+| tt | 76.71 | 115.63 | 57.71 | 56.23 | 87.00 | 1.91 | 10.60 | 2.29 |
+| tt_1v62_m40 | 71.09 | 106.85 | 53.26 | 51.31 | 90.51 | 1.83 | 13.11 | 2.16 |
+| tt_1v62_85 | 100.94 | 152.07 | 75.79 | 73.32 | 85.43 | 1.79 | 14.62 | 2.14 |
+| tt_1v98_m40 | 57.40 | 86.61 | 43.27 | 42.23 | 89.51 | 2.09 | 6.18 | 2.43 |
+| tt_1v98_85 | 79.84 | 120.41 | 60.12 | 58.96 | 87.72 | 2.09 | 5.87 | 2.42 |
+| ss_1v62_m40 | 84.12 | 126.36 | 62.98 | 60.30 | 89.38 | 1.83 | 15.30 | 2.20 |
+| ss_1v62_85 | 112.46 | 169.29 | 84.37 | 81.14 | 83.79 | 1.80 | 12.34 | 2.17 |
+| ss_1v98_m40 | 63.54 | 95.60 | 47.75 | 46.58 | 88.92 | 2.09 | 8.94 | 2.46 |
+| ss_1v98_85 | 86.27 | 129.78 | 64.81 | 63.37 | 87.76 | 2.09 | 3.28 | 2.46 |
+| ff_1v62_m40 | 56.62 | 84.65 | 42.16 | 40.99 | 91.76 | 1.83 | 14.24 | 2.12 |
+| ff_1v62_85 | 97.17 | 146.85 | 73.17 | 71.27 | 87.50 | 1.79 | 16.57 | 2.12 |
+| ff_1v98_m40 | 44.94 | 67.38 | 33.64 | 33.06 | 89.24 | 2.09 | 5.41 | 2.38 |
+| ff_1v98_85 | 79.21 | 119.98 | 59.91 | 58.96 | 86.60 | 2.10 | 8.53 | 2.40 |
+| sf_1v62_m40 | 66.62 | 99.93 | 49.85 | 48.25 | 89.95 | 1.78 | 13.08 | 2.19 |
+| sf_1v62_85 | 94.10 | 141.79 | 70.72 | 68.70 | 85.96 | 1.73 | 9.08 | 2.17 |
+| sf_1v98_m40 | 54.78 | 82.64 | 41.30 | 40.38 | 87.94 | 2.09 | 5.89 | 2.46 |
+| sf_1v98_85 | 75.95 | 114.58 | 57.23 | 56.23 | 84.93 | 2.09 | 2.62 | 2.45 |
+| fs_1v62_m40 | 77.37 | 116.29 | 57.90 | 55.41 | 90.33 | 1.87 | 18.28 | 2.12 |
+| fs_1v62_85 | 109.78 | 165.29 | 82.28 | 79.17 | 84.35 | 1.84 | 20.47 | 2.11 |
+| fs_1v98_m40 | 60.52 | 91.33 | 45.61 | 44.41 | 91.53 | 2.09 | 9.56 | 2.39 |
+| fs_1v98_85 | 84.43 | 127.27 | 63.52 | 62.16 | 89.09 | 2.11 | 12.35 | 2.39 |
 
 Ron is worst at ss, 85 C, 1.62 V, not at -40 C: mobility falls faster than Vth. The sizing therefore takes the
 worse of the two ss tables (fc_ota sizing, Switches).

@@ -71,6 +71,7 @@ gm7 ro7 ro9. Lengths tried, shortest PMOS cascode first, for a predicted gain at
 |---|---|
 | Cs, Cp (top-plate allowance) | 500 fF, 50 fF |
 | beta = Cs / (Cs + Cp + Cgg1) | 0.545 |
+| x-node load, the largest of tt, ss, ff (switch_track's Cx) | 472 fF at ff: Cp 50 fF, Cgg1 387 fF, Miller share 35 fF |
 | unity-gain frequency aimed at | 200 MHz at tt, 150 MHz at ss |
 | pair gm/ID | 18 /V at tt, 16.0 /V at the worst ss table |
 | gm1 needed | 3.52 mS |
@@ -80,6 +81,8 @@ gm7 ro7 ro9. Lengths tried, shortest PMOS cascode first, for a predicted gain at
 | VGS1 at ss, -40 C with body effect | 0.776 V |
 | least OTA input CM (tail Vdsat + trim switch + margin below it) | 1.026 V |
 | vcmi chosen | 1.09 V; OTA input CM in hold 1.036 to 1.144 V |
+
+The x-node's load is worked out at M1's predicted bias at tt, ss and ff (27 C), and switch_track takes the largest. The Miller share is Cgd gm1/gm5, Cgd being half the overlap and fringe that the table adds to Cgg. gmb5 and the gds terms are left out, so the share is an upper bound. beta takes Cgg1 at the pair's nominal bias and no Miller share.
 
 ## Offset budget (DR7)
 
@@ -125,19 +128,37 @@ Planned nodes at tt: vdd 1.800 V, out 0.900 V, inp 1.090 V, vbn 0.699 V, vbp 0.6
 
 Every switch on the signal path is the charge-pumped NMOS switch of cell boot_switch. The reference paper (Design of 8 Bit 80 MHz Sample and Hold for SAR ADC, section III) names its switches S11, S12 and S2 and shows no switch circuit, so the classic bootstrap of the plan is drawn. Each line gives the tables' figures at the switch's worst signal level: Vth with body effect (bulk at vss) at ss, -40 C, 1.62 V, Ron = VDS / ID at VDS = 50 mV there and at ss, 85 C, where mobility makes it worse, and Ron at tt, 27 C, 1.8 V. A bound is judged on the worse of the two ss columns. The transmission gate column is two devices of the same size with their gates at vdd and vss: in the middle of the range both are off at ss, -40 C, so every switch on a mid-rail node is bootstrapped.
 
-| Switch | Terminals | Kind | W/L (um) | Worst level (V) | Vgs (V) | Vth (V) | Vgs - Vth (V) | Ron ss -40 C (ohm) | Ron ss 85 C (ohm) | Ron tt (ohm) | Transmission gate, same size, ss -40 C (ohm) | Bound (ohm) | |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| input | vinp, vinn to the bottom plate | bootstrapped | 19.29/0.15 | 1.30 | 1.388 | 0.958 | 0.430 | 76 | 98 (sum 192) | 63 | 539 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
-| top plate | x-node to vcmi | bootstrapped | 19.29/0.15 | 1.09 | 1.405 | 0.940 | 0.465 | 71 | 93 (sum 192) | 61 | 3955 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
-| flip | bottom plate to fbp, fbn | bootstrapped | 19.29/0.15 | 1.20 | 1.396 | 0.950 | 0.446 | 73 | 96 | 62 | 979 | 230: pole with Cs and the x-node at 20 x the loop UGF (DR11) | met |
-| output short | voutp to voutn | bootstrapped | 19.29/0.15 | 1.20 | 1.396 | 0.950 | 0.446 | 73 | 96 | 62 | 979 | 401: outputs within 1 % by the end of ph1 | met |
-| cmfb track a | C2 plate A to vcm | bootstrapped | 5/0.15 | 0.90 | 1.226 | 0.921 | 0.305 | 386 | 475 (sum 858) | 281 | 523620 | 1357: C2 refreshed to 1 % in ph1 | met |
-| cmfb track b | C2 plate B to vb_cm | bootstrapped | 5/0.15 | 0.80 | 1.329 | 0.910 | 0.418 | 297 | 384 (sum 858) | 247 | 32762 | 1357: C2 refreshed to 1 % in ph1 | met |
-| cmfb hold a | C2 plate A to outp, outn | bootstrapped | 5/0.15 | 1.20 | 1.234 | 0.950 | 0.284 | 410 | 499 (sum 885) | 288 | 3778 | 1357: C2 shared with C1 to 1 % in ph1's length | met |
-| cmfb hold b | C2 plate B to cmfb | bootstrapped | 5/0.15 | 0.80 | 1.326 | 0.910 | 0.416 | 298 | 385 (sum 885) | 248 | 32762 | 1357: C2 shared with C1 to 1 % in ph1's length | met |
-| cmfb rst | cmfb to vb_cm | bootstrapped | 5/0.15 | 0.80 | 1.340 | 0.910 | 0.429 | 291 | 377 | 245 | 32762 | 482: cmfb node to 1 % in 6.2 ns | met |
+The simulated columns are switch_track at ss_1v62_m40 on the schematic, recorded in doc/runs/switch_track_d67846c.csv, whose run the note Sign-off runs kept for comparison names: Vgs at the end of the on phase and Ron as V/I, the worse of the bench's two instances at the line's level. The bench reads V/I across a 6 mV step near VDS = 0, where a triode channel conducts some 5 % better than VDS / ID at 50 mV. Its output short closes at the outputs' common level, not at the line's 1.2 V.
 
-boot_switch: main switch 19.29/0.15 um (3 x 6.43), the least width that meets its bounds with the margin (19.30 um); the track loop's open-circuit time constants add up to 139 ps at ss. Boost capacitor 16 x 16 um on cap_mim_m3_1 (512 fF) against 44.1 fF on the gate side, every part counted to ground, so the boosted Vgs is at least 1.388 V at a 1.3 V input and 1.62 V. A MIM capacitor, not a MOS one: its plates sit at vin and vin + VDD, where a gate over the substrate would see up to 3.3 V, and it can lie over the switch's devices.
+| Switch | Terminals | Kind | W/L (um) | Worst level (V) | Vgs (V) | Vgs simulated (V) | Vth (V) | Vgs - Vth (V) | Ron ss -40 C (ohm) | Ron ss -40 C simulated (ohm) | Ron ss 85 C (ohm) | Ron tt (ohm) | Transmission gate, same size, ss -40 C (ohm) | Bound (ohm) | |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| input | vinp, vinn to the bottom plate | bootstrapped | 19.29/0.15 | 1.30 | 1.464 | 1.449 | 0.958 | 0.506 | 67 | 64 | 89 (sum 175) | 60 | 539 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
+| top plate | x-node to vcmi | bootstrapped | 19.29/0.15 | 1.09 | 1.472 | 1.449 | 0.940 | 0.531 | 65 | 62 | 86 (sum 175) | 59 | 3955 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
+| flip | bottom plate to fbp, fbn | bootstrapped | 19.29/0.15 | 1.20 | 1.468 | 1.452 | 0.950 | 0.518 | 66 | 63 | 88 | 60 | 979 | 230: pole with Cs and the x-node at 20 x the loop UGF (DR11) | met |
+| output short | voutp to voutn | bootstrapped | 19.29/0.15 | 1.20 | 1.468 | 1.455 | 0.950 | 0.518 | 66 | 60 | 88 | 60 | 979 | 401: outputs within 1 % by the end of ph1 | met |
+| cmfb track a | C2 plate A to vcm | bootstrapped | 5/0.15 | 0.90 | 1.226 | - | 0.921 | 0.305 | 386 | - | 475 (sum 858) | 281 | 523620 | 1357: C2 refreshed to 1 % in ph1 | met |
+| cmfb track b | C2 plate B to vb_cm | bootstrapped | 5/0.15 | 0.80 | 1.329 | - | 0.910 | 0.418 | 297 | - | 384 (sum 858) | 247 | 32762 | 1357: C2 refreshed to 1 % in ph1 | met |
+| cmfb hold a | C2 plate A to outp, outn | bootstrapped | 5/0.15 | 1.20 | 1.234 | - | 0.950 | 0.284 | 410 | - | 499 (sum 885) | 288 | 3778 | 1357: C2 shared with C1 to 1 % in ph1's length | met |
+| cmfb hold b | C2 plate B to cmfb | bootstrapped | 5/0.15 | 0.80 | 1.326 | - | 0.910 | 0.416 | 298 | - | 385 (sum 885) | 248 | 32762 | 1357: C2 shared with C1 to 1 % in ph1's length | met |
+| cmfb rst | cmfb to vb_cm | bootstrapped | 5/0.15 | 0.80 | 1.340 | - | 0.910 | 0.429 | 291 | - | 377 | 245 | 32762 | 482: cmfb node to 1 % in 6.2 ns | met |
+
+boot_switch: main switch 19.29/0.15 um (3 x 6.43), the least width that meets its bounds with the margin (19.30 um); the track loop's open-circuit time constants add up to 139 ps at ss. A MIM capacitor, not a MOS one: its plates sit at vin and vin + VDD, where a gate over the substrate would see up to 3.3 V, and it can lie over the switch's devices. Its bottom plate, with the plate's own parasitic, is on the driven node b, so that parasitic takes no boost.
+
+The boosted Vgs comes from the charge on the island (the top plate t and the gate g) between the end of the off phase (t at VDD, g and b at vss) and the end of the on phase (t = g = Vin + Vgs, b at Vin):
+
+    Cb (VDD - Vgs) = C_rise Vin + C_on Vgs + C_fixed (Vin + Vgs) + C_top (Vin + Vgs - VDD)
+
+Each part is taken over the swing it sees, from the tables' Cgg (VDS = 50 mV) where it is a gate:
+
+- C_rise (16.6 fF at a 1.3 V input): the gates of the main switch, MI and MXB while g climbs from vss to the signal. Their channels are at the signal, so there is none under the gate yet; Cgg is averaged over VGS = 0, VSB = 0 to Vin, which has the same gate-to-bulk voltage.
+- C_on (27.2 fF): the same gates from the signal up to Vin + Vgs, Cgg averaged over VGS = 0 to Vgs at VSB = Vin, and MT, whose channel rides on the island under its gate x, which sits at the signal. The balance is solved for Vgs over a fixed count of passes, since C_on is averaged up to it.
+- C_fixed (2.8 fF): what g faces on a fixed node. The source-side half of MC's gate (vdd), the drain-side half of MG2's (vdd) and MG2's drain junction.
+- C_top (1.2 fF): MC's source junction from t to vdd. Junctions are not in the tables; each is 0.3 fF per um of width, the mean over a 1 to 3 V reverse swing (tests/test_switch_vgs.py holds it against ngspice).
+- Nothing for the rest of MC and MT, whose terminals all lie on the island, and MT's junctions, which lie between t and g.
+
+Left out: the channel charge that MC and MG2 give up as they turn off, and what MG2 passes to its stack (node n) before MGP lifts it, so the prediction reads a little high. The top plate is taken to have reached VDD in the off phase. Each column solves the balance at its own corner, so Ron at ss, 85 C and at tt take their own Vgs. Cb is the kit's cap_mim_m3_1, which adds to each drawn side (0.15 um at nominal passives, 0.245 um and 2.23 fF/um2 at high): the specification's ss_1v62_m40 runs with high passives, 452.5 fF here.
+
+The boost capacitor is drawn at 2 fF/um2 for Vgs = 0.85 x VDD at the 1.3 V input, ss, -40 C, 1.62 V, with a further 10.0 fF on g for the t well and wiring of the layout, which the schematic does not hold: 14 x 14 um (384.6 fF needed, 392.0 fF drawn), which gives 1.381 V with the allowance. The table's Vgs is the schematic's, without it.
 
 sc_cmfb: C1 = 32 fF and C2 = 192 fF a side, whole units of 4 x 4 um. Each hold leaves C1 / (C1 + C2) of a CM error, so a 0.2 V error falls to 4.1 mV in two holds. Each output carries 250 fF in hold beside cload (C1, C2, junctions, the output-referenced booster). The cmfb node holds 2.79 pF, mostly the gates of M9 and M10, which the rst switch's bound counts.
 
