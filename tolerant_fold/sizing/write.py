@@ -275,7 +275,9 @@ def cmfb_section(result):
         f"Every CMFB booster aims at a lower boost than boot_switch's, so that a gate at vcm plus the boost stays "
         f"under the stress limit over a switch at vb_cm (as low as {cm['vb_cm_low_max_v']:.3f} V at 1.98 V) or "
         f"closing across 0.3 V. Largest predicted gate over a terminal at 1.98 V: {stress}. At 1.62 V vb_cm lies "
-        f"between {low:.3f} and {high:.3f} V.", "",
+        f"between {low:.3f} and {high:.3f} V. The CMFB boosters' Vgs is still the older count, every gate-side "
+        "capacitance to ground, which reads low against boot_switch's island count above, so their lines' Vgs "
+        "and Ron are pessimistic and their predicted gates over a terminal read low.", "",
     ]
 
 

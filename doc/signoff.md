@@ -318,9 +318,9 @@ gain (the schematic's halves match, so it has no offset). Extracted, the sized s
 1.25 mV the other way. A +0.6 V hold alone cannot tell finite gain
 from offset, so the bench does not split that part further.
 
-The sized rows are `taskset -c 2-7 signoff sim signoff/fc_ota_study.toml hold_tran --corner ss_1v62_m40
---schematic`, and the same without `--schematic`, on the working tree of commit d67846c, with the Ron of the
-sizing in that tree at the time (67.2 ohm input, 64.8 ohm top plate, 66.0 ohm flip and output short). The
+The sized rows are `signoff sim signoff/fc_ota_study.toml hold_tran --corner ss_1v62_m40 --schematic`, and the
+same without `--schematic`, on commit 9779892, whose sizing gives 67.2 ohm for the input switch, 64.8 ohm for the
+top-plate switch and 66.0 ohm for the flip switch and the output short (fc_ota sizing, Switches). The
 200 ohm schematic row is the same command on commit d67846c itself. The 20 and 10 ohm rows, and the extracted
 200 ohm row, are the sized runs' decks with the four Ron parameters edited and run by ngspice alone (not a
 committed command). The start-up and step-study tables below were run with the 200 ohm switches. Their
@@ -498,14 +498,13 @@ stop the run with no open_margin_ps printed.
 
 ### The last run
 
-The run: `taskset -c 2-7 signoff run signoff/switches.toml` (signoff 1.6c) on the working tree of commit d67846c,
-2026-12-26, after `make netlist benches`, 6 cores shared with other runs. Its design/sizes.toml was that of a
-sizing change in the same tree, as it stood then: SW_MS 19.29/0.15 um, a 14 x 14 um boost capacitor, and
-ron_ss_ohm of 67.2 ohm for the input switch, 64.8 ohm for the top-plate switch and 66.0 ohm for the flip switch
-and the output short. The spec check took 430 s. Verdict: **SIGNOFF FAIL**, because the new row's own item
-(`switches:spec:switch_open_margin`, no layout yet) was not in signoff/pending when the run started. It is
-there now, and every other failing item was pending. Every row waits for the layouts (`switches:spec:ROW`), and
-two are missed on the schematic and stand in signoff/pending with their figures:
+The run: `taskset -c 2-7 signoff run signoff/switches.toml -j 5` (signoff 1.6c) on the working tree that became
+commit 9779892, 2026-12-26, after `make netlist benches`, on cores shared with other runs; its decks and netlists
+are those of that commit (doc/runs/switches_9779892.csv). The boost capacitor is 14 x 14 um and SW_MS
+19.29/0.15 um, as the corrected estimate sizes them (fc_ota sizing, Switches). The spec check took 437 s.
+Verdict: **SIGNOFF OPEN**. An earlier run of the same design, started before the new row's pending line was
+written, ended SIGNOFF FAIL on that line alone, with the same figures. Every row waits for the layouts
+(`switches:spec:ROW`), and two are missed on the schematic and stand in signoff/pending with their figures:
 
 - device_stress: 2.09 to 2.11 V at the 1.98 V corners, 1.87 V at most at 1.62 V (fs_1v62_m40). Booster nodes
   held at a rail are kicked past it at the edges by up to 0.13 V (x above vdd as ck rises, the middle node of
@@ -528,8 +527,8 @@ gives the lesser margin, because the input switch opens soonest there: 83.8 to 9
 to 181.1 ps at 0.5 V.
 
 Against the run on commit c8e9d62 (doc/runs/switches_c8e9d62.csv, `tolerant-fold table switches --against`),
-switch_tau_track rose by 2.1 to 7.9 ps, with the larger x-node capacitor and the sizing change's Ron, which rose
-by 0.9 to 7.4 ohm for the input plus top-plate switch. device_stress moved by 5 mV at most and the CMFB's rows
+switch_tau_track rose by 2.1 to 7.9 ps, with the larger x-node capacitor and the smaller boost capacitor (16 to
+14 um on a side), which lowers the boosted Vgs, so that the input plus top-plate Ron rose by 0.9 to 7.4 ohm. device_stress moved by 5 mV at most and the CMFB's rows
 not at all. The 21 switch_track runs took 573 s of wall time in all, against 619 s for commit d67846c itself
 (the same command on a copy of that commit, the same day), so the x-node capacitor and the second clock cost
 nothing measurable.
@@ -567,6 +566,84 @@ and sample_hold's benches will show whether the two overlap.
 
 Ron is worst at ss, 85 C, 1.62 V, not at -40 C: mobility falls faster than Vth. The sizing therefore takes the
 worse of the two ss tables (fc_ota sizing, Switches).
+
+## Crossings
+
+The 21 corners take each process with the passives of its own side: ss and sf with high R and C, ff and fs with
+low. The crossings are each process with the other side's passives (ss and sf with low R and C, ff and fs with
+high), at both supply ends and both temperature ends, 16 cases that the specification's ranges allow and its
+corners do not hold. signoff/crossings.toml lists them, with tt beside them because signoff wants a typical
+corner in every configuration, and `make crossings` runs each block's shortest bench there through a
+configuration of its own: fc_ota's ota_ac on the extracted netlist (signoff/fc_ota_crossings.toml, the
+specification's two ota_ac rows) and the switches' switch_track and cmfb_step on their schematics
+(signoff/switches_crossings.toml, the cells, benches and rows of signoff/switches.toml). tests/test_crossings.py
+holds the crossings, the rows and the benches equal to their sources. The target is not part of `make test`.
+
+fc_ota: `taskset -c 2-7 signoff run signoff/fc_ota_crossings.toml -j 3` on commit d67846c (its netlists and
+benches equal to 9779892's for fc_ota), 65 s for the spec check (doc/runs/fc_ota_crossings_d67846c.csv).
+Verdict: **SIGNOFF PASS** (lock, drc, lvs, pex and spec). Every figure equals the corner of the same process,
+supply and temperature to the printed digits: fc_ota holds no resistor or capacitor of the kit, and the
+extraction writes fixed R and C, so the passives' corner moves nothing in ota_ac. The least gain is 63.09 dB
+(ss_1v62_85_rclow) and the least phase margin 63.09 deg (sf_1v62_m40_rclow), as at ss_1v62_85 and sf_1v62_m40.
+Columns: ota_dc_gain in dB, phase_margin in deg.
+
+| Corner | ota_dc_gain | phase_margin |
+|---|---|---|
+| tt | 65.24 | 65.31 |
+| ss_1v62_m40_rclow | 64.18 | 63.47 |
+| ss_1v62_85_rclow | 63.09 | 65.94 |
+| ss_1v98_m40_rclow | 65.77 | 64.30 |
+| ss_1v98_85_rclow | 65.28 | 66.43 |
+| ff_1v62_m40_rchigh | 64.56 | 63.97 |
+| ff_1v62_85_rchigh | 63.46 | 66.54 |
+| ff_1v98_m40_rchigh | 66.24 | 64.79 |
+| ff_1v98_85_rchigh | 65.73 | 67.00 |
+| sf_1v62_m40_rclow | 64.06 | 63.09 |
+| sf_1v62_85_rclow | 63.11 | 65.69 |
+| sf_1v98_m40_rclow | 65.92 | 63.99 |
+| sf_1v98_85_rclow | 65.39 | 66.19 |
+| fs_1v62_m40_rchigh | 64.54 | 64.31 |
+| fs_1v62_85_rchigh | 63.36 | 66.77 |
+| fs_1v98_m40_rchigh | 66.15 | 65.09 |
+| fs_1v98_85_rchigh | 65.57 | 67.24 |
+
+The switches: `taskset -c 2-7 signoff run signoff/switches_crossings.toml -j 4` on the working tree of commit
+9779892 (the decks of that commit; pending rows added since), 409 s for the spec check on cores shared with
+other runs (doc/runs/switches_crossings_9779892.csv). That run ended **SIGNOFF FAIL**, as the crossings' own
+pending rows were not written yet; the same command once they were, on the same tree, ended **SIGNOFF OPEN**
+with the same figures (309 s for the spec check, -j 5). Every row of the switches is met on the schematic at
+every crossing but the two stress rows, which miss at the corners too. The boost capacitor is a MIM, so low
+passives lower the boost: at ss_1v62_85_rclow the track's time constant is 116.63 ps and the input plus
+top-plate Ron 175.75 ohm, against 112.46 ps and 169.29 ohm at ss_1v62_85, both within their limits (160 ps,
+260 ohm). device_stress reads 2.13 V at ss_1v98_m40_rclow, against 2.11 V at the corners, from the same kicks
+at the edges; cmfb_device_stress 2.46 V, from sc_cmfb's start-up as at the corners. Nothing was mended, so no
+crossing became a corner of signoff/switches.toml; the two misses stand in signoff/pending under
+switches_crossings. Columns: switch_tau_track and switch_open_margin in ps, the Ron rows in ohm, cmfb_cm_error
+in mV, the stress rows in V.
+
+| Corner | switch_tau_track | switch_ron_in_top | switch_ron_flip | switch_ron_short | switch_open_margin | device_stress | cmfb_cm_error | cmfb_device_stress |
+|---|---|---|---|---|---|---|---|---|
+| tt | 76.71 | 115.63 | 57.71 | 56.23 | 87.00 | 1.91 | 10.60 | 2.29 |
+| ss_1v62_m40_rclow | 87.40 | 131.38 | 65.39 | 62.34 | 90.57 | 1.87 | 18.51 | 2.13 |
+| ss_1v62_85_rclow | 116.63 | 175.75 | 87.47 | 83.81 | 84.51 | 1.85 | 21.16 | 2.12 |
+| ss_1v98_m40_rclow | 65.09 | 98.08 | 48.95 | 47.68 | 89.73 | 2.13 | 10.03 | 2.40 |
+| ss_1v98_85_rclow | 88.36 | 133.09 | 66.42 | 64.84 | 87.99 | 2.11 | 12.96 | 2.40 |
+| ff_1v62_m40_rchigh | 54.61 | 81.50 | 40.64 | 39.62 | 89.59 | 1.74 | 12.82 | 2.17 |
+| ff_1v62_85_rchigh | 94.01 | 141.98 | 70.82 | 69.14 | 85.63 | 1.72 | 8.56 | 2.17 |
+| ff_1v98_m40_rchigh | 44.02 | 66.04 | 32.99 | 32.43 | 87.84 | 2.08 | 5.46 | 2.44 |
+| ff_1v98_85_rchigh | 77.91 | 117.94 | 58.92 | 58.02 | 85.76 | 2.09 | 2.93 | 2.46 |
+| sf_1v62_m40_rclow | 68.59 | 102.96 | 51.30 | 49.53 | 91.80 | 1.86 | 14.22 | 2.13 |
+| sf_1v62_85_rclow | 97.12 | 146.49 | 72.99 | 70.72 | 87.59 | 1.81 | 16.89 | 2.12 |
+| sf_1v98_m40_rclow | 55.64 | 83.96 | 41.94 | 40.98 | 89.56 | 2.10 | 5.22 | 2.40 |
+| sf_1v98_85_rclow | 77.45 | 116.96 | 58.39 | 57.31 | 86.04 | 2.10 | 8.48 | 2.39 |
+| fs_1v62_m40_rchigh | 74.30 | 111.62 | 55.66 | 53.48 | 89.53 | 1.81 | 14.75 | 2.18 |
+| fs_1v62_85_rchigh | 105.54 | 158.78 | 79.15 | 76.43 | 84.08 | 1.78 | 11.42 | 2.17 |
+| fs_1v98_m40_rchigh | 59.42 | 89.63 | 44.79 | 43.65 | 91.23 | 2.09 | 7.89 | 2.46 |
+| fs_1v98_85_rchigh | 82.54 | 124.32 | 62.09 | 60.83 | 88.89 | 2.10 | 2.19 | 2.45 |
+
+Both tables are `make table`-style output of `tolerant-fold table NAME --rows ...` from the run's
+spec/values.csv; not re-simulated. sample_hold's crossings and its extracted cold start at every corner wait for
+the block's layout (`unbuilt:sample_hold_crossings`).
 
 ## sample_hold on its schematic
 

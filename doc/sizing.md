@@ -128,7 +128,7 @@ Planned nodes at tt: vdd 1.800 V, out 0.900 V, inp 1.090 V, vbn 0.699 V, vbp 0.6
 
 Every switch on the signal path is the charge-pumped NMOS switch of cell boot_switch. The reference paper (Design of 8 Bit 80 MHz Sample and Hold for SAR ADC, section III) names its switches S11, S12 and S2 and shows no switch circuit, so the classic bootstrap of the plan is drawn. Each line gives the tables' figures at the switch's worst signal level: Vth with body effect (bulk at vss) at ss, -40 C, 1.62 V, Ron = VDS / ID at VDS = 50 mV there and at ss, 85 C, where mobility makes it worse, and Ron at tt, 27 C, 1.8 V. A bound is judged on the worse of the two ss columns. The transmission gate column is two devices of the same size with their gates at vdd and vss: in the middle of the range both are off at ss, -40 C, so every switch on a mid-rail node is bootstrapped.
 
-The simulated columns are switch_track at ss_1v62_m40 on the schematic, recorded in doc/runs/switch_track_d67846c.csv, whose run the note Sign-off runs kept for comparison names: Vgs at the end of the on phase and Ron as V/I, the worse of the bench's two instances at the line's level. The bench reads V/I across a 6 mV step near VDS = 0, where a triode channel conducts some 5 % better than VDS / ID at 50 mV. Its output short closes at the outputs' common level, not at the line's 1.2 V.
+The simulated columns are switch_track at ss_1v62_m40 on the schematic, recorded in doc/runs/switch_track_9779892.csv, whose run the note Sign-off runs kept for comparison names: Vgs at the end of the on phase and Ron as V/I, the worse of the bench's two instances at the line's level. The bench reads V/I across a 6 mV step near VDS = 0, where a triode channel conducts some 5 % better than VDS / ID at 50 mV. Its output short closes at the outputs' common level, not at the line's 1.2 V.
 
 | Switch | Terminals | Kind | W/L (um) | Worst level (V) | Vgs (V) | Vgs simulated (V) | Vth (V) | Vgs - Vth (V) | Ron ss -40 C (ohm) | Ron ss -40 C simulated (ohm) | Ron ss 85 C (ohm) | Ron tt (ohm) | Transmission gate, same size, ss -40 C (ohm) | Bound (ohm) | |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -176,7 +176,7 @@ vb_cm comes from a diode copy of M9 (21.16/2 um, 4 x 5.29) fed with 60 uA throug
 | ff | 1.8 | 0.7445 | 0.7455 | +1.0 |
 | ff | 1.98 | 0.7445 | 0.7471 | +2.6 |
 
-Every CMFB booster aims at a lower boost than boot_switch's, so that a gate at vcm plus the boost stays under the stress limit over a switch at vb_cm (as low as 0.731 V at 1.98 V) or closing across 0.3 V. Largest predicted gate over a terminal at 1.98 V: track 1.83 V, hold 1.70 V, out 1.84 V, rst 1.71 V. At 1.62 V vb_cm lies between 0.727 and 0.797 V.
+Every CMFB booster aims at a lower boost than boot_switch's, so that a gate at vcm plus the boost stays under the stress limit over a switch at vb_cm (as low as 0.731 V at 1.98 V) or closing across 0.3 V. Largest predicted gate over a terminal at 1.98 V: track 1.83 V, hold 1.70 V, out 1.84 V, rst 1.71 V. At 1.62 V vb_cm lies between 0.727 and 0.797 V. The CMFB boosters' Vgs is still the older count, every gate-side capacitance to ground, which reads low against boot_switch's island count above, so their lines' Vgs and Ron are pessimistic and their predicted gates over a terminal read low.
 
 sample_hold: Cs is one 15.5 x 15.5 um cap_mim_m3_1 a side, 492 fF at the typical corner with its perimeter term, the square on the grid nearest the 500 fF of the loop; its top plate is the x-node. Each of ph1, ph1e, ph2 and rst drives its boosters' complement through one inverter (4/0.15 um nfet, 8/0.15 um pfet). sc_cmfb takes its master current from a copy of fc_ota's master diode (10/1 um) turned round by a pfet mirror (20.01/2 um), so the block has one master current.
 
