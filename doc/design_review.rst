@@ -110,8 +110,12 @@ Design review of the architecture, first round
        ``tests/test_switches.py::test_the_worse_temperature_is_judged_in_either_order``,
        ``tests/test_switches.py::test_table_ron_against_an_ngspice_operating_point``. Rows switch_ron_in_top,
        switch_ron_flip and switch_ron_short, met at 21 corners on the schematic (fc_ota sign-off, Switches
-       and SC CMFB on their schematics). The table's boosted Vgs lies below the one switch_track prints
-       (same section), so its Ron errs high. The block's supply_current leaves out the charge that the
+       and SC CMFB on their schematics). The table's boosted Vgs comes from the charge on the booster's
+       island and stands beside switch_track's simulated Vgs and Ron (1.464 V against 1.449 V for the input
+       switch at ss_1v62_m40);
+       ``tests/test_switch_vgs.py::test_predicted_vgs_and_ron_against_a_transient_then_an_operating_point``
+       holds Vgs and Ron within 5 % of a boot_switch transient and an operating point at that Vgs. The
+       CMFB boosters' Vgs is still the older count, which reads low. The block's supply_current leaves out the charge that the
        clock sources give the boosters (sample_hold on its schematic).
      - Step 7: ``switches:spec:switch_ron_in_top``, ``switches:spec:switch_ron_flip``,
        ``switches:spec:switch_ron_short``. Step 5: ``sample_hold:spec:supply_current``.

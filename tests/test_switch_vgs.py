@@ -6,6 +6,7 @@ import pytest
 from tolerant_fold import DesignError, ROOT, kit, netlist, ngspice
 from tolerant_fold.sizes import read_sizes
 from tolerant_fold.sizing import switches
+from tolerant_fold.sizing import gmid_size
 from tolerant_fold.sizing.gmid_size import LIMITS, Tables
 
 SIZES = ROOT / "design/sizes.toml"
@@ -170,3 +171,44 @@ def test_a_garbled_corner_stops(tmp_path, edit, message):
 def test_a_corner_without_passives_is_nominal():
     assert switches.passive_corner(LIMITS, "tt", 27, 1.8) == ("tt", "nominal")
     assert switches.passive_corner(LIMITS, *switches.SS) == ("ss_1v62_m40", "high")
+
+
+# HELD BOOST CAPACITOR
+
+def loads():
+    """The switches' loads as `tolerant-fold size` hands them over, from the committed [ota]."""
+    ota = read_sizes(SIZES)["ota"]
+    targets = gmid_size.read_targets(ROOT / "design/targets.toml")
+    return {"vcmi_v": ota["vcmi_v"], "vout_max_v": targets["vout_max_v"], "vout_min_v": targets["vout_min_v"],
+            "cs_f": ota["cs_f"], "cx_f": ota["cs_f"] / ota["beta"] - ota["cs_f"],
+            "c_out_f": targets["cload_f"] + targets["c_out_extra_f"], "c_out_extra_f": targets["c_out_extra_f"]}
+
+
+def targets_with(tmp_path, held):
+    text = (ROOT / "design/targets.toml").read_text()
+    path = tmp_path / "targets.toml"
+    path.write_text(re.sub(r"\nheld_boost_side_um = [^\n]*", "" if held is None else f"\nheld_boost_side_um = {held}",
+                           text))
+    return switches.read_targets(path)
+
+
+def test_the_held_capacitor_is_drawn_and_the_aims_side_kept(tmp_path):
+    tables = Tables(TABLES)
+    free = switches.size(targets_with(tmp_path, None), tables, loads())
+    held = switches.size(targets_with(tmp_path, free["caps"]["SW_CB"]["w_um"] + 2), tables, loads())
+    assert held["caps"]["SW_CB"]["w_um"] == free["caps"]["SW_CB"]["w_um"] + 2
+    assert held["side_need_um"] == free["caps"]["SW_CB"]["w_um"] and held["held_side"] and not free["held_side"]
+    assert held["switches"]["input"]["vgs_ss_v"] > free["switches"]["input"]["vgs_ss_v"]
+
+
+def test_a_held_capacitor_below_the_aim_stops(tmp_path):
+    tables = Tables(TABLES)
+    need = switches.size(targets_with(tmp_path, None), tables, loads())["caps"]["SW_CB"]["w_um"]
+    switches.size(targets_with(tmp_path, need), tables, loads())
+    with pytest.raises(DesignError, match="held_boost_side_um .* lies below"):
+        switches.size(targets_with(tmp_path, need - 0.5), tables, loads())
+
+
+def test_a_garbled_held_capacitor_stops(tmp_path):
+    with pytest.raises(DesignError, match="held_boost_side_um"):
+        targets_with(tmp_path, '"16"')

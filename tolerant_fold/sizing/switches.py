@@ -48,6 +48,8 @@ def read_targets(path):
         raise DesignError(f"{path}: switch.boost_ratio and switch.short_settle must lie between 0 and 1")
     if t["switch.vin_min_v"] >= t["switch.vin_max_v"]:
         raise DesignError(f"{path}: switch.vin_min_v must lie below switch.vin_max_v")
+    if "held_boost_side_um" in table.get("switch", {}):
+        t["switch.held_boost_side_um"] = number(table, "switch.held_boost_side_um", path)
     return t
 
 
@@ -226,7 +228,10 @@ def size(t, tables, ota, limits=LIMITS):
     # boost capacitor: drawn at the nominal 2 fF/um2, for the aimed Vgs with the layout's allowance on g
     extra = t["switch.c_par_extra_f"]
     c_need = island_cap_f(tables, "ss_m40", t, w_main, vdd, vin_max, vgs, extra)
-    side = mim_side_um(c_need, t["switch.mim_step_um"])
+    side_need = mim_side_um(c_need, t["switch.mim_step_um"])
+    side = t.get("switch.held_boost_side_um", side_need)
+    if side < side_need:
+        raise DesignError(f"switch.held_boost_side_um {side:g} um lies below the {side_need:g} um that the aim needs")
     c_drawn = MIM_F_UM2 * side * side
 
     devices = [Device("SW_MS", "nfet", "boot_switch main switch", l_um, wf, nf, 0.0, note="switch device",
@@ -263,6 +268,7 @@ def size(t, tables, ota, limits=LIMITS):
             "c_boost_ss_f": mim_f(side, passives[SS]), "passives_ss": passives[SS], "extra_f": extra, "ratio": ratio,
             "boost_ss_v": island_vgs(tables, "ss_m40", t, c_drawn, w_main, vdd, vin_max, extra),
             "need_w_um": need_um, "tau_track_s": tau_w / w_main,
+            "side_need_um": side_need, "held_side": "switch.held_boost_side_um" in t,
             "simulated": simulated(ROOT / t["switch.track_run"], ss_name), "simulated_csv": t["switch.track_run"],
             "simulated_corner": ss_name}
 

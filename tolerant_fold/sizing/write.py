@@ -244,8 +244,9 @@ def switch_section(result, sizes):
         f"The boost capacitor is drawn at 2 fF/um2 for Vgs = {sw['ratio']:g} x VDD at the 1.3 V input, ss, -40 C, "
         "1.62 V, with a further "
         f"{fF(sw['extra_f'])} on g for the t well and wiring of the layout, which the schematic does not hold: "
-        f"{cb['w_um']:g} x {cb['l_um']:g} um ({fF(sw['c_need_f'])} needed, {fF(sw['c_drawn_f'])} drawn), which "
-        f"gives {sw['boost_ss_v']:.3f} V with the allowance. The table's Vgs is the schematic's, without it.", "",
+        f"{cb['w_um']:g} x {cb['l_um']:g} um ({fF(sw['c_need_f'])} needed, {fF(sw['c_drawn_f'])} drawn"
+        + (f", held where {sw['side_need_um']:g} x {sw['side_need_um']:g} um would meet the aim" if sw["held_side"] else "")
+        + f"), which gives {sw['boost_ss_v']:.3f} V with the allowance. The table's Vgs is the schematic's, without it.", "",
     ] + (cmfb_section(result) if "cmfb" in result else []) + (block_section(result) if "block" in result else [])
 
 

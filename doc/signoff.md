@@ -313,10 +313,10 @@ recover only through the top-plate switch, and what is left at ph1e's fall is pu
 On the schematic the sized switches leave the held value 1.09 mV short of 0.6 V. Only 0.19 mV of that is the
 track's residue: with 20 ohm switches the held value is 0.599109 V, and with 10 ohm 0.599100 V, so the remaining
 0.89 mV does not depend on the switches and is the loop's static error at full-scale output, from fc_ota's finite
-gain (the schematic's halves match, so it has no offset). Extracted, the sized switches hold it at 0.600783 V, 0.78 mV above 0.6 V. With 20 ohm switches it reads
-0.601253 V, so there the track's residue is 0.47 mV, and the extracted fc_ota's own static error at full scale is
-1.25 mV the other way. A +0.6 V hold alone cannot tell finite gain
-from offset, so the bench does not split that part further.
+gain (the schematic's halves match, so it has no offset). Extracted, the sized switches hold it at 0.600783 V,
+0.78 mV above 0.6 V. With 20 ohm switches it reads 0.601253 V, so there the track's residue is 0.47 mV, and the
+extracted fc_ota's own static error at full scale is 1.25 mV the other way. A +0.6 V hold alone cannot tell
+finite gain from offset, so the bench does not split that part further.
 
 The sized rows are `signoff sim signoff/fc_ota_study.toml hold_tran --corner ss_1v62_m40 --schematic`, and the
 same without `--schematic`, on commit 9779892, whose sizing gives 67.2 ohm for the input switch, 64.8 ohm for the
@@ -472,13 +472,13 @@ of their own.
 
 Each x-node of the bench, behind the top-plate switch and behind the flip switch, carries the OTA's input as the
 block's x-node does (DR16). Its capacitor holds the x-node wiring that the sizing allows (ota.cp_f, 50 fF), M1's
-Cgg, and M1's Miller share, Cgd times gm1/gm5, the gain to the folding node. The sizing
-(`tolerant-fold size`, written to [x_node] of design/sizes.toml) looks up Cgg in the gm/ID table of each process that the sizing predicts M1 at (tt, ss, ff,
-27 C), at M1's predicted bias, and takes Cgd as half the overlap and fringe capacitance that the table adds to
-the instance's Cgg. Taking the gain as gm1/gm5 leaves out gmb5 and the gds terms, which only lower it. The
-largest of the three goes into the deck: 472 fF at ff (387 fF of Cgg, 35 fF of Miller share). Before, the
-capacitor was cs/beta - cs, 418 fF, which is the sizing's wiring and M1's Cgg at tt at the pair's nominal bias,
-without the Miller share.
+Cgg, and M1's Miller share, Cgd times gm1/gm5, the gain to the folding node. The sizing (`tolerant-fold size`,
+written to [x_node] of design/sizes.toml) looks up Cgg in the gm/ID table of each process that the sizing
+predicts M1 at (tt, ss, ff, 27 C), at M1's predicted bias, and takes Cgd as half the overlap and fringe
+capacitance that the table adds to the instance's Cgg. Taking the gain as gm1/gm5 leaves out gmb5 and the gds
+terms, which only lower it. The largest of the three goes into the deck: 472 fF at ff (387 fF of Cgg, 35 fF of
+Miller share). Before, the capacitor was cs/beta - cs, 418 fF, which is the sizing's wiring and M1's Cgg at tt at
+the pair's nominal bias, without the Miller share.
 
 An AC run of the sized fc_ota, its inputs at vcmi and its outputs shorted through the output short's Ron, reads
 408 fF a side at 200 MHz at tt, against 419 fF from the lookup there; tests/test_switches.py holds the two within

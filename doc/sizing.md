@@ -132,10 +132,10 @@ The simulated columns are switch_track at ss_1v62_m40 on the schematic, recorded
 
 | Switch | Terminals | Kind | W/L (um) | Worst level (V) | Vgs (V) | Vgs simulated (V) | Vth (V) | Vgs - Vth (V) | Ron ss -40 C (ohm) | Ron ss -40 C simulated (ohm) | Ron ss 85 C (ohm) | Ron tt (ohm) | Transmission gate, same size, ss -40 C (ohm) | Bound (ohm) | |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| input | vinp, vinn to the bottom plate | bootstrapped | 19.29/0.15 | 1.30 | 1.464 | 1.449 | 0.958 | 0.506 | 67 | 64 | 89 (sum 175) | 60 | 539 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
-| top plate | x-node to vcmi | bootstrapped | 19.29/0.15 | 1.09 | 1.472 | 1.449 | 0.940 | 0.531 | 65 | 62 | 86 (sum 175) | 59 | 3955 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
-| flip | bottom plate to fbp, fbn | bootstrapped | 19.29/0.15 | 1.20 | 1.468 | 1.452 | 0.950 | 0.518 | 66 | 63 | 88 | 60 | 979 | 230: pole with Cs and the x-node at 20 x the loop UGF (DR11) | met |
-| output short | voutp to voutn | bootstrapped | 19.29/0.15 | 1.20 | 1.468 | 1.455 | 0.950 | 0.518 | 66 | 60 | 88 | 60 | 979 | 401: outputs within 1 % by the end of ph1 | met |
+| input | vinp, vinn to the bottom plate | bootstrapped | 19.29/0.15 | 1.30 | 1.498 | 1.449 | 0.958 | 0.539 | 64 | 64 | 86 (sum 169) | 59 | 539 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
+| top plate | x-node to vcmi | bootstrapped | 19.29/0.15 | 1.09 | 1.504 | 1.449 | 0.940 | 0.563 | 62 | 62 | 83 (sum 169) | 58 | 3955 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
+| flip | bottom plate to fbp, fbn | bootstrapped | 19.29/0.15 | 1.20 | 1.500 | 1.452 | 0.950 | 0.550 | 63 | 63 | 84 | 58 | 979 | 230: pole with Cs and the x-node at 20 x the loop UGF (DR11) | met |
+| output short | voutp to voutn | bootstrapped | 19.29/0.15 | 1.20 | 1.500 | 1.455 | 0.950 | 0.550 | 63 | 60 | 84 | 58 | 979 | 401: outputs within 1 % by the end of ph1 | met |
 | cmfb track a | C2 plate A to vcm | bootstrapped | 5/0.15 | 0.90 | 1.226 | - | 0.921 | 0.305 | 386 | - | 475 (sum 858) | 281 | 523620 | 1357: C2 refreshed to 1 % in ph1 | met |
 | cmfb track b | C2 plate B to vb_cm | bootstrapped | 5/0.15 | 0.80 | 1.329 | - | 0.910 | 0.418 | 297 | - | 384 (sum 858) | 247 | 32762 | 1357: C2 refreshed to 1 % in ph1 | met |
 | cmfb hold a | C2 plate A to outp, outn | bootstrapped | 5/0.15 | 1.20 | 1.234 | - | 0.950 | 0.284 | 410 | - | 499 (sum 885) | 288 | 3778 | 1357: C2 shared with C1 to 1 % in ph1's length | met |
@@ -151,14 +151,14 @@ The boosted Vgs comes from the charge on the island (the top plate t and the gat
 Each part is taken over the swing it sees, from the tables' Cgg (VDS = 50 mV) where it is a gate:
 
 - C_rise (16.6 fF at a 1.3 V input): the gates of the main switch, MI and MXB while g climbs from vss to the signal. Their channels are at the signal, so there is none under the gate yet; Cgg is averaged over VGS = 0, VSB = 0 to Vin, which has the same gate-to-bulk voltage.
-- C_on (27.2 fF): the same gates from the signal up to Vin + Vgs, Cgg averaged over VGS = 0 to Vgs at VSB = Vin, and MT, whose channel rides on the island under its gate x, which sits at the signal. The balance is solved for Vgs over a fixed count of passes, since C_on is averaged up to it.
+- C_on (27.4 fF): the same gates from the signal up to Vin + Vgs, Cgg averaged over VGS = 0 to Vgs at VSB = Vin, and MT, whose channel rides on the island under its gate x, which sits at the signal. The balance is solved for Vgs over a fixed count of passes, since C_on is averaged up to it.
 - C_fixed (2.8 fF): what g faces on a fixed node. The source-side half of MC's gate (vdd), the drain-side half of MG2's (vdd) and MG2's drain junction.
 - C_top (1.2 fF): MC's source junction from t to vdd. Junctions are not in the tables; each is 0.3 fF per um of width, the mean over a 1 to 3 V reverse swing (tests/test_switch_vgs.py holds it against ngspice).
 - Nothing for the rest of MC and MT, whose terminals all lie on the island, and MT's junctions, which lie between t and g.
 
-Left out: the channel charge that MC and MG2 give up as they turn off, and what MG2 passes to its stack (node n) before MGP lifts it, so the prediction reads a little high. The top plate is taken to have reached VDD in the off phase. Each column solves the balance at its own corner, so Ron at ss, 85 C and at tt take their own Vgs. Cb is the kit's cap_mim_m3_1, which adds to each drawn side (0.15 um at nominal passives, 0.245 um and 2.23 fF/um2 at high): the specification's ss_1v62_m40 runs with high passives, 452.5 fF here.
+Left out: the channel charge that MC and MG2 give up as they turn off, and what MG2 passes to its stack (node n) before MGP lifts it, so the prediction reads a little high. The top plate is taken to have reached VDD in the off phase. Each column solves the balance at its own corner, so Ron at ss, 85 C and at tt take their own Vgs. Cb is the kit's cap_mim_m3_1, which adds to each drawn side (0.15 um at nominal passives, 0.245 um and 2.23 fF/um2 at high): the specification's ss_1v62_m40 runs with high passives, 588.5 fF here.
 
-The boost capacitor is drawn at 2 fF/um2 for Vgs = 0.85 x VDD at the 1.3 V input, ss, -40 C, 1.62 V, with a further 10.0 fF on g for the t well and wiring of the layout, which the schematic does not hold: 14 x 14 um (384.6 fF needed, 392.0 fF drawn), which gives 1.381 V with the allowance. The table's Vgs is the schematic's, without it.
+The boost capacitor is drawn at 2 fF/um2 for Vgs = 0.85 x VDD at the 1.3 V input, ss, -40 C, 1.62 V, with a further 10.0 fF on g for the t well and wiring of the layout, which the schematic does not hold: 16 x 16 um (384.6 fF needed, 512.0 fF drawn, held where 14 x 14 um would meet the aim), which gives 1.432 V with the allowance. The table's Vgs is the schematic's, without it.
 
 sc_cmfb: C1 = 32 fF and C2 = 192 fF a side, whole units of 4 x 4 um. Each hold leaves C1 / (C1 + C2) of a CM error, so a 0.2 V error falls to 4.1 mV in two holds. Each output carries 250 fF in hold beside cload (C1, C2, junctions, the output-referenced booster). The cmfb node holds 2.79 pF, mostly the gates of M9 and M10, which the rst switch's bound counts.
 
