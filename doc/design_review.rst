@@ -111,7 +111,7 @@ Design review of the architecture, first round
        ``tests/test_switches.py::test_table_ron_against_an_ngspice_operating_point``. Rows switch_ron_in_top,
        switch_ron_flip and switch_ron_short, met at 21 corners on the schematic (fc_ota sign-off, Switches
        and SC CMFB on their schematics). The table's boosted Vgs comes from the charge on the booster's
-       island and stands beside switch_track's simulated Vgs and Ron (1.464 V against 1.449 V for the input
+       island and stands beside switch_track's simulated Vgs and Ron (1.498 V against 1.459 V for the input
        switch at ss_1v62_m40);
        ``tests/test_switch_vgs.py::test_predicted_vgs_and_ron_against_a_transient_then_an_operating_point``
        holds Vgs and Ron within 5 % of a boot_switch transient and an operating point at that Vgs. The

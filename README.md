@@ -28,7 +28,7 @@ failing item stands in `signoff/pending` with its reason; that list is printed b
 | Verb | Reads | Writes |
 |---|---|---|
 | tables | templates/gmid/*.sp.j2, the kit's models | build/gmid/{nfet,pfet}_{tt,ss,ff,sf,fs}_{m40,27,85}.csv, build/gmid/mismatch.toml |
-| size | design/targets.toml, build/gmid, signoff/fc_ota.limits.toml (corners) | design/sizes.toml, doc/sizing.md (generated, committed): the OTA sized from the gm/ID tables, with each device's predicted ID, gm, gds and its least Vds - Vdsat at both full-scale outputs over the corners; boot_switch and sc_cmfb, with a line per switch; sample_hold's Cs, clock inverters and CMFB master mirror |
+| size | design/targets.toml, build/gmid, signoff/fc_ota.limits.toml (corners), the recorded switch_track run of doc/runs/ that targets.toml names | design/sizes.toml, doc/sizing.md (generated, committed): the OTA sized from the gm/ID tables, with each device's predicted ID, gm, gds and its least Vds - Vdsat at both full-scale outputs over the corners, and the x-node's load; boot_switch and sc_cmfb, with a line per switch and the recorded run's Vgs and Ron beside it; sample_hold's Cs, clock inverters and CMFB master mirror |
 | prove | design/sizes.toml | build/gmid/proof.csv and the proof section of doc/sizing.md: simulated against predicted at tt, ss, ff, 15 % bar |
 | netlist | templates/cells/*.spice.j2, design/sizes.toml | build/netlist/CELL.spice |
 | benches | templates/benches/*.sp.j2, design/sizes.toml | build/benches/BENCH.sp |

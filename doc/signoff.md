@@ -304,23 +304,23 @@ recover only through the top-plate switch, and what is left at ph1e's fall is pu
 | Switches | fc_ota | hold_vd | final_vd | settle_err_mv |
 |---|---|---|---|---|
 | 200 ohm each | schematic | 0.579403 V | 0.579688 V | 0.2852 |
-| sized | schematic | 0.598915 V | 0.598924 V | 0.0089 |
+| sized | schematic | 0.598929 V | 0.598938 V | 0.0089 |
 | 20 ohm each | schematic | 0.599109 V | 0.599117 V | 0.0083 |
 | 200 ohm each | extracted | 0.579179 V | 0.579561 V | 0.3816 |
-| sized | extracted | 0.600783 V | 0.600833 V | 0.0498 |
+| sized | extracted | 0.600820 V | 0.600870 V | 0.0496 |
 | 20 ohm each | extracted | 0.601253 V | 0.601296 V | 0.0434 |
 
-On the schematic the sized switches leave the held value 1.09 mV short of 0.6 V. Only 0.19 mV of that is the
+On the schematic the sized switches leave the held value 1.07 mV short of 0.6 V. Only 0.18 mV of that is the
 track's residue: with 20 ohm switches the held value is 0.599109 V, and with 10 ohm 0.599100 V, so the remaining
 0.89 mV does not depend on the switches and is the loop's static error at full-scale output, from fc_ota's finite
-gain (the schematic's halves match, so it has no offset). Extracted, the sized switches hold it at 0.600783 V,
-0.78 mV above 0.6 V. With 20 ohm switches it reads 0.601253 V, so there the track's residue is 0.47 mV, and the
+gain (the schematic's halves match, so it has no offset). Extracted, the sized switches hold it at 0.600820 V,
+0.82 mV above 0.6 V. With 20 ohm switches it reads 0.601253 V, so there the track's residue is 0.43 mV, and the
 extracted fc_ota's own static error at full scale is 1.25 mV the other way. A +0.6 V hold alone cannot tell
 finite gain from offset, so the bench does not split that part further.
 
 The sized rows are `signoff sim signoff/fc_ota_study.toml hold_tran --corner ss_1v62_m40 --schematic`, and the
-same without `--schematic`, on commit 9779892, whose sizing gives 67.2 ohm for the input switch, 64.8 ohm for the
-top-plate switch and 66.0 ohm for the flip switch and the output short (fc_ota sizing, Switches). The
+same without `--schematic`, on commit b36da74, whose sizing gives 64.3 ohm for the input switch, 62.3 ohm for the
+top-plate switch and 63.3 ohm for the flip switch and the output short (fc_ota sizing, Switches). The
 200 ohm schematic row is the same command on commit d67846c itself. The 20 and 10 ohm rows, and the extracted
 200 ohm row, are the sized runs' decks with the four Ron parameters edited and run by ngspice alone (not a
 committed command). The start-up and step-study tables below were run with the 200 ohm switches. Their
@@ -496,17 +496,29 @@ within 0.4 V of its output. tests/test_switches.py drives the same measures on b
 19.5 and 20.5 ps, each level the lesser in turn, a wrong order of -30 ps, and a gate that never falls, which must
 stop the run with no open_margin_ps printed.
 
+### The boost capacitor
+
+The switch table's boosted Vgs now comes from the charge on the booster's island (fc_ota sizing, Switches), and
+reads within 3 % of switch_track (1.498 V against 1.459 V for the input switch at ss_1v62_m40). At the sizing's
+aim (0.85 x VDD at a 1.3 V input, ss, -40 C, 1.62 V) that estimate draws a 14 x 14 um boost capacitor where the
+older count drew 16 x 16 um, so the switches would get weaker than every switch and block run so far. We ran the
+block with it: `signoff run signoff/sample_hold.toml -j 6` on commit dff9dab (doc/runs/sample_hold_dff9dab.csv)
+against the run on 7e83381. Every met row stays met (phase margin moves by 0.04 deg at most, ota_dc_gain not at
+all), but the full-scale check, already missed, reads 3.69 mV at ss_1v62_85 against 3.19 mV, 2.99 against 2.71 mV
+at fs_1v62_85 and 2.50 against 2.35 mV at tt_1v62_85. The track's residue is part of that miss (DR16), so the
+capacitor is held at 16 um (switch.held_boost_side_um in design/targets.toml; the sizing stops if a held side
+falls below what the aim needs) until the full-scale check sizes the track network. Every cell's netlist and
+sample_hold's benches are then byte for byte those of commit 7e83381 (both rendered and compared), so the figures
+of the block's run on 7e83381 stand.
+
 ### The last run
 
-The run: `taskset -c 2-7 signoff run signoff/switches.toml -j 5` (signoff 1.6c) on the working tree that became
-commit 9779892, 2026-12-26, after `make netlist benches`, on cores shared with other runs; its decks and netlists
-are those of that commit (doc/runs/switches_9779892.csv). The boost capacitor is 14 x 14 um and SW_MS
-19.29/0.15 um, as the corrected estimate sizes them (fc_ota sizing, Switches). The spec check took 437 s.
-Verdict: **SIGNOFF OPEN**. An earlier run of the same design, started before the new row's pending line was
-written, ended SIGNOFF FAIL on that line alone, with the same figures. Every row waits for the layouts
+The run: `taskset -c 2-4 signoff run signoff/switches.toml -j 3` (signoff 1.6c) on commit b36da74, 2026-12-26,
+after `make all`, on cores shared with other runs (doc/runs/switches_b36da74.csv). The spec check took 696 s.
+Verdict: **SIGNOFF OPEN**. Every row waits for the layouts
 (`switches:spec:ROW`), and two are missed on the schematic and stand in signoff/pending with their figures:
 
-- device_stress: 2.09 to 2.11 V at the 1.98 V corners, 1.87 V at most at 1.62 V (fs_1v62_m40). Booster nodes
+- device_stress: 2.09 to 2.11 V at the 1.98 V corners, 1.86 V at most at 1.62 V (fs_1v62_m40). Booster nodes
   held at a rail are kicked past it at the edges by up to 0.13 V (x above vdd as ck rises, the middle node of
   the gate's pull-down above vdd as the gate boosts, the bottom plate and the gate below vss). The boosted overstress of
   DR14, 2.1 to 2.7 V while the plate settles, is gone: the bottom plate rises through a weak MI over some
@@ -522,47 +534,46 @@ and C) it went to 167 mV at 34 kOhm and 5.4 mV at 6 kOhm. We take that for the C
 still on when the next phase's switches close, so that C2 touches both sides; switch_track now prints each
 switch's opening time (switch_off_ps).
 
-switch_open_margin is met at every corner, 83.8 ps at least (ss_1v62_85). At every corner the 1.3 V level
-gives the lesser margin, because the input switch opens soonest there: 83.8 to 91.8 ps at 1.3 V against 135.5
-to 181.1 ps at 0.5 V.
+switch_open_margin is met at every corner, 83.2 ps at least (fs_1v62_85), 90.9 ps at most. At every corner the
+1.3 V level gives the lesser margin, because the input switch opens soonest there.
 
-Against the run on commit c8e9d62 (doc/runs/switches_c8e9d62.csv, `tolerant-fold table switches --against`),
-switch_tau_track rose by 2.1 to 7.9 ps, with the larger x-node capacitor and the smaller boost capacitor (16 to
-14 um on a side), which lowers the boosted Vgs, so that the input plus top-plate Ron rose by 0.9 to 7.4 ohm. device_stress moved by 5 mV at most and the CMFB's rows
-not at all. The 21 switch_track runs took 573 s of wall time in all, against 619 s for commit d67846c itself
-(the same command on a copy of that commit, the same day), so the x-node capacitor and the second clock cost
-nothing measurable.
+Against the run on commit c8e9d62 (doc/runs/switches_c8e9d62.csv), whose boot_switch is the same,
+switch_tau_track rose by 1.3 to 3.2 ps, to 110.5 ps at most (ss_1v62_85), with the x-node's larger capacitor;
+every other row reads the same within 0.01 in its unit. A run of commit 9779892, whose boot_switch had the 14 um
+boost capacitor (The boost capacitor, above), read switch_tau_track 2.1 to 7.9 ps above the run on c8e9d62. The
+21 switch_track runs of commit d67846c (one clock, the older x-node) took 619 s of wall time in all and those of
+9779892 573 s, on a shared machine, so the x-node capacitor and the second clock cost nothing measurable.
 
-Other figures of the run, from its run logs: the boosted Vgs at the end of the on phase is 1.41 to 1.46 V at the
-1.62 V corners (0.87 to 0.90 of VDD) and 1.73 to 1.79 V at the 1.98 V corners. The track's error at ph1e's fall,
-1.1 ns after the close, is at most 1.32 mV (ss_1v62_85), so the slow rise that keeps Vgd down fits in the
-track. A switch takes 156 to 263 ps from its clock's fall (50 %) until its gate is within 0.4 V of its output,
+Other figures of the run, from its run logs: the boosted Vgs at the end of the on phase is 1.45 to 1.47 V at the
+1.62 V corners (0.90 to 0.91 of VDD) and 1.78 to 1.82 V at the 1.98 V corners. The track's error at ph1e's fall,
+1.1 ns after the close, is at most 1.17 mV (ss_1v62_85), so the slow rise that keeps Vgd down fits in the
+track. A switch takes 164 to 265 ps from its clock's fall (50 %) until its gate is within 0.4 V of its output,
 longer than the 100 ps gaps between ph1 and ph2; the next phase's switches take some tens of ps more to close,
 and sample_hold's benches will show whether the two overlap.
 
 | Corner | switch_tau_track | switch_ron_in_top | switch_ron_flip | switch_ron_short | switch_open_margin | device_stress | cmfb_cm_error | cmfb_device_stress |
 |---|---|---|---|---|---|---|---|---|
-| tt | 76.71 | 115.63 | 57.71 | 56.23 | 87.00 | 1.91 | 10.60 | 2.29 |
-| tt_1v62_m40 | 71.09 | 106.85 | 53.26 | 51.31 | 90.51 | 1.83 | 13.11 | 2.16 |
-| tt_1v62_85 | 100.94 | 152.07 | 75.79 | 73.32 | 85.43 | 1.79 | 14.62 | 2.14 |
-| tt_1v98_m40 | 57.40 | 86.61 | 43.27 | 42.23 | 89.51 | 2.09 | 6.18 | 2.43 |
-| tt_1v98_85 | 79.84 | 120.41 | 60.12 | 58.96 | 87.72 | 2.09 | 5.87 | 2.42 |
-| ss_1v62_m40 | 84.12 | 126.36 | 62.98 | 60.30 | 89.38 | 1.83 | 15.30 | 2.20 |
-| ss_1v62_85 | 112.46 | 169.29 | 84.37 | 81.14 | 83.79 | 1.80 | 12.34 | 2.17 |
-| ss_1v98_m40 | 63.54 | 95.60 | 47.75 | 46.58 | 88.92 | 2.09 | 8.94 | 2.46 |
-| ss_1v98_85 | 86.27 | 129.78 | 64.81 | 63.37 | 87.76 | 2.09 | 3.28 | 2.46 |
-| ff_1v62_m40 | 56.62 | 84.65 | 42.16 | 40.99 | 91.76 | 1.83 | 14.24 | 2.12 |
-| ff_1v62_85 | 97.17 | 146.85 | 73.17 | 71.27 | 87.50 | 1.79 | 16.57 | 2.12 |
-| ff_1v98_m40 | 44.94 | 67.38 | 33.64 | 33.06 | 89.24 | 2.09 | 5.41 | 2.38 |
-| ff_1v98_85 | 79.21 | 119.98 | 59.91 | 58.96 | 86.60 | 2.10 | 8.53 | 2.40 |
-| sf_1v62_m40 | 66.62 | 99.93 | 49.85 | 48.25 | 89.95 | 1.78 | 13.08 | 2.19 |
-| sf_1v62_85 | 94.10 | 141.79 | 70.72 | 68.70 | 85.96 | 1.73 | 9.08 | 2.17 |
-| sf_1v98_m40 | 54.78 | 82.64 | 41.30 | 40.38 | 87.94 | 2.09 | 5.89 | 2.46 |
-| sf_1v98_85 | 75.95 | 114.58 | 57.23 | 56.23 | 84.93 | 2.09 | 2.62 | 2.45 |
-| fs_1v62_m40 | 77.37 | 116.29 | 57.90 | 55.41 | 90.33 | 1.87 | 18.28 | 2.12 |
-| fs_1v62_85 | 109.78 | 165.29 | 82.28 | 79.17 | 84.35 | 1.84 | 20.47 | 2.11 |
-| fs_1v98_m40 | 60.52 | 91.33 | 45.61 | 44.41 | 91.53 | 2.09 | 9.56 | 2.39 |
-| fs_1v98_85 | 84.43 | 127.27 | 63.52 | 62.16 | 89.09 | 2.11 | 12.35 | 2.39 |
+| tt | 74.83 | 112.73 | 56.30 | 54.97 | 85.71 | 1.91 | 10.60 | 2.29 |
+| tt_1v62_m40 | 69.08 | 103.79 | 51.79 | 50.02 | 89.88 | 1.83 | 13.11 | 2.16 |
+| tt_1v62_85 | 97.86 | 147.35 | 73.51 | 71.31 | 84.35 | 1.79 | 14.62 | 2.14 |
+| tt_1v98_m40 | 56.54 | 85.28 | 42.62 | 41.64 | 88.41 | 2.09 | 6.18 | 2.43 |
+| tt_1v98_85 | 78.27 | 117.96 | 58.93 | 57.87 | 86.85 | 2.09 | 5.87 | 2.42 |
+| ss_1v62_m40 | 83.16 | 124.84 | 62.28 | 59.72 | 89.24 | 1.84 | 15.30 | 2.20 |
+| ss_1v62_85 | 110.54 | 166.31 | 82.95 | 79.93 | 83.32 | 1.80 | 12.34 | 2.17 |
+| ss_1v98_m40 | 62.43 | 93.87 | 46.90 | 45.81 | 88.04 | 2.09 | 8.94 | 2.46 |
+| ss_1v98_85 | 84.77 | 127.44 | 63.67 | 62.33 | 87.15 | 2.09 | 3.28 | 2.46 |
+| ff_1v62_m40 | 54.32 | 81.17 | 40.48 | 39.48 | 90.93 | 1.83 | 14.24 | 2.12 |
+| ff_1v62_85 | 93.59 | 141.39 | 70.54 | 68.89 | 86.08 | 1.79 | 16.57 | 2.12 |
+| ff_1v98_m40 | 43.97 | 65.90 | 32.92 | 32.39 | 87.81 | 2.09 | 5.41 | 2.38 |
+| ff_1v98_85 | 77.74 | 117.70 | 58.81 | 57.93 | 85.26 | 2.10 | 8.53 | 2.40 |
+| sf_1v62_m40 | 66.03 | 98.98 | 49.41 | 47.88 | 89.84 | 1.78 | 13.08 | 2.19 |
+| sf_1v62_85 | 92.57 | 139.40 | 69.58 | 67.69 | 85.39 | 1.73 | 9.08 | 2.17 |
+| sf_1v98_m40 | 54.21 | 81.76 | 40.87 | 39.99 | 86.93 | 2.09 | 5.89 | 2.46 |
+| sf_1v98_85 | 74.89 | 112.90 | 56.42 | 55.47 | 83.75 | 2.09 | 2.62 | 2.45 |
+| fs_1v62_m40 | 73.90 | 111.08 | 55.40 | 53.24 | 89.39 | 1.86 | 18.28 | 2.12 |
+| fs_1v62_85 | 104.93 | 157.91 | 78.72 | 76.05 | 83.18 | 1.84 | 20.47 | 2.11 |
+| fs_1v98_m40 | 59.29 | 89.44 | 44.69 | 43.58 | 90.73 | 2.09 | 9.56 | 2.39 |
+| fs_1v98_85 | 82.27 | 123.94 | 61.90 | 60.68 | 88.58 | 2.11 | 12.35 | 2.39 |
 
 Ron is worst at ss, 85 C, 1.62 V, not at -40 C: mobility falls faster than Vth. The sizing therefore takes the
 worse of the two ss tables (fc_ota sizing, Switches).
@@ -579,8 +590,8 @@ specification's two ota_ac rows) and the switches' switch_track and cmfb_step on
 (signoff/switches_crossings.toml, the cells, benches and rows of signoff/switches.toml). tests/test_crossings.py
 holds the crossings, the rows and the benches equal to their sources. The target is not part of `make test`.
 
-fc_ota: `taskset -c 2-7 signoff run signoff/fc_ota_crossings.toml -j 3` on commit d67846c (its netlists and
-benches equal to 9779892's for fc_ota), 65 s for the spec check (doc/runs/fc_ota_crossings_d67846c.csv).
+fc_ota: `taskset -c 2-7 signoff run signoff/fc_ota_crossings.toml -j 3` on commit d67846c (fc_ota's netlist
+and ota_ac deck, compared, equal to those of b36da74, its layout generator unchanged), 65 s for the spec check (doc/runs/fc_ota_crossings_d67846c.csv).
 Verdict: **SIGNOFF PASS** (lock, drc, lvs, pex and spec). Every figure equals the corner of the same process,
 supply and temperature to the printed digits: fc_ota holds no resistor or capacitor of the kit, and the
 extraction writes fixed R and C, so the passives' corner moves nothing in ota_ac. The least gain is 63.09 dB
@@ -607,39 +618,37 @@ Columns: ota_dc_gain in dB, phase_margin in deg.
 | fs_1v98_m40_rchigh | 66.15 | 65.09 |
 | fs_1v98_85_rchigh | 65.57 | 67.24 |
 
-The switches: `taskset -c 2-7 signoff run signoff/switches_crossings.toml -j 4` on the working tree of commit
-9779892 (the decks of that commit; pending rows added since), 409 s for the spec check on cores shared with
-other runs (doc/runs/switches_crossings_9779892.csv). That run ended **SIGNOFF FAIL**, as the crossings' own
-pending rows were not written yet; the same command once they were, on the same tree, ended **SIGNOFF OPEN**
-with the same figures (309 s for the spec check, -j 5). Every row of the switches is met on the schematic at
-every crossing but the two stress rows, which miss at the corners too. The boost capacitor is a MIM, so low
-passives lower the boost: at ss_1v62_85_rclow the track's time constant is 116.63 ps and the input plus
-top-plate Ron 175.75 ohm, against 112.46 ps and 169.29 ohm at ss_1v62_85, both within their limits (160 ps,
-260 ohm). device_stress reads 2.13 V at ss_1v98_m40_rclow, against 2.11 V at the corners, from the same kicks
-at the edges; cmfb_device_stress 2.46 V, from sc_cmfb's start-up as at the corners. Nothing was mended, so no
-crossing became a corner of signoff/switches.toml; the two misses stand in signoff/pending under
+The switches: `taskset -c 5-7 signoff run signoff/switches_crossings.toml -j 3` on commit b36da74, 581 s for the
+spec check on cores shared with other runs (doc/runs/switches_crossings_b36da74.csv). Verdict: **SIGNOFF OPEN**.
+Every row of the switches is met on the schematic at every crossing but the two stress rows, which miss at the
+corners too. The boost capacitor is a MIM, so low passives lower the boost: at ss_1v62_85_rclow the track's time
+constant is 111.83 ps and the input plus top-plate Ron 168.38 ohm, against 110.54 ps and 166.31 ohm at
+ss_1v62_85, both within their limits (160 ps, 260 ohm), and the CM error 21.16 mV against 20.47 mV at
+fs_1v62_85 (30 mV). device_stress reads 2.13 V at ss_1v98_m40_rclow, against 2.11 V at the corners, from the
+same kicks at the edges, and cmfb_device_stress 2.46 V, from sc_cmfb's start-up as at the corners. Nothing was
+mended, so no crossing became a corner of signoff/switches.toml; the two misses stand in signoff/pending under
 switches_crossings. Columns: switch_tau_track and switch_open_margin in ps, the Ron rows in ohm, cmfb_cm_error
 in mV, the stress rows in V.
 
 | Corner | switch_tau_track | switch_ron_in_top | switch_ron_flip | switch_ron_short | switch_open_margin | device_stress | cmfb_cm_error | cmfb_device_stress |
 |---|---|---|---|---|---|---|---|---|
-| tt | 76.71 | 115.63 | 57.71 | 56.23 | 87.00 | 1.91 | 10.60 | 2.29 |
-| ss_1v62_m40_rclow | 87.40 | 131.38 | 65.39 | 62.34 | 90.57 | 1.87 | 18.51 | 2.13 |
-| ss_1v62_85_rclow | 116.63 | 175.75 | 87.47 | 83.81 | 84.51 | 1.85 | 21.16 | 2.12 |
-| ss_1v98_m40_rclow | 65.09 | 98.08 | 48.95 | 47.68 | 89.73 | 2.13 | 10.03 | 2.40 |
-| ss_1v98_85_rclow | 88.36 | 133.09 | 66.42 | 64.84 | 87.99 | 2.11 | 12.96 | 2.40 |
-| ff_1v62_m40_rchigh | 54.61 | 81.50 | 40.64 | 39.62 | 89.59 | 1.74 | 12.82 | 2.17 |
-| ff_1v62_85_rchigh | 94.01 | 141.98 | 70.82 | 69.14 | 85.63 | 1.72 | 8.56 | 2.17 |
-| ff_1v98_m40_rchigh | 44.02 | 66.04 | 32.99 | 32.43 | 87.84 | 2.08 | 5.46 | 2.44 |
-| ff_1v98_85_rchigh | 77.91 | 117.94 | 58.92 | 58.02 | 85.76 | 2.09 | 2.93 | 2.46 |
-| sf_1v62_m40_rclow | 68.59 | 102.96 | 51.30 | 49.53 | 91.80 | 1.86 | 14.22 | 2.13 |
-| sf_1v62_85_rclow | 97.12 | 146.49 | 72.99 | 70.72 | 87.59 | 1.81 | 16.89 | 2.12 |
-| sf_1v98_m40_rclow | 55.64 | 83.96 | 41.94 | 40.98 | 89.56 | 2.10 | 5.22 | 2.40 |
-| sf_1v98_85_rclow | 77.45 | 116.96 | 58.39 | 57.31 | 86.04 | 2.10 | 8.48 | 2.39 |
-| fs_1v62_m40_rchigh | 74.30 | 111.62 | 55.66 | 53.48 | 89.53 | 1.81 | 14.75 | 2.18 |
-| fs_1v62_85_rchigh | 105.54 | 158.78 | 79.15 | 76.43 | 84.08 | 1.78 | 11.42 | 2.17 |
-| fs_1v98_m40_rchigh | 59.42 | 89.63 | 44.79 | 43.65 | 91.23 | 2.09 | 7.89 | 2.46 |
-| fs_1v98_85_rchigh | 82.54 | 124.32 | 62.09 | 60.83 | 88.89 | 2.10 | 2.19 | 2.45 |
+| tt | 74.83 | 112.73 | 56.30 | 54.97 | 85.71 | 1.91 | 10.60 | 2.29 |
+| ss_1v62_m40_rclow | 83.67 | 125.72 | 62.67 | 60.01 | 89.66 | 1.87 | 18.51 | 2.13 |
+| ss_1v62_85_rclow | 111.83 | 168.38 | 83.92 | 80.74 | 83.18 | 1.85 | 21.16 | 2.12 |
+| ss_1v98_m40_rclow | 63.31 | 95.32 | 47.61 | 46.47 | 88.58 | 2.13 | 10.03 | 2.40 |
+| ss_1v98_85_rclow | 85.95 | 129.35 | 64.59 | 63.19 | 87.21 | 2.11 | 12.96 | 2.40 |
+| ff_1v62_m40_rchigh | 53.38 | 79.61 | 39.73 | 38.80 | 89.11 | 1.74 | 12.82 | 2.17 |
+| ff_1v62_85_rchigh | 92.00 | 138.90 | 69.34 | 67.80 | 84.70 | 1.72 | 8.56 | 2.17 |
+| ff_1v98_m40_rchigh | 43.38 | 65.07 | 32.52 | 31.99 | 86.58 | 2.08 | 5.46 | 2.44 |
+| ff_1v98_85_rchigh | 76.95 | 116.44 | 58.20 | 57.34 | 84.59 | 2.10 | 2.93 | 2.46 |
+| sf_1v62_m40_rclow | 66.34 | 99.57 | 49.68 | 48.09 | 91.13 | 1.86 | 14.22 | 2.13 |
+| sf_1v62_85_rclow | 93.65 | 141.19 | 70.43 | 68.45 | 86.28 | 1.81 | 16.89 | 2.12 |
+| sf_1v98_m40_rclow | 54.71 | 82.51 | 41.24 | 40.34 | 88.33 | 2.10 | 5.22 | 2.40 |
+| sf_1v98_85_rclow | 75.75 | 114.30 | 57.09 | 56.12 | 84.62 | 2.10 | 8.48 | 2.39 |
+| fs_1v62_m40_rchigh | 72.54 | 108.96 | 54.38 | 52.37 | 89.01 | 1.81 | 14.75 | 2.18 |
+| fs_1v62_85_rchigh | 102.95 | 154.80 | 77.24 | 74.76 | 83.44 | 1.78 | 11.42 | 2.17 |
+| fs_1v98_m40_rchigh | 58.62 | 88.39 | 44.19 | 43.11 | 90.59 | 2.09 | 7.89 | 2.46 |
+| fs_1v98_85_rchigh | 81.11 | 122.09 | 61.00 | 59.84 | 88.43 | 2.10 | 2.19 | 2.45 |
 
 Both tables are `make table`-style output of `tolerant-fold table NAME --rows ...` from the run's
 spec/values.csv; not re-simulated. sample_hold's crossings and its extracted cold start at every corner wait for

@@ -128,14 +128,14 @@ Planned nodes at tt: vdd 1.800 V, out 0.900 V, inp 1.090 V, vbn 0.699 V, vbp 0.6
 
 Every switch on the signal path is the charge-pumped NMOS switch of cell boot_switch. The reference paper (Design of 8 Bit 80 MHz Sample and Hold for SAR ADC, section III) names its switches S11, S12 and S2 and shows no switch circuit, so the classic bootstrap of the plan is drawn. Each line gives the tables' figures at the switch's worst signal level: Vth with body effect (bulk at vss) at ss, -40 C, 1.62 V, Ron = VDS / ID at VDS = 50 mV there and at ss, 85 C, where mobility makes it worse, and Ron at tt, 27 C, 1.8 V. A bound is judged on the worse of the two ss columns. The transmission gate column is two devices of the same size with their gates at vdd and vss: in the middle of the range both are off at ss, -40 C, so every switch on a mid-rail node is bootstrapped.
 
-The simulated columns are switch_track at ss_1v62_m40 on the schematic, recorded in doc/runs/switch_track_9779892.csv, whose run the note Sign-off runs kept for comparison names: Vgs at the end of the on phase and Ron as V/I, the worse of the bench's two instances at the line's level. The bench reads V/I across a 6 mV step near VDS = 0, where a triode channel conducts some 5 % better than VDS / ID at 50 mV. Its output short closes at the outputs' common level, not at the line's 1.2 V.
+The simulated columns are switch_track at ss_1v62_m40 on the schematic, recorded in doc/runs/switch_track_b36da74.csv, whose run the note Sign-off runs kept for comparison names: Vgs at the end of the on phase and Ron as V/I, the worse of the bench's two instances at the line's level. The bench reads V/I across a 6 mV step near VDS = 0, where a triode channel conducts some 5 % better than VDS / ID at 50 mV. Its output short closes at the outputs' common level, not at the line's 1.2 V.
 
 | Switch | Terminals | Kind | W/L (um) | Worst level (V) | Vgs (V) | Vgs simulated (V) | Vth (V) | Vgs - Vth (V) | Ron ss -40 C (ohm) | Ron ss -40 C simulated (ohm) | Ron ss 85 C (ohm) | Ron tt (ohm) | Transmission gate, same size, ss -40 C (ohm) | Bound (ohm) | |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| input | vinp, vinn to the bottom plate | bootstrapped | 19.29/0.15 | 1.30 | 1.498 | 1.449 | 0.958 | 0.539 | 64 | 64 | 86 (sum 169) | 59 | 539 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
-| top plate | x-node to vcmi | bootstrapped | 19.29/0.15 | 1.09 | 1.504 | 1.449 | 0.940 | 0.563 | 62 | 62 | 83 (sum 169) | 58 | 3955 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
-| flip | bottom plate to fbp, fbn | bootstrapped | 19.29/0.15 | 1.20 | 1.500 | 1.452 | 0.950 | 0.550 | 63 | 63 | 84 | 58 | 979 | 230: pole with Cs and the x-node at 20 x the loop UGF (DR11) | met |
-| output short | voutp to voutn | bootstrapped | 19.29/0.15 | 1.20 | 1.500 | 1.455 | 0.950 | 0.550 | 63 | 60 | 84 | 58 | 979 | 401: outputs within 1 % by the end of ph1 | met |
+| input | vinp, vinn to the bottom plate | bootstrapped | 19.29/0.15 | 1.30 | 1.498 | 1.459 | 0.958 | 0.539 | 64 | 63 | 86 (sum 169) | 59 | 539 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
+| top plate | x-node to vcmi | bootstrapped | 19.29/0.15 | 1.09 | 1.504 | 1.459 | 0.940 | 0.563 | 62 | 62 | 83 (sum 169) | 58 | 3955 | 260: input plus top-plate, tau <= 160 ps (DR12) | met |
+| flip | bottom plate to fbp, fbn | bootstrapped | 19.29/0.15 | 1.20 | 1.500 | 1.461 | 0.950 | 0.550 | 63 | 62 | 84 | 58 | 979 | 230: pole with Cs and the x-node at 20 x the loop UGF (DR11) | met |
+| output short | voutp to voutn | bootstrapped | 19.29/0.15 | 1.20 | 1.500 | 1.464 | 0.950 | 0.550 | 63 | 60 | 84 | 58 | 979 | 401: outputs within 1 % by the end of ph1 | met |
 | cmfb track a | C2 plate A to vcm | bootstrapped | 5/0.15 | 0.90 | 1.226 | - | 0.921 | 0.305 | 386 | - | 475 (sum 858) | 281 | 523620 | 1357: C2 refreshed to 1 % in ph1 | met |
 | cmfb track b | C2 plate B to vb_cm | bootstrapped | 5/0.15 | 0.80 | 1.329 | - | 0.910 | 0.418 | 297 | - | 384 (sum 858) | 247 | 32762 | 1357: C2 refreshed to 1 % in ph1 | met |
 | cmfb hold a | C2 plate A to outp, outn | bootstrapped | 5/0.15 | 1.20 | 1.234 | - | 0.950 | 0.284 | 410 | - | 499 (sum 885) | 288 | 3778 | 1357: C2 shared with C1 to 1 % in ph1's length | met |

@@ -14,7 +14,9 @@ name the same run.
 | sample_hold_3e53546.csv | `signoff run signoff/sample_hold.toml -j 5` on commit 3e53546 | fc_ota sign-off, sample_hold on its schematic |
 | sample_hold_0a9ad48.csv | `signoff run signoff/sample_hold.toml -j 4` on the tree that became commit 0a9ad48 (without its `as_printed` line, which changes no figure) | fc_ota sign-off, sample_hold's loop gain and offset |
 | sample_hold_7e83381.csv | `signoff run signoff/sample_hold.toml -j 4` on the tree of commit 7e83381 | fc_ota sign-off, sample_hold's loop gain and offset |
-| switches_9779892.csv | `taskset -c 2-7 signoff run signoff/switches.toml -j 5` on the working tree that became commit 9779892 (its switch_track and cmfb_step decks and netlists equal to that commit's) | fc_ota sign-off, Switches and SC CMFB on their schematics |
-| switch_track_9779892.csv | not a values.csv: switch_track's Vgs at the end of the on phase and each instance's Ron (V/I), a line a corner and figure, written by `tolerant-fold table switches --track-csv FILE` from the run logs of the same run as switches_9779892.csv | fc_ota sizing (gm/ID), Switches |
+| switches_9779892.csv | `taskset -c 2-7 signoff run signoff/switches.toml -j 5` on the working tree that became commit 9779892 (its decks and netlists), whose boot_switch has the 14 x 14 um boost capacitor | fc_ota sign-off, Switches and SC CMFB on their schematics |
+| switches_b36da74.csv | `taskset -c 2-4 signoff run signoff/switches.toml -j 3` on commit b36da74 | fc_ota sign-off, Switches and SC CMFB on their schematics |
+| switch_track_b36da74.csv | not a values.csv: switch_track's Vgs at the end of the on phase and each instance's Ron (V/I), a line a corner and figure, written by `tolerant-fold table switches --track-csv FILE` from the run logs of the run of switches_b36da74.csv | fc_ota sizing (gm/ID), Switches |
 | fc_ota_crossings_d67846c.csv | `taskset -c 2-7 signoff run signoff/fc_ota_crossings.toml -j 3` on commit d67846c with signoff/crossings.toml and signoff/fc_ota_crossings.toml as committed in 9779892 | fc_ota sign-off, Crossings |
-| switches_crossings_9779892.csv | `taskset -c 2-7 signoff run signoff/switches_crossings.toml -j 4` on the working tree that became commit 9779892 (its decks and netlists), run again with -j 5 once the crossings' pending rows were in, with the same values | fc_ota sign-off, Crossings |
+| switches_crossings_b36da74.csv | `taskset -c 5-7 signoff run signoff/switches_crossings.toml -j 3` on commit b36da74 | fc_ota sign-off, Crossings |
+| sample_hold_dff9dab.csv | `taskset -c 2-7 signoff run signoff/sample_hold.toml -j 6` on commit dff9dab, whose boot_switch has the 14 x 14 um boost capacitor of the island estimate at the aim (since held at 16 um) | fc_ota sign-off, Switches and SC CMFB on their schematics, The boost capacitor |
