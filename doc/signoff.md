@@ -719,7 +719,8 @@ The trim code prints 4 at every corner: it is fixed until cgm_bias and `tolerant
   later frames read 0.1 to 0.7 mV there (a run of the same deck with the output CM read at the start, 11.1 ns into
   and at the end of each hold, not committed).
 - hold_cm misses at seven corners, 52.2 mV at fs_1v98_85, in the first hold after the set-up frame, as the CM loop
-  brings the outputs back from rst; at fs_1v98_85 the later holds read 20 mV or less.
+  brings the outputs back from rst; at fs_1v98_85 the later holds read 20 mV or less when the run starts with ph1
+  high; when ph1 is low at the start, the second to fifth holds after the set-up frame miss too.
 - full_scale_check misses at ss, fs and tt, 1.62 V, 85 C. At ss_1v62_85 a -0.6 V input is held 3.0 mV short after
   the 1.2 ns track and 1.4 mV short after the 2.4 ns one, so some 1.6 mV is the track's residue on the x-node
   (DR16) and the rest the OTA's gain at full-scale output with the output CM held low (DR21, DR25).
@@ -861,7 +862,8 @@ M3/M4 and M9/M10 give 0.932 mV at the input, 1.71 mV of output sigma at beta 0.5
 samples' sigma is 1.39 to 1.56 mV with the switches in. The set-up frame's input is zero too, so the read frame
 holds no full-scale history; on four samples (ss_1v62_m40 and tt, two seeds each) a third frame moved vos_mv by
 0.012 mV at most. The extracted fc_ota alone puts some 2.2 mV of systematic offset at the output (Transient time,
-extracted), which this schematic run does not hold.
+extracted), which this schematic run does not hold. With fc_ota's extracted netlist in the block, mean plus 3 sigma
+at ff_1v98_85 comes to the 9.4 mV limit, and one 40-sample run there fails it.
 
 ### Cost
 
